@@ -1,0 +1,39 @@
+* ----------------------------------------------------------------------------
+* chip.inc                   Whole-circuit testbench surroundings
+* ----------------------------------------------------------------------------
+.include ../spice/honvga.spice
+.include ../spice/vga.spice
+.include sequencer_cosim.inc
+
+* supplies through their package resistance
+vvdd       vdd_src   0 {vdd}
+rvdd       vdd_src   vdd 0.2
+vvdd_logic logic_src 0 {vdd_logic}
+rvdd_logic logic_src vdd_logic 0.2
+vref       vref      0 {vdd}
+iiref      vref      iref 100u
+
+* 100 ohm differential source, tone of -30 dBm available from tone_ns on
+.param tone_ns=0
+.param tone_v={sqrt(8*100*1e-3*10^(-30/10))}
+vsp sp 0 dc 0 sin(0 {tone_v/2} 28e9 {tone_ns*1e-9})
+vsn sn 0 dc 0 sin(0 {-tone_v/2} 28e9 {tone_ns*1e-9})
+rsp sp rf_in_p 50
+rsn sn rf_in_n 50
+
+* power amplifier input as the load
+rload  rf_out_p rf_out_n 100
+cloadp rf_out_p 0 30f
+cloadn rf_out_n 0 30f
+
+* logic pins through 100 ohm with 50 ps edges
+vclk clk_src 0 pulse(0 {vdd_logic} 1n 50p 50p 2.45n 5n)
+rclk clk_src clk 100
+rrst rst_src rst_n 100
+rpd  pd_src  pd    100
+rs0  seg0_src seg0 100
+rs1  seg1_src seg1 100
+rs2  seg2_src seg2 100
+rs3  seg3_src seg3 100
+
+xdut rf_in_p rf_in_n rf_out_p rf_out_n vdd vdd_logic 0 iref clk rst_n pd seg0 seg1 seg2 seg3 honvga

@@ -1,0 +1,32 @@
+// ----------------------------------------------------------------------------
+// sequencer_cosim.v          Sequencer with scalar ports for d_cosim
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module sequencer_cosim (
+  input  wire clk,
+  input  wire rst_n,
+  input  wire pd,
+  input  wire seg0,
+  input  wire seg1,
+  input  wire seg2,
+  input  wire seg3,
+  output wire bias_en,
+  output wire en0,
+  output wire en1,
+  output wire en2,
+  output wire en3,
+  output wire en4
+);
+
+  sequencer core (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .pd      (pd),
+    .seg     ({seg3, seg2, seg1, seg0}),
+    .bias_en (bias_en),
+    .en      ({en4, en3, en2, en1, en0})
+  );
+
+endmodule

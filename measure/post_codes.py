@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# post_codes.py              Figures of the codes bench
+# ----------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from .lines import SEGMENTS, line_error_mv
+from .post_powerup import read_run
+from .table import MeasureError, report, run_folder
+from .tone import crossing, envelope_db
+
+TONE = 28e9
+STEP_DB = 2.0
+SPAN = 2.5e-9
+GUARD = 0.5e-9
+
+SIGNALS = {"time": "time", "sp": "v(sp)", "sn": "v(sn)", "out_p": "v(rf_out_p)", "out_n": "v(rf_out_n)", "vdd": "v(vdd)",
+           "bias_en_h": "v(xdut.bias_en_h)", "vl": "v(xdut.vl)"}
+SIGNALS |= {f"seg{bit}": f"v(seg{bit})" for bit in range(4)}
+SIGNALS |= {f"{kind}{segment}": f"v(xdut.{kind}{segment})" for kind in ("en_h", "so", "sd") for segment in range(SEGMENTS)}
+
+
+def code_gains(run):
+    """Gain of each code over the span that ends just before the next seg edge, and at the run's end."""
+    time = run["time"]
+    half = float(np.max(run["seg0"])) / 2
+    # seg[3] falls first and seg[0] last
+    edges = [crossing(time, run[f"seg{bit}"], half, rising=False) for bit in (3, 2, 1, 0)]
+    if np.any(np.diff(edges) <= SPAN):
+        raise MeasureError("the seg edges are too close for a gain span")
+    gains = []
+    for end in [*edges, time[-1] + GUARD]:
+        _, gain = envelope_db(time, run["out_p"] - run["out_n"], run["sp"] - run["sn"], TONE, end - GUARD - SPAN, end - GUARD, SPAN)
+        gains.append(float(gain[0]))
+    return gains
+
+
+def figures(run):
+    gains = code_gains(run)
+    steps = -np.diff(gains)
+    return {
+        "step_error_db": float(np.max(np.abs(steps - STEP_DB))),
+        "step_min_db": float(steps.min()),
+        "step_max_db": float(steps.max()),
+        "gain_max_db": gains[0],
+        "line_error_mv": line_error_mv(run["time"], run),
+    }
+
+
+def main():
+    try:
+        report(figures(read_run(run_folder() / "codes.txt", SIGNALS)))
+    except MeasureError as error:
+        sys.exit(f"codes: {error}")
+
+
+if __name__ == "__main__":
+    main()

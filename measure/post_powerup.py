@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# post_powerup.py            Figures of the powerup bench
+# ----------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from .lines import SEGMENTS, line_error_mv, reverse_vbe_max
+from .table import MeasureError, read_table, report, run_folder
+from .tone import average, crossing, envelope_db, settle_time
+
+TONE = 28e9
+WINDOW = 0.5e-9
+FINAL = 10e-9
+TOLERANCE_DB = 0.5
+PD_SETTLE = 10e-9
+
+SIGNALS = {"time": "time", "sp": "v(sp)", "sn": "v(sn)", "out_p": "v(rf_out_p)", "out_n": "v(rf_out_n)", "pd": "v(pd)",
+           "vdd": "v(vdd)", "vdd_src": "v(vdd_src)", "logic_src": "v(logic_src)",
+           "i_vdd": "i(vvdd)", "i_logic": "i(vvdd_logic)", "i_ref": "i(vref)",
+           "bias_en_h": "v(xdut.bias_en_h)", "vl": "v(xdut.vl)", "cp": "v(xdut.xvga.cp)", "cn": "v(xdut.xvga.cn)"}
+SIGNALS |= {f"{kind}{segment}": f"v(xdut.{kind}{segment})" for kind in ("en_h", "so", "sd") for segment in range(SEGMENTS)}
+
+
+def read_run(path, signals=SIGNALS):
+    table = read_table(path, list(signals.values()))
+    return {name: table[column].real for name, column in signals.items()}
+
+
+def figures(run):
+    time = run["time"]
+    half_logic = float(np.median(run["logic_src"])) / 2
+    pd_rise = crossing(time, run["pd"], half_logic, rising=True)
+    pd_fall = crossing(time, run["pd"], half_logic, after=pd_rise, rising=False)
+    bias_off = crossing(time, run["bias_en_h"], float(np.median(run["vdd"])) / 2, after=pd_rise, rising=False)
+
+    # power-down: supply current once the clamps have acted, iref apart
+    pd_current = -average(time, run["i_vdd"], bias_off + PD_SETTLE, pd_fall)
+
+    # settling after release, gain against the final windows
+    centres, gains = envelope_db(time, run["out_p"] - run["out_n"], run["sp"] - run["sn"], TONE, pd_fall, time[-1], WINDOW)
+    final = float(np.mean(gains[centres > time[-1] - FINAL]))
+    settle = settle_time(centres, gains, final, TOLERANCE_DB, pd_fall)
+
+    # both supplies and the reference, over the final windows
+    start = time[-1] - FINAL
+    power = -(average(time, run["vdd_src"] * run["i_vdd"], start, time[-1])
+              + average(time, run["logic_src"] * run["i_logic"], start, time[-1])
+              + average(time, run["vdd_src"] * run["i_ref"], start, time[-1]))
+    return {
+        "settle_ns": settle * 1e9,
+        "gain_db": final,
+        "power_mw": power * 1e3,
+        "pd_current_ua": pd_current * 1e6,
+        "line_error_mv": line_error_mv(time, run),
+        "reverse_vbe_max_v": reverse_vbe_max(time, run, ("cp", "cn"), pd_rise, pd_fall),
+    }
+
+
+def main():
+    try:
+        report(figures(read_run(run_folder() / "powerup.txt")))
+    except MeasureError as error:
+        sys.exit(f"powerup: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,29 @@
+* ----------------------------------------------------------------------------
+* honvga.spice               Honvga top level
+* ----------------------------------------------------------------------------
+.subckt honvga rf_in_p rf_in_n rf_out_p rf_out_n vdd vdd_logic vss iref clk rst_n pd seg0 seg1 seg2 seg3
+
+* sequencer and level shifters
+xseq  clk rst_n pd seg0 seg1 seg2 seg3 bias_en en0 en1 en2 en3 en4 vdd_logic vss  sequencer
+xlsb  bias_en bias_en_h bias_en_hb vdd_logic vdd vss                               level_shifter
+xls0  en0 en_h0 en_hb0 vdd_logic vdd vss                                           level_shifter
+xls1  en1 en_h1 en_hb1 vdd_logic vdd vss                                           level_shifter
+xls2  en2 en_h2 en_hb2 vdd_logic vdd vss                                           level_shifter
+xls3  en3 en_h3 en_hb3 vdd_logic vdd vss                                           level_shifter
+xls4  en4 en_h4 en_hb4 vdd_logic vdd vss                                           level_shifter
+
+* bias and power-down
+xbias iref vb_in vb_drv vl mirror vdd vss                                          bias
+xpd   bias_en_hb iref mirror vb_in vb_drv so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 vss  pd_switches
+
+* steering lines, one switch a segment
+xsw0  so0 sd0 en_h0 en_hb0 bias_en_h vdd vl vss  steering_switch cells=20
+xsw1  so1 sd1 en_h1 en_hb1 bias_en_h vdd vl vss  steering_switch cells=5
+xsw2  so2 sd2 en_h2 en_hb2 bias_en_h vdd vl vss  steering_switch cells=7
+xsw3  so3 sd3 en_h3 en_hb3 bias_en_h vdd vl vss  steering_switch cells=8
+xsw4  so4 sd4 en_h4 en_hb4 bias_en_h vdd vl vss  steering_switch cells=10
+
+* signal path
+xvga  rf_in_p rf_in_n op on so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 vb_in vdd vss  vga
+xdrv  op on rf_out_p rf_out_n vb_drv vdd vss                                       driver
+.ends honvga

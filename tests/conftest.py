@@ -1,0 +1,9 @@
+# ----------------------------------------------------------------------------
+# conftest.py                Import path of the measurement package
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))

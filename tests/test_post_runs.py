@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------------
+# test_post_runs.py          powerup and codes posts on synthetic runs
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from test_posts import run_post
+
+TONE = 28e9
+EMF = 0.028
+VDD, VL, LOGIC = 2.0, 1.65, 1.2
+STEP = 2.5e-12
+
+
+def edges(time, pairs, high):
+    """A level that is high inside each (rise, fall) pair."""
+    level = np.zeros_like(time)
+    for rise, fall in pairs:
+        level[(time >= rise) & (time < fall)] = high
+    return level
+
+
+def write_run(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, data, fmt="%.10e", header=" ".join(names), comments="")
+
+
+def lines_for(time, bias, enables, columns):
+    columns["v(xdut.bias_en_h)"] = bias
+    columns["v(xdut.vl)"] = np.where(bias > 0, VL, VDD)
+    for segment, enable in enumerate(enables):
+        columns[f"v(xdut.en_h{segment})"] = enable
+        on = enable > 0
+        columns[f"v(xdut.so{segment})"] = np.where(bias > 0, np.where(on, VDD, VL), 0.0)
+        columns[f"v(xdut.sd{segment})"] = np.where(bias > 0, np.where(on, VL, VDD), 0.0)
+
+
+def tone_columns(time, gain, columns):
+    carrier = np.cos(2 * np.pi * TONE * time)
+    columns["v(sp)"], columns["v(sn)"] = EMF / 2 * carrier, -EMF / 2 * carrier
+    # S21 = 2 Vout / Vs, so the differential output is gain x EMF / 2
+    columns["v(rf_out_p)"] = VDD + gain * EMF / 4 * carrier
+    columns["v(rf_out_n)"] = VDD - gain * EMF / 4 * carrier
+
+
+def powerup_run(folder, late_line_mv=3.0):
+    time = np.arange(0, 150e-9 + STEP / 2, STEP)
+    columns = {"time": time}
+    gain = np.clip((time - 107e-9) / 5e-9, 0, 1) * 10.0
+    tone_columns(time, gain, columns)
+    columns["v(pd)"] = edges(time, [(40e-9, 80.05e-9)], LOGIC)
+    for name, value in (("v(vdd)", VDD), ("v(vdd_src)", VDD), ("v(logic_src)", LOGIC)):
+        columns[name] = np.full_like(time, value)
+    bias = edges(time, [(12e-9, 55e-9), (92e-9, 1)], VDD)
+    columns["i(vvdd)"] = np.where(bias > 0, -0.025, -3e-6)
+    columns["i(vvdd_logic)"] = np.full_like(time, -1e-4)
+    columns["i(vref)"] = np.full_like(time, -1e-4)
+    enable = edges(time, [(27e-9, 50e-9), (107e-9, 1)], VDD)
+    lines_for(time, bias, [enable] * 5, columns)
+    columns["v(xdut.so1)"] = columns["v(xdut.so1)"] - np.where((time > 108e-9) & (time < 110e-9), late_line_mv / 1e3, 0)
+    # the emitter node falls half a nanosecond after the lines
+    emitter = np.where((time < 55.5e-9) & (bias > 0) | (time >= 55e-9) & (time < 55.5e-9), 1.2, 0.0)
+    columns["v(xdut.xvga.cp)"], columns["v(xdut.xvga.cn)"] = emitter, emitter
+    write_run(folder / "powerup.txt", columns)
+
+
+def test_powerup_figures(tmp_path):
+    powerup_run(tmp_path)
+    code, figures = run_post("measure.post_powerup", tmp_path)
+    assert code == 0
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
+    # within 0.5 dB from 111.7 ns, pd fell through 0.6 V at 80.025 ns, 0.5 ns windows
+    assert figures["settle_ns"] == pytest.approx(31.7, abs=0.6)
+    assert figures["power_mw"] == pytest.approx(50.32, abs=0.01)
+    assert figures["pd_current_ua"] == pytest.approx(3.0, abs=0.01)
+    assert figures["line_error_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["reverse_vbe_max_v"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_powerup_missing_column_fails(tmp_path):
+    powerup_run(tmp_path)
+    text = (tmp_path / "powerup.txt").read_text().replace("i(vvdd_logic)", "i(vother)", 1)
+    (tmp_path / "powerup.txt").write_text(text)
+    code, figures = run_post("measure.post_powerup", tmp_path)
+    assert code != 0 and not figures
+
+
+GAINS_DB = [20.0, 18.06, 16.12, 13.98, 12.04]
+SEG_EDGES = [45e-9, 73e-9, 101e-9, 129e-9]
+
+
+def codes_run(folder):
+    time = np.arange(0, 157e-9 + STEP / 2, STEP)
+    columns = {"time": time}
+    level = np.full_like(time, GAINS_DB[0])
+    for edge, gain in zip(SEG_EDGES, GAINS_DB[1:]):
+        level[time >= edge + 15e-9] = gain
+    tone_columns(time, 10 ** (level / 20), columns)
+    columns["v(vdd)"] = np.full_like(time, VDD)
+    for bit, edge in zip((3, 2, 1, 0), SEG_EDGES):
+        columns[f"v(seg{bit})"] = edges(time, [(0, edge)], LOGIC)
+    bias = edges(time, [(12e-9, 1)], VDD)
+    enables = [edges(time, [(27e-9, 1)], VDD)]
+    enables += [edges(time, [(27e-9, SEG_EDGES[4 - segment] + 14e-9)], VDD) for segment in range(1, 5)]
+    lines_for(time, bias, enables, columns)
+    write_run(folder / "codes.txt", columns)
+
+
+def test_codes_figures(tmp_path):
+    codes_run(tmp_path)
+    code, figures = run_post("measure.post_codes", tmp_path)
+    assert code == 0
+    assert figures["step_error_db"] == pytest.approx(0.14, abs=0.005)
+    assert figures["step_min_db"] == pytest.approx(1.94, abs=0.005)
+    assert figures["step_max_db"] == pytest.approx(2.14, abs=0.005)
+    assert figures["gain_max_db"] == pytest.approx(20.0, abs=0.005)
+    assert figures["line_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_codes_without_seg_edges_fails(tmp_path):
+    codes_run(tmp_path)
+    text = (tmp_path / "codes.txt").read_text().replace("v(seg2)", "v(segx)", 1)
+    (tmp_path / "codes.txt").write_text(text)
+    code, _ = run_post("measure.post_codes", tmp_path)
+    assert code != 0
