@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 VENV    := .venv
+BASE_PYTHON ?= python3
 PYTHON  := $(CURDIR)/$(VENV)/bin/python
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -17,7 +18,7 @@ all: sequencer array
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: requirements.txt
-	python3 -m venv $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 

@@ -9,14 +9,14 @@ Honvga codes: transient gain steps through the five codes
 .options method=trap
 
 * reset released at 2 ns, powered up, seg[3:0] 1111 0111 0011 0001 0000
-* with a change every 28 ns from 45 ns on
+* with a change every 15 ns from 45 ns on
 vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd_logic})
 vpd  pd_src  0 0
 vs3  seg3_src 0 pwl(0 {vdd_logic} 45n {vdd_logic} 45.05n 0)
-vs2  seg2_src 0 pwl(0 {vdd_logic} 73n {vdd_logic} 73.05n 0)
-vs1  seg1_src 0 pwl(0 {vdd_logic} 101n {vdd_logic} 101.05n 0)
-vs0  seg0_src 0 pwl(0 {vdd_logic} 129n {vdd_logic} 129.05n 0)
-.param tone_ns=20
+vs2  seg2_src 0 pwl(0 {vdd_logic} 60n {vdd_logic} 60.05n 0)
+vs1  seg1_src 0 pwl(0 {vdd_logic} 75n {vdd_logic} 75.05n 0)
+vs0  seg0_src 0 pwl(0 {vdd_logic} 90n {vdd_logic} 90.05n 0)
+.param tone_ns=38
 
 .control
 set wr_singlescale
@@ -27,7 +27,7 @@ save v(sp) v(sn) v(rf_out_p) v(rf_out_n) v(vdd)
 + v(xdut.so0) v(xdut.so1) v(xdut.so2) v(xdut.so3) v(xdut.so4)
 + v(xdut.sd0) v(xdut.sd1) v(xdut.sd2) v(xdut.sd3) v(xdut.sd4)
 + v(xdut.vl)
-tran 2p 157n 0 2.5p
+tran 2p 120n 0 2.5p
 wrdata codes.txt v(sp) v(sn) v(rf_out_p) v(rf_out_n) v(vdd)
 + v(seg0) v(seg1) v(seg2) v(seg3)
 + v(xdut.bias_en_h) v(xdut.en_h0) v(xdut.en_h1) v(xdut.en_h2) v(xdut.en_h3) v(xdut.en_h4)

@@ -25,8 +25,8 @@ ven4   en_h4  0 {code <= 0 ? vdd : 0}
 venb4  en_hb4 0 {code <= 0 ? 0 : vdd}
 
 * bias, power-down clamps and steering switches
-xbias iref vb_in vb_drv vl mirror vdd 0                                          bias
-xpd   bias_en_hb iref mirror vb_in vb_drv so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 0  pd_switches
+xbias iref vb_in vb_drv vl mirror pgate vdd 0                                    bias
+xpd   bias_en_h bias_en_hb iref mirror pgate vb_in vb_drv so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 vdd 0  pd_switches
 xsw0  so0 sd0 en_h0 en_hb0 bias_en_h vdd vl 0  steering_switch cells=20
 xsw1  so1 sd1 en_h1 en_hb1 bias_en_h vdd vl 0  steering_switch cells=5
 xsw2  so2 sd2 en_h2 en_hb2 bias_en_h vdd vl 0  steering_switch cells=7

@@ -9,12 +9,13 @@ vvdd    vdd        0      {vdd}
 varray  array      0      {vdd-0.95}
 iiref   vdd        iref   100u
 vpd     bias_en_hb 0      pwl(0 0 20n 0 20.2n {pdon*vdd} 3u {pdon*vdd} 3.0002u 0)
+vpdh    bias_en_h  0      pwl(0 {vdd} 20n {vdd} 20.2n {(1-pdon)*vdd} 3u {(1-pdon)*vdd} 3.0002u {vdd})
 
 * ---------------------------------------------------------------- blocks
 vmbias  vdd  vdd_bias 0
 vmdrv   vdd  vdd_drv  0
-xbias   iref vb_in vb_drv vl mirror vdd_bias 0                                          bias
-xpd     bias_en_hb iref mirror vb_in vb_drv so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 0  pd_switches
+xbias   iref vb_in vb_drv vl mirror pgate vdd_bias 0                                    bias
+xpd     bias_en_h bias_en_hb iref mirror pgate vb_in vb_drv so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 vdd_bias 0  pd_switches
 xdrv    ip in out_p out_n vb_drv vdd_drv 0                                            driver
 
 * ---------------------------------------------------------------- VGA output stand-in
@@ -95,7 +96,7 @@ let amplitude = 0.2236/source_gain_vv
 alterparam swing = $&amplitude
 reset
 save xdrv.col_p xdrv.base_p xdrv.emit_p xdrv.col_n xdrv.base_n xdrv.emit_n out_p out_n vdd
-+ iref mirror xbias.eref xbias.pgate xbias.efeed vl xbias.evl vb_in xbias.brin xbias.erin
++ iref mirror xbias.eref pgate xbias.efeed vl xbias.evl vb_in xbias.brin xbias.erin
 + vb_drv xbias.brdrv xbias.erdrv col_in base_in emit_in array base_in2 emit_in2
 tran 0.5p 2n 1n
 let vce_qa_p   = v(xdrv.col_p) - v(xdrv.emit_p)
@@ -103,7 +104,7 @@ let vce_qa_n   = v(xdrv.col_n) - v(xdrv.emit_n)
 let vce_qc_p   = v(out_p) - v(xdrv.col_p)
 let vce_qc_n   = v(out_n) - v(xdrv.col_n)
 let vce_qref   = v(iref) - v(xbias.eref)
-let vce_qfeed  = v(xbias.pgate) - v(xbias.efeed)
+let vce_qfeed  = v(pgate) - v(xbias.efeed)
 let vce_qvl    = v(vl) - v(xbias.evl)
 let vce_qrin   = v(vb_in) - v(xbias.erin)
 let vce_qrdrv  = v(vb_drv) - v(xbias.erdrv)
@@ -114,7 +115,7 @@ let vbc_qa_n   = v(xdrv.base_n) - v(xdrv.col_n)
 let vbc_qc_p   = v(vdd) - v(out_p)
 let vbc_qc_n   = v(vdd) - v(out_n)
 let vbc_qref   = v(mirror) - v(iref)
-let vbc_qfeed  = v(mirror) - v(xbias.pgate)
+let vbc_qfeed  = v(mirror) - v(pgate)
 let vbc_qvl    = v(mirror) - v(vl)
 let vbc_qrin   = v(xbias.brin) - v(vb_in)
 let vbc_qrdrv  = v(xbias.brdrv) - v(vb_drv)

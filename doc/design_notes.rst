@@ -81,3 +81,59 @@ clock passed through the unknown state on every edge, and Verilog counts both
 bias_en instead of three cycles. The bridge now has one threshold at half of
 vdd_logic, and its own delays and the model's output delay are set to 20 ps
 and 150 ps in place of the 1 ns defaults.
+
+1.8 Input pair slow to power up
+-------------------------------
+
+In the first whole-circuit run at tt the gain appeared about 29 ns after
+bias_en rose, long after the unmute. The 100 uA reference of vb_in had to
+charge its own 1 pF and both 1 pF input MIMs by 0.94 V. The reference now
+runs at 400 uA (1/10 of a side) with a 39 kohm base resistor and a 210 ohm
+ballast, retrimmed for 4.0 mA at tt. The side current stays within 3.8 to
+4.3 mA over the corners (``driver_stage``).
+
+1.9 Power-down current from the PMOS mirror
+-------------------------------------------
+
+``powerup`` at tt gave 122 uA of power-down current, still falling at the
+end of the window. In power-down the npn feed of the PMOS mirror stops, and
+the mirror's gate drifts up through its diode-connected device in
+subthreshold, so the mirror keeps pushing a decaying current into vb_in and
+vb_drv, which the clamps hold at vss. An hv PMOS in ``pd_switches`` now pulls
+the gate to vdd while bias_en_h is low. Released from vdd, that gate first
+slowed the power-up by 13 ns, so the feed now runs at 200 uA into a
+diode device of four times the size, with the output ratios kept.
+
+1.10 Gain overshoot after unmute
+--------------------------------
+
+At tt the gain rose 1.6 dB above its final value within 6 ns of the unmute
+and took 12 ns to come back, so ``settle_ns`` was 42.8 ns against 50. A
+transient of the analog core with stepped controls showed vb_drv reaching
+1.12 V against 0.92 V, because its 200 uA reference charged the driver's
+coupling MIMs while its replica's base still lagged behind a 242 kohm
+resistor. The driver's reference now runs at 400 uA with a 78 kohm base
+resistor and a 154 ohm ballast, which holds the driver current within 7.8 to
+8.2 mA over the corners (``driver_stage``).
+
+1.11 Slow power-down of the steering lines
+------------------------------------------
+
+With 2 um clamps the lines of segment 0 (about 3 pF) took 4 ns a time
+constant to reach vss, and while the dump devices' bases came down the input
+pair still drew current through them, so ``pd_current_ua`` averaged 59 uA in
+its window at tt. The line clamps are now 0.5 um of hv NMOS a cell and those
+of vb_in and vb_drv 10 um, so every node empties in about 1 ns.
+
+1.12 Steering lines behind vl at power-up, slow corners
+-------------------------------------------------------
+
+At the rise of bias_en the so lines of the muted cells were up to 107 mV
+below vl 2 ns later at ss_hot, and 41 mV at ss_cold (``powerup``). vl itself
+dips about 0.5 V below vdd while the mirror starts, and the slow hv PMOS
+recharge the lines from vss. The output devices are then further off than
+they need to be while the output is muted, and the unmute comes 15 ns later,
+so the signal never sees it. The bench prints this case as
+``line_release_mv`` beside ``line_error_mv``, which counts the enable edges
+that switch a line between its two levels. No change was made to the
+circuit.

@@ -21,21 +21,24 @@ def switch_times(time, signal, level):
         times.append(after)
 
 
-def line_error_mv(time, vectors, delay=2e-9):
+def line_error_mv(time, vectors, delay=2e-9, release=False):
     """Largest distance of any so or sd line from its level, delay after a switch.
 
-    A switch is an edge of en_h<k> while bias_en_h is high, or the rise of
-    bias_en_h, which drives every line from vss to its level. so<k> belongs at
-    vdd while en_h<k> is high and at vl otherwise, and sd<k> the other way.
+    A switch is an edge of en_h<k> while bias_en_h is high. With release, the
+    events are instead the rises of bias_en_h, which let every line go from
+    vss to its level. so<k> belongs at vdd while en_h<k> is high and at vl
+    otherwise, and sd<k> the other way.
     """
     time = np.asarray(time)
-    vdd, vl, bias = vectors["vdd"], vectors["vl"], vectors["bias_en_h"]
+    vdd, bias = vectors["vdd"], vectors["bias_en_h"]
     half = float(np.median(vdd)) / 2
-    events = [(moment, segment) for segment in range(SEGMENTS)
-              for moment in switch_times(time, vectors[f"en_h{segment}"], half)
-              if np.interp(moment, time, bias) > half]
-    events += [(moment, segment) for moment in switch_times(time, bias, half)
-               if np.interp(moment + 1e-12, time, bias) > half for segment in range(SEGMENTS)]
+    if release:
+        events = [(moment, segment) for moment in switch_times(time, bias, half)
+                  if np.interp(moment + 1e-12, time, bias) > half for segment in range(SEGMENTS)]
+    else:
+        events = [(moment, segment) for segment in range(SEGMENTS)
+                  for moment in switch_times(time, vectors[f"en_h{segment}"], half)
+                  if np.interp(moment, time, bias) > half]
     if not events:
         raise MeasureError("no steering line switched")
 

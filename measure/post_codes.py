@@ -2,13 +2,11 @@
 # post_codes.py              Figures of the codes bench
 # ----------------------------------------------------------------------------
 
-import sys
-
 import numpy as np
 
 from .lines import SEGMENTS, line_error_mv
 from .post_powerup import read_run
-from .table import MeasureError, report, run_folder
+from .table import MeasureError, post_main
 from .tone import crossing, envelope_db
 
 TONE = 28e9
@@ -23,13 +21,20 @@ SIGNALS |= {f"{kind}{segment}": f"v(xdut.{kind}{segment})" for kind in ("en_h", 
 
 
 def code_gains(run):
-    """Gain of each code over the span that ends just before the next seg edge, and at the run's end."""
+    """Gain of each code over the span that ends just before the next code's lines switch, and at the run's end.
+
+    seg[3] falls first and seg[0] last. Each code ends where the enable of the
+    segment that it drops falls, en_h4 first and en_h1 last, which must follow
+    its seg edge in the same order.
+    """
     time = run["time"]
-    half = float(np.max(run["seg0"])) / 2
-    # seg[3] falls first and seg[0] last
-    edges = [crossing(time, run[f"seg{bit}"], half, rising=False) for bit in (3, 2, 1, 0)]
-    if np.any(np.diff(edges) <= SPAN):
-        raise MeasureError("the seg edges are too close for a gain span")
+    half_logic = float(np.max(run["seg0"])) / 2
+    half = float(np.median(run["vdd"])) / 2
+    seg_edges = [crossing(time, run[f"seg{bit}"], half_logic, rising=False) for bit in (3, 2, 1, 0)]
+    edges = [crossing(time, run[f"en_h{segment}"], half, after=seg_edge, rising=False)
+             for segment, seg_edge in zip((4, 3, 2, 1), seg_edges)]
+    if np.any(np.diff(edges) <= SPAN + GUARD):
+        raise MeasureError("the code changes are too close for a gain span")
     gains = []
     for end in [*edges, time[-1] + GUARD]:
         _, gain = envelope_db(time, run["out_p"] - run["out_n"], run["sp"] - run["sn"], TONE, end - GUARD - SPAN, end - GUARD, SPAN)
@@ -37,7 +42,7 @@ def code_gains(run):
     return gains
 
 
-def figures(run):
+def codes_figures(run):
     gains = code_gains(run)
     steps = -np.diff(gains)
     return {
@@ -49,11 +54,12 @@ def figures(run):
     }
 
 
+def figures(folder):
+    return codes_figures(read_run(folder / "codes.txt", SIGNALS))
+
+
 def main():
-    try:
-        report(figures(read_run(run_folder() / "codes.txt", SIGNALS)))
-    except MeasureError as error:
-        sys.exit(f"codes: {error}")
+    post_main("codes", figures)
 
 
 if __name__ == "__main__":

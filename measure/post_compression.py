@@ -2,10 +2,8 @@
 # post_compression.py        Figures of the compression bench
 # ----------------------------------------------------------------------------
 
-import sys
-
 from .compression import dbm, output_p1db_dbm
-from .table import MeasureError, read_table, report, run_folder
+from .table import post_main, read_table
 from .tone import tone_phasor
 
 LEVELS = 11
@@ -30,10 +28,7 @@ def figures(folder):
 
 
 def main():
-    try:
-        report(figures(run_folder()))
-    except MeasureError as error:
-        sys.exit(f"compression: {error}")
+    post_main("compression", figures)
 
 
 if __name__ == "__main__":

@@ -2,12 +2,10 @@
 # post_powerup.py            Figures of the powerup bench
 # ----------------------------------------------------------------------------
 
-import sys
-
 import numpy as np
 
 from .lines import SEGMENTS, line_error_mv, reverse_vbe_max
-from .table import MeasureError, read_table, report, run_folder
+from .table import post_main, read_table
 from .tone import average, crossing, envelope_db, settle_time
 
 TONE = 28e9
@@ -28,7 +26,7 @@ def read_run(path, signals=SIGNALS):
     return {name: table[column].real for name, column in signals.items()}
 
 
-def figures(run):
+def powerup_figures(run):
     time = run["time"]
     half_logic = float(np.median(run["logic_src"])) / 2
     pd_rise = crossing(time, run["pd"], half_logic, rising=True)
@@ -54,15 +52,17 @@ def figures(run):
         "power_mw": power * 1e3,
         "pd_current_ua": pd_current * 1e6,
         "line_error_mv": line_error_mv(time, run),
+        "line_release_mv": line_error_mv(time, run, release=True),
         "reverse_vbe_max_v": reverse_vbe_max(time, run, ("cp", "cn"), pd_rise, pd_fall),
     }
 
 
+def figures(folder):
+    return powerup_figures(read_run(folder / "powerup.txt"))
+
+
 def main():
-    try:
-        report(figures(read_run(run_folder() / "powerup.txt")))
-    except MeasureError as error:
-        sys.exit(f"powerup: {error}")
+    post_main("powerup", figures)
 
 
 if __name__ == "__main__":

@@ -2,12 +2,10 @@
 # post_sparam.py             Figures of the sparam bench
 # ----------------------------------------------------------------------------
 
-import sys
-
 import numpy as np
 
 from .sparam import band, db20, differential_waves, gain_steps_db, phase_spread_deg, value_at
-from .table import MeasureError, read_show, read_table, report, run_folder
+from .table import MeasureError, post_main, read_show, read_table
 
 CODES = 5
 CENTRE = 28e9
@@ -63,10 +61,7 @@ def figures(folder):
 
 
 def main():
-    try:
-        report(figures(run_folder()))
-    except MeasureError as error:
-        sys.exit(f"sparam: {error}")
+    post_main("sparam", figures)
 
 
 if __name__ == "__main__":

@@ -2,12 +2,10 @@
 # post_stability.py          Figures of the stability bench
 # ----------------------------------------------------------------------------
 
-import sys
-
 import numpy as np
 
 from .sparam import differential_waves, mu_factor, two_port
-from .table import MeasureError, read_table, report, run_folder
+from .table import MeasureError, post_main, read_table
 
 CODES = 5
 COLUMNS = ["frequency", "v(sp)", "v(sn)", "v(in_p)", "v(in_n)", "v(op_blk)", "v(on_blk)", "v(out_p)", "v(out_n)"]
@@ -35,10 +33,7 @@ def figures(folder):
 
 
 def main():
-    try:
-        report(figures(run_folder()))
-    except MeasureError as error:
-        sys.exit(f"stability: {error}")
+    post_main("stability", figures)
 
 
 if __name__ == "__main__":

@@ -102,6 +102,15 @@ def run_folder():
     return Path(folder)
 
 
+def post_main(bench, figures):
+    """Print the figures of a bench's run folder, or exit non-zero with the reason."""
+    import sys
+    try:
+        report(figures(run_folder()))
+    except MeasureError as error:
+        sys.exit(f"{bench}: {error}")
+
+
 def report(figures):
     """Print figures as 'name = number', refusing any that is not finite."""
     for name, value in figures.items():

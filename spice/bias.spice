@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * bias.spice                 HBT mirrors, bias references and steering off level
 * ----------------------------------------------------------------------------
-.subckt bias iref vb_in vb_drv vl mirror vdd vss
+.subckt bias iref vb_in vb_drv vl mirror pgate vdd vss
 
 * ------------------------------ reference
 xrmir    iref   mirror vss        rppd     w=1u    l=3.6u       ; 1 kohm, base current only
@@ -9,15 +9,15 @@ xqref    iref   mirror eref  vss  npn13G2  Nx=2
 xreref   eref   vss    vss        rppd     w=1u    l=3.6u       ; 1 kohm, 100 mV at 100 uA
 
 * ------------------------------ mirror outputs
-xqfeed   pgate  mirror efeed vss  npn13G2  Nx=1                 ; 50 uA into the PMOS mirror
-xrefeed  efeed  vss    vss        rppd     w=0.5u  l=3.6u
+xqfeed   pgate  mirror efeed vss  npn13G2  Nx=4                 ; 200 uA, so the mirror's gate slews in a few ns at power-up
+xrefeed  efeed  vss    vss        rppd     w=2u    l=3.6u
 xqvl     vl     mirror evl   vss  npn13G2  Nx=7                 ; 350 uA
 xrevl    evl    vss    vss        rppd     w=3.5u  l=3.6u
 
 * ------------------------------ PMOS mirror
-xpref    pgate  pgate  vdd   vdd  sg13_hv_pmos w=10u l=1u m=2 as=4p ad=4p ps=20.8u pd=20.8u
+xpref    pgate  pgate  vdd   vdd  sg13_hv_pmos w=10u l=1u m=8 as=4p ad=4p ps=20.8u pd=20.8u
 xpin     vb_in  pgate  vdd   vdd  sg13_hv_pmos w=10u l=1u m=16 as=4p ad=4p ps=20.8u pd=20.8u
-xpdrv    vb_drv pgate  vdd   vdd  sg13_hv_pmos w=10u l=1u m=8 as=4p ad=4p ps=20.8u pd=20.8u
+xpdrv    vb_drv pgate  vdd   vdd  sg13_hv_pmos w=10u l=1u m=16 as=4p ad=4p ps=20.8u pd=20.8u
 
 * ------------------------------ off level
 * vl rises by about 70 mV when 5 pF of lines fall onto it and recovers in 20 ns.
@@ -28,20 +28,21 @@ xcvl     vdd    vl                cap_cmim w=115u  l=115u       ; 20 pF to vdd, 
 
 * ------------------------------ input pair reference
 * Each reference is a diode-connected copy of its stage, at 1/10 of the
-* current for the input pair and 1/40 for the driver. The base resistor's drop
+* current for the input pair and 1/20 for the driver. The base resistor's drop
 * rises as beta falls, which makes up for the stage's base current drawn from
 * this node and for the hotter, denser stage devices, and holds the stage
-* current within about 10 % over the corners. The input pair's reference runs
-* at 400 uA because its node also charges the two input MIMs at power-up.
+* current within about 10 % over the corners. Both references run at 400 uA
+* because their nodes also charge the stages' coupling MIMs at power-up, and a
+* slower reference overshot by 0.2 V there.
 xqrin    vb_in  brin   erin  vss  npn13G2  Nx=1                 ; 400 uA
 xrbrin   vb_in  brin   vss        rppd     w=0.5u  l=75u        ; 39 kohm, beta compensation
 xrerin   erin   vss    vss        rppd     w=1u    l=0.54u      ; 210 ohm, trimmed for 4.0 mA at tt
 xcbin    vb_in  vss               cap_cmim w=26u   l=26u        ; 1 pF
 
 * ------------------------------ driver reference
-xqrdrv   vb_drv brdrv  erdrv vss  npn13G2  Nx=1                 ; 200 uA
-xrbrdrv  vb_drv brdrv  vss        rppd     w=0.5u  l=470u       ; 242 kohm, beta compensation
-xrerdrv  erdrv  vss    vss        rppd     w=0.5u  l=0.48u      ; 390 ohm, trimmed for 8.0 mA at tt
+xqrdrv   vb_drv brdrv  erdrv vss  npn13G2  Nx=1                 ; 400 uA
+xrbrdrv  vb_drv brdrv  vss        rppd     w=0.5u  l=150u       ; 78 kohm, beta compensation
+xrerdrv  erdrv  vss    vss        rppd     w=1u    l=0.324u     ; 154 ohm, trimmed for 8.0 mA at tt
 xcbdrv   vb_drv vss               cap_cmim w=18u   l=18u        ; 0.5 pF, 11 ohm at 28 GHz behind 1 kohm
 
 .ends bias

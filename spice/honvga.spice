@@ -13,8 +13,8 @@ xls3  en3 en_h3 en_hb3 vdd_logic vdd vss                                        
 xls4  en4 en_h4 en_hb4 vdd_logic vdd vss                                           level_shifter
 
 * bias and power-down
-xbias iref vb_in vb_drv vl mirror vdd vss                                          bias
-xpd   bias_en_hb iref mirror vb_in vb_drv so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 vss  pd_switches
+xbias iref vb_in vb_drv vl mirror pgate vdd vss                                    bias
+xpd   bias_en_h bias_en_hb iref mirror pgate vb_in vb_drv so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 vdd vss  pd_switches
 
 * steering lines, one switch a segment
 xsw0  so0 sd0 en_h0 en_hb0 bias_en_h vdd vl vss  steering_switch cells=20

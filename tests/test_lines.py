@@ -39,10 +39,17 @@ def test_late_line_after_code_change():
 
 
 def test_worst_line_in_either_order():
-    first = settled_lines({"sd0": (3e-9, 0.006), "so1": (10.5e-9, -0.004)})
-    second = settled_lines({"sd0": (3e-9, 0.004), "so1": (10.5e-9, -0.006)})
+    first = settled_lines({"so1": (10.5e-9, -0.004), "sd1": (10.5e-9, 0.006)})
+    second = settled_lines({"so1": (10.5e-9, -0.006), "sd1": (10.5e-9, 0.004)})
     assert line_error_mv(TIME, first) == pytest.approx(6.0)
     assert line_error_mv(TIME, second) == pytest.approx(6.0)
+
+
+def test_release_counts_only_the_bias_rise():
+    # sd0 6 mV high 2 ns after the bias rise, so1 4 mV low 2 ns after its enable
+    vectors = settled_lines({"sd0": (3e-9, 0.006), "so1": (10.5e-9, -0.004)})
+    assert line_error_mv(TIME, vectors, release=True) == pytest.approx(6.0)
+    assert line_error_mv(TIME, vectors) == pytest.approx(4.0)
 
 
 def test_error_before_the_probe_time_is_not_counted():

@@ -76,6 +76,7 @@ def test_powerup_figures(tmp_path):
     assert figures["power_mw"] == pytest.approx(50.32, abs=0.01)
     assert figures["pd_current_ua"] == pytest.approx(3.0, abs=0.01)
     assert figures["line_error_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["line_release_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["reverse_vbe_max_v"] == pytest.approx(1.2, abs=0.01)
 
 
