@@ -51,7 +51,29 @@ Two commands do all the set-up on a fresh machine and run the work:
 CI runs `.ci/run`, which installs what it uses, runs both and prints the open
 items.
 
-## 3 Layout of the repository
+## 3 Benches
+
+Each row's figure comes from one ngspice testbench in `bench/`, run by
+`signoff` at the corners that the row names. The AC benches hold the
+sequencer's outputs at DC, and the transient benches run the whole circuit
+with the sequencer's RTL in ngspice's d_cosim behind kit buffers at
+transistor level. Their CPU times are recorded in `doc/run_times.rst`.
+
+| bench | circuit | figures |
+|---|---|---|
+| `sparam` | VGA, driver, bias and switches, AC, five codes in one run | `s21_db`, `step_min_db`, `step_max_db`, `phase_spread_deg`, `s11_db`, `peak_ghz`, `vce_min_v`, `vbc_max_v` |
+| `stability` | the same, forward and reverse drive, 0.1 to 100 GHz | `mu_min` |
+| `compression` | the same, 28 GHz tone in eleven steps at maximum gain | `op1db_dbm` |
+| `powerup` | whole circuit through power-down and back | `settle_ns`, `gain_db`, `power_mw`, `pd_current_ua`, `line_error_mv`, `line_release_mv`, `reverse_vbe_max_v` |
+| `codes` | whole circuit through the five codes | `step_error_db`, `line_error_mv` |
+| `level_shifter` | one level shifter behind a kit buffer | `ls_rise_ps`, `ls_fall_ps`, `ls_static_ua` |
+
+The block benches `vga_stage`, `driver_stage`, `cell` and `sequencer_tran`
+serve the design and no row uses them. `make cell` runs the one-cell bench,
+and `make crossed` runs the level shifter with slow NMOS and fast PMOS, a
+crossing that no locked corner holds.
+
+## 4 Layout of the repository
 
 | folder | contents |
 |---|---|
