@@ -75,7 +75,7 @@ that now covers it.
    * - m2
      - The level shifter is never run with 1.08 V logic against 2.1 V.
      - minor
-     - A crossed-corner run of the level shifter, see section 2.
+     - A crossed-corner run of the level shifter, see section 3.
      - ``level_shifter`` at ss_cold with vdd 2.1 V (a row of the project's
        own configuration) and ``make crossed``.
    * - m3

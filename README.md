@@ -27,12 +27,51 @@ shifters and hv MOS switches.
 
 ## 1 Results
 
-The table below gives every row of the specification with the figure of
-RESULTS_RUN. Every figure comes from the schematic with estimated wire loads,
-because the steering array is not drawn yet. Rows marked open stand in
-`signoff/pending`.
+The table below gives every row of the specification with its worst figure
+over the corners (and over 20 mismatch samples where the row has them) from
+`signoff run signoff/honvga.toml` in the CI run of 2026-12-20 (`.ci/run` on a
+clean clone). Every figure comes from the schematic with estimated wire
+loads, because the steering array is not drawn yet, so no row is signed off
+on the extracted array that the specification asks for. Rows marked open
+stand in `signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | worst figure | corner | status |
+|---|---|---|---|---|
+| S21 at 28 GHz, maximum gain | at least 10 dB | 14.67 dB | ss_hot | met, schematic |
+| smallest gain step, 26.5 to 29.5 GHz | at least 1.65 dB | 1.863 dB | tt, sample 13 | met, schematic |
+| largest gain step, 26.5 to 29.5 GHz | at most 2.35 dB | 2.306 dB | tt, sample 16 | met, schematic |
+| insertion-phase spread at 28 GHz | at most 6 deg | 1.05 deg | tt, sample 12 | met, schematic |
+| differential S11, every code | at most -8 dB | -15.59 dB | ss_hot | met, schematic |
+| output 1 dB compression, maximum gain | at least 0 dBm | 4.70 dBm | ff_hot | met, schematic |
+| settling after power-down is released | at most 50 ns | 32.75 ns | ss_hot | met, schematic |
+| supply power, maximum gain | at most 60 mW | 50.9 mW | tt | met, schematic |
+| whole-circuit gain after power-up | at least 10 dB | 14.01 dB | ss_hot | met, schematic |
+| whole-circuit step error through the five codes | at most 0.35 dB | 0.193 dB | tt | met, schematic |
+| differential mu, 0.1 to 100 GHz | at least 1 | 1.015 | ff_cold | met, schematic |
+| model against transistors, gain at 28 GHz | at most 0.3 dB | none | | open, no model yet |
+| sequencer self-checking bench | 0 failures | none | | open, not built |
+| sequencer reset test in Icarus | 0 unknown outputs | none | | open, not built |
+| sequencer setup slack | at least 0 ns | none | | open, no flow yet |
+| sequencer hold slack | at least 0 ns | none | | open, no flow yet |
+| sequencer routing violations | 0 | none | | open, no flow yet |
+| power-down current at 85 C (stretch) | at most 5 uA | 9.41 uA | ss_hot | missed, schematic |
+| model EVM at 6 dB back-off (stretch) | at most -30 dB | none | | open, no model yet |
+
+The project's own rows and goals bound the figures of the design review.
+
+| row | bound | worst figure | corner | status |
+|---|---|---|---|---|
+| level shifter delay, 1.08 V logic against 2.1 V, rising | at most 2000 ps | 1355 ps | ss_cold, vdd 2.1 V | met |
+| level shifter delay, 1.08 V logic against 2.1 V, falling | at most 2000 ps | 843 ps | ss_cold, vdd 2.1 V | met |
+| smallest Vce outside the array | at least 0.5 V | 0.583 V | ss_hot | met |
+| largest forward Vbc outside the array | at most 0.3 V | 0.232 V | ss_hot | met |
+| steering line 2 ns after a switch, power-up | at most 10 mV | 7.87 mV | ss_hot | met |
+| steering line 2 ns after a switch, code changes | at most 10 mV | 0.28 mV | tt | met |
+| reverse Vbe of the array at power-down entry | at most 1 V | 0.022 V | ff_hot | met |
+
+The planted fault (`tests/faults/swapped_segment_cells.patch`, two segments'
+cell counts swapped in the array generator) is caught by the row
+gain_step_min.
 
 ## 2 Sign-off
 
@@ -85,3 +124,12 @@ crossing that no locked corner holds.
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | tests of the measurement code, test inputs and planted faults |
 | `doc/` | design review record, design notes and run times |
+
+## 5 Tools
+
+The benches need ngspice 45 with Icarus Verilog's d_cosim library, Yosys
+with read_slang, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and
+the OpenROAD flow scripts' ihp-sg13g2 platform under `$FLOW_HOME` (for the
+standard-cell Liberty), and the `signoff` command. The measurement code uses
+numpy, scipy, scikit-rf, matplotlib and pytest at the versions in
+`requirements.txt`, installed by `make venv`.
