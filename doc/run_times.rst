@@ -60,7 +60,8 @@ the rest of the chip (see the design notes, section 1.6).
 2. CI
 =====
 
-The same CI run took 2689 s (45 minutes) of wall time against the 30 minute
-aim. The overrun comes from the powerup runs at five corners and the codes
+CI took 2689 s (45 minutes) in that run and 2502 s (42 minutes) in the
+final run of the same day, whose figures were the same, against the
+30 minute aim. The overrun comes from the powerup runs at five corners and the codes
 run at tt, each 25 to 33 minutes long on one core, of which the codes run
 started only when a worker came free after about 12 minutes.
