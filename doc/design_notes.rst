@@ -137,3 +137,14 @@ so the signal never sees it. The bench prints this case as
 ``line_release_mv`` beside ``line_error_mv``, which counts the enable edges
 that switch a line between its two levels. No change was made to the
 circuit.
+
+1.13 Code windows straddling the code changes
+---------------------------------------------
+
+The first ``codes`` run at tt gave a step error of 0.65 dB. Its gain windows
+ended just before each seg edge, but the sequencer takes about 23.5 ns from a
+seg edge to the lines (two synchronising flip-flops, two agreeing samples and
+the output register), so each window caught the previous code or a change,
+and the first caught the gain overshoot after the unmute. Each window now
+ends 0.5 ns before the enable edge that starts the next code, and seg changes
+every 15 ns. The CI run of 2026-12-20 gave 0.193 dB.
