@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -95,7 +97,6 @@ def read_show(path):
 
 def run_folder():
     """The folder of the bench's run, from SIGNOFF_DIR."""
-    import os
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or not Path(folder).is_dir():
         raise MeasureError("SIGNOFF_DIR names no folder")
@@ -104,7 +105,6 @@ def run_folder():
 
 def post_main(bench, figures):
     """Print the figures of a bench's run folder, or exit non-zero with the reason."""
-    import sys
     try:
         report(figures(run_folder()))
     except MeasureError as error:
