@@ -19,7 +19,7 @@ xinput  in_p in_n cp_in cn_in vb_in 0 vga_input
 vicp    cp cp_in 0
 vicn    cn cn_in 0
 xarray  cp cn op on so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 vdd 0 steering_array
-xload   op on vdd vga_load
+xload   op on vdd 0 vga_load
 
 * ---------------------------------------------------------------- lines
 * Codes 0 to 4 route segments 0 to 4-code to the output.

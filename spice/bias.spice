@@ -45,4 +45,11 @@ xrbrdrv  vb_drv brdrv  vss        rppd     w=0.5u  l=150u       ; 78 kohm, beta 
 xrerdrv  erdrv  vss    vss        rppd     w=1u    l=0.324u     ; 154 ohm, trimmed for 8.0 mA at tt
 xcbdrv   vb_drv vss               cap_cmim w=18u   l=18u        ; 0.5 pF, 11 ohm at 28 GHz behind 1 kohm
 
+* ------------------------------ estimated wire loads
+* vb_in and vb_drv carry theirs at the stages that they feed.
+xw_iref   iref   vss cparasitic c=10f                            ; 100 um on Metal2 from the block's edge
+xw_mirror mirror vss cparasitic c=6f                             ; 60 um across the three mirror outputs
+xw_pgate  pgate  vss cparasitic c=5f                             ; 50 um across the PMOS mirror
+xw_vl     vl     vss cparasitic c=20f                            ; 200 um on Metal2 along the five switches
+
 .ends bias

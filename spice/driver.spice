@@ -22,4 +22,15 @@ xl_n     vdd    out_n           inductor_q10 l=780p      ; tunes the output node
 * ------------------------------ cascode base decoupling
 xcdec    vdd    vss             cap_cmim w=52u   l=52u     ; 4 pF
 
+* ------------------------------ estimated wire loads
+xw_base_p  base_p vss cparasitic c=1.5f                    ; 15 um, MIM to base and bias resistor
+xw_base_n  base_n vss cparasitic c=1.5f
+xw_emit_p  emit_p vss cparasitic c=1f                      ; 10 um to the ballast
+xw_emit_n  emit_n vss cparasitic c=1f
+xw_col_p   col_p  vss cparasitic c=1f                      ; 10 um between the stacked devices
+xw_col_n   col_n  vss cparasitic c=1f
+xw_out_p   out_p  vss cparasitic c=4f                      ; 40 um on TopMetal2, cascode to the block's edge
+xw_out_n   out_n  vss cparasitic c=4f
+xw_vb_drv  vb_drv vss cparasitic c=25f                     ; 250 um on Metal2 from the bias block
+
 .ends driver

@@ -5,7 +5,7 @@
 
 * sequencer and level shifters
 xseq  clk rst_n pd seg0 seg1 seg2 seg3 bias_en en0 en1 en2 en3 en4 vdd_logic vss  sequencer
-xlsb  bias_en bias_en_h bias_en_hb vdd_logic vdd vss                               level_shifter
+xlsb  bias_en bias_en_h bias_en_hb vdd_logic vdd vss                               level_shifter route=30f
 xls0  en0 en_h0 en_hb0 vdd_logic vdd vss                                           level_shifter
 xls1  en1 en_h1 en_hb1 vdd_logic vdd vss                                           level_shifter
 xls2  en2 en_h2 en_hb2 vdd_logic vdd vss                                           level_shifter

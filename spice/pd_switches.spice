@@ -24,4 +24,9 @@ xnsd2    sd2    bias_en_hb vss vss sg13_hv_nmos w=3.5u l=0.45u as=1.33p ad=1.33p
 xnsd3    sd3    bias_en_hb vss vss sg13_hv_nmos w=4u l=0.45u as=1.52p ad=1.52p ps=8.8u pd=8.8u
 xnsd4    sd4    bias_en_hb vss vss sg13_hv_nmos w=5u l=0.45u as=1.9p ad=1.9p ps=10.8u pd=10.8u
 
+* ------------------------------ estimated wire loads
+* The clamps sit beside the nodes they hold, so their gate lines run the
+* length of the block.
+xw_en_hb  bias_en_hb vss cparasitic c=30f                  ; 300 um on Metal2 past every clamp
+
 .ends pd_switches

@@ -1,7 +1,11 @@
 * ----------------------------------------------------------------------------
 * vga_load.spice             Tuned load of the VGA outputs
 * ----------------------------------------------------------------------------
-.subckt vga_load op on vdd
+.subckt vga_load op on vdd vss
 xlp op vdd inductor_q10 l=84p   ; resonates about 385 fF on op at 28 GHz
 xln on vdd inductor_q10 l=84p
+
+* estimated wire loads
+xw_op op vss cparasitic c=6f     ; 60 um on TopMetal2, array spine to the tank and the driver
+xw_on on vss cparasitic c=6f
 .ends vga_load
