@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff array cell crossed clean
+.PHONY: all venv test signoff array cell stability-wide sparam-samples crossed clean
 
 all: sequencer array
 
@@ -41,6 +41,14 @@ signoff: venv all
 # one steering cell switched on and off, outside the sign-off rows
 cell: venv
 	$(SIGNOFF) sim signoff/honvga.toml cell --corner tt
+
+# records outside CI: stability to 500 GHz at the corner of least margin,
+# and 300 mismatch samples of the five codes at tt
+stability-wide: venv all
+	$(SIGNOFF) sim signoff/honvga.toml stability --corner ff_cold --at fstop=500e9 --out build/records/stability_wide
+
+sparam-samples: venv all
+	$(SIGNOFF) sim signoff/honvga.toml sparam --corner tt --samples 300 --out build/records/sparam_samples
 
 # level shifter at slow NMOS and fast PMOS, a crossing that no locked corner holds
 crossed:

@@ -6,6 +6,10 @@ Honvga stability: differential mu factor of the five codes
 
 * 50 ohm a side at both ports, AC-coupled at the output (its DC is vdd)
 .param fwd=1
+
+* top of the sweep, raised for the wide sweep outside sign-off
+.param fstop=100e9
+.csparam fstop={fstop}
 vsp sp 0 dc 0 ac {0.5*fwd}
 vsn sn 0 dc 0 ac {-0.5*fwd}
 rsp sp in_p 50
@@ -27,7 +31,7 @@ foreach code 0 1 2 3 4
     alterparam code=$code
     alterparam fwd=$fwd
     reset
-    ac dec 40 0.1e9 100e9
+    ac dec 40 0.1e9 $&fstop
     wrdata stability_code{$code}_fwd{$fwd}.txt v(sp) v(sn) v(in_p) v(in_n) v(op_blk) v(on_blk) v(out_p) v(out_n)
   end
 end
