@@ -148,3 +148,130 @@ the output register), so each window caught the previous code or a change,
 and the first caught the gain overshoot after the unmute. Each window now
 ends 0.5 ns before the enable edge that starts the next code, and seg changes
 every 15 ns. The CI run of 2026-12-20 gave 0.193 dB.
+
+2. Floorplan and estimated wire loads
+=====================================
+
+The steering array is the only drawn block. Every other block is simulated
+as its schematic with estimated wire loads (``cparasitic``), sized from the
+floorplan below and commented with their lengths in ``spice/``. Signals flow
+from left to right across the array's centre spine, and the controls come up
+from below.
+
+.. code-block:: text
+
+                  vdd strap on TopMetal2
+     +-----------+      +----------------------+      +-----------+
+   rf_in -> vga_input -cp,cn-> steering array -op,on-> vga_load -> driver -> rf_out
+     +-----------+ 40 um  (drawn, centre spine) 60 um  +----+------+ 40 um
+                           |  so, sd lines
+          +----------------+----------------+
+          | steering switches x5, pd clamps |  bias (mirrors, vl)
+          +---------------------------------+
+          | level shifters x6    sequencer (vdd_logic)
+          +---------------------------------+
+
+The wire loads take 0.1 fF/um for the RF routes on the top metals and for
+the bias and control routes on Metal2, which includes the fringe to the
+neighbouring tracks. The table lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - route
+     - length (um)
+     - load (fF)
+   * - rf_in_p, rf_in_n (``vga_input``)
+     - block edge to the coupling MIM
+     - 30
+     - 3
+   * - cp, cn (``vga_input``)
+     - input pair to the array's spine
+     - 40
+     - 4
+   * - vb_in (``vga_input``)
+     - bias block to both terminations
+     - 200
+     - 20
+   * - op, on (``vga_load``)
+     - array spine to the tank and the driver
+     - 60
+     - 6
+   * - out_p, out_n (``driver``)
+     - cascode collector to the block edge
+     - 40
+     - 4
+   * - vb_drv (``driver``)
+     - bias block to both base resistors
+     - 250
+     - 25
+   * - iref, mirror, pgate, vl (``bias``)
+     - pin and mirror routes, vl along the five switches
+     - 100, 60, 50, 200
+     - 10, 6, 5, 20
+   * - bias_en_hb (``pd_switches``)
+     - past every clamp
+     - 300
+     - 30
+   * - level shifter input and outputs
+     - from the sequencer, to one switch (bias_en_h to all five)
+     - 100, 60 (300)
+     - 10, 6 (30)
+
+Internal nodes of the input pair and the driver (bases, emitters, the
+cascode's middle node) carry 1 to 2 fF for 10 to 20 um.
+
+3. Step excess above the cell ratio
+===================================
+
+The largest step at tt is 2.195 dB in ``sparam`` on the schematic, 0.05 dB
+above the 2.144 dB ratio of 32 to 25 cells, and every step is larger than its
+cell ratio, by 0.02 to 0.16 dB at 28 GHz. The excess is largest at the
+tank's peak and grows with the number of conducting cells. It comes from the
+voltage on op, which reaches the common emitter node cp through the reverse
+transfer of the conducting output devices (about 0.05 fF of effective
+coupling each). The share that returns to op scales with the conducting
+cells, so the loop gain grows as the square of the cell count and the upper
+codes gain slightly more than their share. Trials on the tt netlist of
+``sparam`` (one run each, outside sign-off) showed it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - excess of the four steps at 28 GHz (dB)
+     - largest step in band (dB)
+     - S21 at 28 GHz (dB)
+   * - as designed
+     - 0.164, 0.088, 0.048, 0.020
+     - 2.195
+     - 19.94
+   * - line decoupling four times larger
+     - 0.164, 0.088, 0.048, 0.020
+     - 2.195
+     - 19.94
+   * - 20 ohm from op and on to vdd
+     - 0.028, 0.018, 0.014, 0.010
+     - 2.159
+     - 4.36
+   * - 2.7 fF from op to cp and on to cn
+     - 0.216, 0.129, 0.082, 0.043
+     - 2.227
+     - 20.08
+   * - 2.7 fF from on to cp and op to cn
+     - 0.115, 0.048, 0.012, -0.008
+     - 2.184
+     - 19.60
+   * - 5 fF from on to cp and op to cn
+     - 0.069, 0.010, -0.022, -0.032
+     - 2.179
+     - 19.28
+
+A cross-coupled capacitance neutralises the excess at 28 GHz, but the
+largest step sits at 26.5 GHz, where the excess (0.03 to 0.06 dB on every
+step) has another phase and barely moves, and the neutralisation costs 0.3 to
+0.7 dB of S21 and up to 0.6 deg of phase spread. It was not adopted. What the
+circuit allows is to keep the layout from adding to it: an uneven coupling
+of op to cp acts exactly like the same-side trial above, so the array's
+layout couples each output equally to cp and cn.
