@@ -4,9 +4,10 @@
 # ----------------------------------------------------------------------------
 """Write spice/steering_array.spice, the 50-cell steering array.
 
-The cells are placed in netlist order, which the layout follows. Every
-segment is spread from the array's edges to its centre, so a linear or
-quadratic gradient moves every segment alike.
+The cells are placed in netlist order, folded into five rows of ten that
+the layout draws, so positions i and 49 - i sit point-symmetric about the
+block's centre. Every segment is spread from the block's edges to its
+centre, so a linear or quadratic gradient moves every segment alike.
 """
 
 import argparse
@@ -15,13 +16,7 @@ import sys
 
 SEGMENT_CELLS = (20, 5, 7, 8, 10)
 SIDES = (("p", "cp", "op"), ("n", "cn", "on"))
-
-# Estimated wire loads, fF. The cells sit at a 16 um pitch in one 400 um row.
-# op, on, cp and cn run its length on top metal (about 0.1 fF/um, plus taps)
-# and every line runs it too on Metal2 (about 0.15 fF/um), because each
-# segment's cells are spread across the whole row.
-WIRE_SIGNAL_FF = 50
-WIRE_LINE_FF = 60
+COLUMNS = 10
 
 
 def cell_order(segment_cells=SEGMENT_CELLS):
@@ -57,6 +52,16 @@ def cell_order(segment_cells=SEGMENT_CELLS):
     return order
 
 
+def fold(position, total=50, columns=COLUMNS):
+    """Return the column and row of a position, rows drawn boustrophedon."""
+    if position >= total // 2:
+        column, row = fold(total - 1 - position, total, columns)
+        return columns - 1 - column, total // columns - 1 - row
+    row = position // columns
+    column = position % columns if row % 2 == 0 else columns - 1 - position % columns
+    return column, row
+
+
 def centroid(order, segment):
     positions = [i for i, k in enumerate(order) if k == segment]
     return sum(positions) / len(positions)
@@ -88,6 +93,11 @@ def netlist(order):
             f"     {spread(order, segment) ** 0.5:5.2f}"
         )
     lines.append(f"* array centre {middle:.2f}")
+    grid = {fold(position, len(order)): segment for position, segment in enumerate(order)}
+    rows = len(order) // COLUMNS
+    lines.append("* rows as drawn, top row first:")
+    for row in reversed(range(rows)):
+        lines.append("*   " + "".join(str(grid[(column, row)]) for column in range(COLUMNS)))
 
     lines += ["", "* " + "-" * 30 + " cells"]
     for position, segment in enumerate(order):
@@ -98,17 +108,6 @@ def netlist(order):
             lines.append(f"xout_{tag:5s}   {collector:3s} {so:3s} {emitter:3s} vss npn13G2 Nx=1")
             lines.append(f"xdump_{tag:5s}  vdd {sd:3s} {emitter:3s} vss npn13G2 Nx=1")
             lines.append(f"xdummy_{tag:5s} {collector:3s} {sd:3s} {sd:3s} vss npn13G2 Nx=1")
-
-    lines += [
-        "",
-        "* " + "-" * 30 + " estimated wire loads",
-        "* Signals run the 400 um row on top metal, lines on Metal2.",
-    ]
-    for node in ("cp", "cn", "op", "on"):
-        lines.append(f"xwire_{node:4s} {node:4s} vss cparasitic c={WIRE_SIGNAL_FF}f")
-    for segment in range(len(SEGMENT_CELLS)):
-        for line in (f"so{segment}", f"sd{segment}"):
-            lines.append(f"xwire_{line:4s} {line:4s} vss cparasitic c={WIRE_LINE_FF}f")
 
     lines += ["", ".ends steering_array", ""]
     return "\n".join(lines)
