@@ -149,6 +149,58 @@ and the first caught the gain overshoot after the unmute. Each window now
 ends 0.5 ns before the enable edge that starts the next code, and seg changes
 every 15 ns. The CI run of 2026-12-20 gave 0.193 dB.
 
+1.14 Metal2 spacing of the drawn lines
+--------------------------------------
+
+The first DRC run of the drawn array found 88 violations of M2.e and 30 of
+M1.b. Metal2 tracks of 0.24 um at a 0.45 um pitch broke the wider spacing
+that long parallel lines need, and via pads that stood out of the tracks
+left Metal1 notches. The lines are now 0.2 um tracks at a 0.44 um pitch with
+no pad beyond its track, and DRC is clean.
+
+1.15 Coupling between the emitter trunks
+----------------------------------------
+
+The first extraction gave 92 fF between cp and cn, because their Metal4
+trunks ran side by side. They now run over the output and dump emitter rows,
+6 um apart, which leaves 31 fF. A Metal4 vdd strap beside the cn trunk added
+47 fF to cn, so vdd now runs as a 1 um Metal1 rail above the dump collectors
+of each row and reaches Metal4 only at the two side straps.
+
+1.16 Uneven coupling of the outputs to cp
+-----------------------------------------
+
+C(op,cp) - C(on,cp) was 9.4 fF in the first extraction, most of it the kit
+cell's own coupling of collector to emitter. Each collector's via stack now
+sits midway between the emitters, and where the other output's trunk is the
+upper one it drops a Metal3 finger beside the emitter strap of the column.
+A first version with fingers in every column overcompensated by about
+-10 fF and added 30 to 40 fF to op. With one side's fingers in each half and
+the finger top set at 8.9 um, the imbalance is 0.05 fF on cp and 0.16 fF on
+cn (``signoff run signoff/steering_array.toml``).
+
+1.17 Array bench loads pushed the devices toward saturation
+-----------------------------------------------------------
+
+The first ``array`` bench tied op and on to vdd through the tank's 148 ohm
+resonant resistance at DC. The 4 mA a side dropped 0.6 V there, the output
+devices neared saturation, and the step error read 0.40 dB even on the
+schematic. A 10 nH choke now holds the collectors at vdd and the 148 ohm acts
+through a 15 pF MIM, which gives 0.147 dB at tt.
+
+1.18 Tank detuned by the extracted array
+----------------------------------------
+
+With the extracted array in place of the estimated 50 fF a node, the
+whole-circuit gain peak fell from 27.7 to 24.5 GHz and S21 at 28 GHz from
+19.9 to 11.8 dB at tt, and one mismatch sample reached 9.05 dB with an early
+cut of the layout (``sparam``). The extracted wiring on op and on is about
+141 fF against the 60 fF of the layout budget, see section 4. The VGA load
+was retuned from 84 pH to 62 pH, which puts the peak at 28.5 GHz at tt and
+27.3 GHz at ss_hot, with S21 of 17.4 dB and 13.6 dB (``signoff sim
+signoff/honvga.toml sparam --samples 0`` at the five corners, commit
+6c66f89).
+
 2. Floorplan and estimated wire loads
 =====================================
 
@@ -275,3 +327,50 @@ step) has another phase and barely moves, and the neutralisation costs 0.3 to
 circuit allows is to keep the layout from adding to it: an uneven coupling
 of op to cp acts exactly like the same-side trial above, so the array's
 layout couples each output equally to cp and cn.
+
+4. Drawn steering array
+=======================
+
+The layout script ``layout/steering_array.py`` places the kit's npn13G2 cell
+300 times in five rows of ten cells, with the p and n devices of each cell
+side by side and mirrored about a vertical centre spine. The generator's
+order is folded into the rows so that positions i and 49 - i sit
+point-symmetric about the block's centre, and its placement comment shows
+the rows as drawn. One ring of 74 unconnected npn13G2 cells surrounds the
+block. The figures below come from ``signoff run
+signoff/steering_array.toml`` on commit 6c66f89.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - figure
+   * - block, with the dummy ring
+     - 149.40 x 126.87 um (18954 um2)
+   * - longest trunk from the spine to a cell
+     - 71.7 um (op and on), 68.1 um (cp and cn)
+   * - extracted wiring of op, on, cp, cn
+     - 141.3, 143.4, 190.7, 182.3 fF
+   * - C(op,cp) - C(on,cp), C(on,cn) - C(op,cn)
+     - 0.05 fF, 0.16 fF
+   * - largest line wiring a cell of its segment
+     - 24.3 fF (sd1)
+   * - DRC, LVS
+     - no violation, 300 devices and 16 ports matched
+
+The layout budget of 60 fF on op, on, cp and cn is missed by a factor of two
+to three, and its four goals stand in ``signoff/pending``. Extracted on its
+own, the kit cell puts 0.14 fF from collector to emitter, 0.14 fF from base
+to emitter and 0.35 fF from emitter to substrate on its emitter, and 0.12 fF
+from collector to substrate on its collector, so the 100 emitters of cp
+carry about 64 fF before any wire is drawn, more than the budget. Each
+140 um row trunk adds about 7 fF, and the balancing fingers of section 1.16
+add more on op and on. The layout was drawn three times against the budget
+(trunks side by side, trunks over the emitter rows with a Metal4 vdd strap,
+and the present Metal1 vdd rails with balancing fingers), and each kept the
+coupling balance within 2 fF. The cost of the extra capacitance was taken
+in the load's tuning (section 1.18).
+
+The extracted netlist keeps the 74 ring dummies. Without them one ``array``
+run took 5.0 s against 5.6 s, an 11% saving, so no netlist of the project's
+own is used.
