@@ -365,11 +365,12 @@ to emitter and 0.35 fF from emitter to substrate on its emitter, and 0.12 fF
 from collector to substrate on its collector, so the 100 emitters of cp
 carry about 64 fF before any wire is drawn, more than the budget. Each
 140 um row trunk adds about 7 fF, and the balancing fingers of section 1.16
-add more on op and on. The layout was drawn three times against the budget
-(trunks side by side, trunks over the emitter rows with a Metal4 vdd strap,
-and the present Metal1 vdd rails with balancing fingers), and each kept the
-coupling balance within 2 fF. The cost of the extra capacitance was taken
-in the load's tuning (section 1.18).
+add more on op and on. The trunks went through three arrangements (side by
+side, over the emitter rows with a Metal4 vdd strap, and over the emitter
+rows with Metal1 vdd rails and balancing fingers, sections 1.15 and 1.16),
+which took the coupling between the nets down, but none came near the
+budget, because the cells' own share already exceeds it on cp. The cost of
+the extra capacitance was taken in the load's tuning (section 1.18).
 
 The extracted netlist keeps the 74 ring dummies. Without them one ``array``
 run took 5.0 s against 5.6 s, an 11% saving, so no netlist of the project's
