@@ -5,18 +5,28 @@ Honvga codes: transient gain steps through the five codes
 .include chip.inc
 
 * Gear's damping at 14 points a period took 4 dB off a small tone, so the
-* tone benches integrate by the trapezoidal rule.
-.options method=trap
+* tone benches integrate by the trapezoidal rule. At trtol=1 the truncation
+* error holds the step to the tone while it runs and frees it elsewhere. KLU
+* is set here and not for the whole project, because it breaks .noise.
+.options method=trap trtol=1 klu
 
 * reset released at 2 ns, powered up, seg[3:0] 1111 0111 0011 0001 0000
-* with a change every 15 ns from 45 ns on
+* with a change every 10 ns from 45 ns on
+* Two clock cycles a code is the fastest that the sequencer accepts, because
+* it takes seg only after two equal synchronised samples. The lines follow
+* each seg edge by 22 to 23.5 ns, with the phase of the clock.
 vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd_logic})
-vpd  pd_src  0 0
 vs3  seg3_src 0 pwl(0 {vdd_logic} 45n {vdd_logic} 45.05n 0)
-vs2  seg2_src 0 pwl(0 {vdd_logic} 60n {vdd_logic} 60.05n 0)
-vs1  seg1_src 0 pwl(0 {vdd_logic} 75n {vdd_logic} 75.05n 0)
-vs0  seg0_src 0 pwl(0 {vdd_logic} 90n {vdd_logic} 90.05n 0)
-.param tone_ns=38
+vs2  seg2_src 0 pwl(0 {vdd_logic} 55n {vdd_logic} 55.05n 0)
+vs1  seg1_src 0 pwl(0 {vdd_logic} 65n {vdd_logic} 65.05n 0)
+vs0  seg0_src 0 pwl(0 {vdd_logic} 75n {vdd_logic} 75.05n 0)
+
+* tone from 62 ns, 2 ns ahead of the first gain window, because the load
+* takes about 0.3 ns to ring up
+* The corner of vpd at 62 ns is a breakpoint, so the step starts short with
+* the tone.
+vpd  pd_src  0 pwl(0 0 62n 0)
+.param tone_ns=62
 
 .control
 set wr_singlescale
@@ -27,12 +37,12 @@ save v(sp) v(sn) v(rf_out_p) v(rf_out_n) v(vdd)
 + v(xdut.so0) v(xdut.so1) v(xdut.so2) v(xdut.so3) v(xdut.so4)
 + v(xdut.sd0) v(xdut.sd1) v(xdut.sd2) v(xdut.sd3) v(xdut.sd4)
 + v(xdut.vl)
-tran 2p 120n 0 2.5p
+tran 10p 108n 0 1n
 wrdata codes.txt v(sp) v(sn) v(rf_out_p) v(rf_out_n) v(vdd)
 + v(seg0) v(seg1) v(seg2) v(seg3)
 + v(xdut.bias_en_h) v(xdut.en_h0) v(xdut.en_h1) v(xdut.en_h2) v(xdut.en_h3) v(xdut.en_h4)
 + v(xdut.so0) v(xdut.so1) v(xdut.so2) v(xdut.so3) v(xdut.so4)
 + v(xdut.sd0) v(xdut.sd1) v(xdut.sd2) v(xdut.sd3) v(xdut.sd4)
 + v(xdut.vl)
-rusage totcputime
+rusage time tranpoints
 .endc

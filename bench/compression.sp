@@ -5,8 +5,10 @@ Honvga compression: 28 GHz tone stepped in amplitude at maximum gain
 .include core.inc
 
 * Gear's damping at 14 points a period took 4 dB off a small tone, so the
-* tone benches integrate by the trapezoidal rule.
-.options method=trap
+* tone benches integrate by the trapezoidal rule. At trtol=1 the truncation
+* error holds the step to the tone. KLU is set here and not for the whole
+* project, because it breaks .noise.
+.options method=trap trtol=1 klu
 
 * differential source EMF amp (V peak) into 2 x 50 ohm
 .param amp=0.01
@@ -24,16 +26,34 @@ set wr_singlescale
 set wr_vecnames
 save v(sp) v(sn) v(out_p) v(out_n)
 
-* available input power from -35 to -3 dBm
-foreach level 0 1 2 3 4 5 6 7 8 9 10
+* available input power -35 dBm, then -19 dBm up in 2 dB steps
+* The sweep stops once the peak gain is 2 dB under the first level's, because
+* the levels beyond cost the most and add nothing. Each level is read from
+* 1.1 to 1.6 ns, while the driver's base still settles through 1 kohm and
+* 1 pF. At -11 dBm and tt the gain read there is 0.074 dB above its value
+* from 7.5 to 8 ns of a level held for 8 ns. Compression rises by only
+* 0.17 dB a dB of drive near the 1 dB point, so op1db_dbm reads about 0.3 dB
+* high.
+let small = 0
+foreach level 0 1 2 3 4 5 6 7 8 9
   let pin = -35
   if $level > 0
-    let pin = -23 + 2*$level
+    let pin = -21 + 2*$level
   end
   let volts = sqrt(8*100*1e-3*10^(pin/10))
   alterparam amp=$&volts
   reset
-  tran 1p 1.6n 0 2.5p
+  tran 10p 1.6n 0 100p
   wrdata compression_level{$level}.txt v(sp) v(sn) v(out_p) v(out_n)
+  let late = time ge 1.1n
+  let gain = vecmax(abs(v(out_p) - v(out_n)) * late) / vecmax(abs(v(sp) - v(sn)) * late)
+  let gain_db = db(gain)
+  if $level = 0
+    let small = gain_db
+  end
+  if gain_db < small - 2
+    break
+  end
 end
+rusage time tranpoints
 .endc

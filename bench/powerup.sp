@@ -5,17 +5,25 @@ Honvga powerup: power-down entry, power-down current and settling
 .include chip.inc
 
 * Gear's damping at 14 points a period took 4 dB off a small tone, so the
-* tone benches integrate by the trapezoidal rule.
-.options method=trap
+* tone benches integrate by the trapezoidal rule. At trtol=1 the truncation
+* error holds the step to the tone while it runs and frees it elsewhere. KLU
+* is set here and not for the whole project, because it breaks .noise.
+.options method=trap trtol=1 klu
 
-* reset released at 2 ns, power-down from 38 to 72 ns, maximum gain
+* reset released at 2 ns, power-down from 38 to 437 ns, maximum gain
+* The supply current still falls by a few percent in 10 ns at 170 ns after
+* the clamps act, and the step is long while no tone runs, so power-down is
+* held for about 400 ns. pd falls 1 ns after a rising clock edge, as it did
+* in the first circuit's runs, because the phase moves settle_ns by up to a
+* clock period. The corner of vpd at 433 ns is a breakpoint, so the step
+* starts short with the tone.
 vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd_logic})
-vpd  pd_src  0 pwl(0 0 38n 0 38.05n {vdd_logic} 72n {vdd_logic} 72.05n 0)
+vpd  pd_src  0 pwl(0 0 38n 0 38.05n {vdd_logic} 433n {vdd_logic} 437n {vdd_logic} 437.05n 0)
 vs0  seg0_src 0 {vdd_logic}
 vs1  seg1_src 0 {vdd_logic}
 vs2  seg2_src 0 {vdd_logic}
 vs3  seg3_src 0 {vdd_logic}
-.param tone_ns=69
+.param tone_ns=433
 
 .control
 set wr_singlescale
@@ -26,12 +34,12 @@ save v(sp) v(sn) v(rf_out_p) v(rf_out_n) v(pd) v(vdd) v(vdd_src) v(logic_src)
 + v(xdut.so0) v(xdut.so1) v(xdut.so2) v(xdut.so3) v(xdut.so4)
 + v(xdut.sd0) v(xdut.sd1) v(xdut.sd2) v(xdut.sd3) v(xdut.sd4)
 + v(xdut.vl) v(xdut.xvga.cp) v(xdut.xvga.cn)
-tran 2p 135n 0 2.5p
+tran 10p 489n 0 1n
 wrdata powerup.txt v(sp) v(sn) v(rf_out_p) v(rf_out_n) v(pd) v(vdd) v(vdd_src) v(logic_src)
 + i(vvdd) i(vvdd_logic) i(vref)
 + v(xdut.bias_en_h) v(xdut.en_h0) v(xdut.en_h1) v(xdut.en_h2) v(xdut.en_h3) v(xdut.en_h4)
 + v(xdut.so0) v(xdut.so1) v(xdut.so2) v(xdut.so3) v(xdut.so4)
 + v(xdut.sd0) v(xdut.sd1) v(xdut.sd2) v(xdut.sd3) v(xdut.sd4)
 + v(xdut.vl) v(xdut.xvga.cp) v(xdut.xvga.cn)
-rusage totcputime
+rusage time tranpoints
 .endc

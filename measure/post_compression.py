@@ -3,10 +3,9 @@
 # ----------------------------------------------------------------------------
 
 from .compression import dbm, output_p1db_dbm
-from .table import post_main, read_table
+from .table import MeasureError, post_main, read_table
 from .tone import tone_phasor
 
-LEVELS = 11
 TONE = 28e9
 WINDOW = (1.1e-9, 1.6e-9)
 COLUMNS = ["time", "v(sp)", "v(sn)", "v(out_p)", "v(out_n)"]
@@ -21,8 +20,25 @@ def level_powers(table):
     return dbm(abs(source) / 2, 100.0), dbm(abs(output), 100.0)
 
 
+def level_files(folder):
+    """compression_level0.txt on, up to the first number missing.
+
+    The bench stops its sweep once the gain has fallen far enough, so the
+    count varies. A gap fails here, and a sweep that stops short of
+    compression fails in output_p1db_dbm.
+    """
+    files = []
+    while (folder / f"compression_level{len(files)}.txt").exists():
+        files.append(folder / f"compression_level{len(files)}.txt")
+    if not files:
+        raise MeasureError("no compression level was written")
+    if len(list(folder.glob("compression_level*.txt"))) != len(files):
+        raise MeasureError(f"compression_level{len(files)}.txt is missing from the sweep")
+    return files
+
+
 def figures(folder):
-    powers = [level_powers(read_table(folder / f"compression_level{level}.txt", COLUMNS)) for level in range(LEVELS)]
+    powers = [level_powers(read_table(path, COLUMNS)) for path in level_files(folder)]
     pin, pout = zip(*powers)
     return {"op1db_dbm": output_p1db_dbm(pin, pout)}
 

@@ -5,14 +5,15 @@
 import numpy as np
 
 from .lines import SEGMENTS, line_error_mv, reverse_vbe_max
-from .table import post_main, read_table
+from .table import MeasureError, post_main, read_table
 from .tone import average, crossing, envelope_db, settle_time
 
 TONE = 28e9
 WINDOW = 0.5e-9
 FINAL = 10e-9
 TOLERANCE_DB = 0.5
-PD_SETTLE = 10e-9
+PD_FLAT = 80e-9
+PD_FLATNESS = 0.1
 
 SIGNALS = {"time": "time", "sp": "v(sp)", "sn": "v(sn)", "out_p": "v(rf_out_p)", "out_n": "v(rf_out_n)", "pd": "v(pd)",
            "vdd": "v(vdd)", "vdd_src": "v(vdd_src)", "logic_src": "v(logic_src)",
@@ -26,6 +27,31 @@ def read_run(path, signals=SIGNALS):
     return {name: table[column].real for name, column in signals.items()}
 
 
+def tone_start(time, source):
+    """First time the source tone exceeds a hundredth of its peak."""
+    loud = np.nonzero(np.abs(source) > 0.01 * np.max(np.abs(source)))[0]
+    if len(loud) == 0:
+        raise MeasureError("the source tone never starts")
+    return float(time[loud[0]])
+
+
+def settled_current(time, current, bias_off, end):
+    """Mean current over the last PD_FLAT of power-down before end, which must be flat.
+
+    The halves of the window may differ by PD_FLATNESS of the larger one at
+    most, because a current still decaying from the clamps' action is not
+    the power-down current.
+    """
+    start = end - PD_FLAT
+    if start <= bias_off:
+        raise MeasureError("power-down is too short for a settled current window")
+    middle = start + PD_FLAT / 2
+    first, second = average(time, current, start, middle), average(time, current, middle, end)
+    if abs(first - second) > PD_FLATNESS * max(abs(first), abs(second)):
+        raise MeasureError(f"the power-down current is not flat: {first:.4g} A then {second:.4g} A")
+    return (first + second) / 2
+
+
 def powerup_figures(run):
     time = run["time"]
     half_logic = float(np.median(run["logic_src"])) / 2
@@ -33,8 +59,8 @@ def powerup_figures(run):
     pd_fall = crossing(time, run["pd"], half_logic, after=pd_rise, rising=False)
     bias_off = crossing(time, run["bias_en_h"], float(np.median(run["vdd"])) / 2, after=pd_rise, rising=False)
 
-    # power-down: supply current once the clamps have acted, iref apart
-    pd_current = -average(time, run["i_vdd"], bias_off + PD_SETTLE, pd_fall)
+    # power-down: settled supply current before the tone starts, iref apart
+    pd_current = settled_current(time, -run["i_vdd"], bias_off, min(pd_fall, tone_start(time, run["sp"] - run["sn"])))
 
     # settling after release, gain against the final windows
     centres, gains = envelope_db(time, run["out_p"] - run["out_n"], run["sp"] - run["sn"], TONE, pd_fall, time[-1], WINDOW)

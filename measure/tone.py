@@ -25,13 +25,19 @@ def tone_phasor(time, signal, frequency, start, stop, points_per_period=32):
 
 def envelope_db(time, output, source, frequency, start, stop, window):
     """Gain 20 log10(2 |output| / |source|) in consecutive windows, with their centres."""
+    time = np.asarray(time)
     edges = np.arange(start, stop - window * (1 - 1e-9), window)
     if len(edges) == 0:
         raise MeasureError("no whole window fits in the span")
     gains = []
     for edge in edges:
-        out = tone_phasor(time, output, frequency, edge, edge + window)
-        into = tone_phasor(time, source, frequency, edge, edge + window)
+        # A window that ends on the last sample can land past it by rounding,
+        # so an overshoot of a millionth of a window is clipped to the run.
+        end = edge + window
+        if time[-1] < end <= time[-1] + window * 1e-6:
+            end = time[-1]
+        out = tone_phasor(time, output, frequency, edge, end)
+        into = tone_phasor(time, source, frequency, edge, end)
         if abs(into) == 0:
             raise MeasureError("the source tone is zero")
         gains.append(20 * np.log10(2 * abs(out) / abs(into)))

@@ -45,21 +45,31 @@ def tone_columns(time, gain, columns):
     columns["v(rf_out_n)"] = VDD - gain * EMF / 4 * carrier
 
 
-def powerup_run(folder, late_line_mv=3.0):
-    time = np.arange(0, 150e-9 + STEP / 2, STEP)
+def powerup_run(folder, late_line_mv=3.0, decay=3e-9, pd_fall=160.05e-9, tone_lead=3e-9):
+    """Power-down from 40 ns to pd_fall, bias back 12 ns and gain 27 ns after
+    it, the tone from tone_lead before pd_fall."""
+    release = pd_fall - 80.05e-9
+    time = np.arange(0, 150e-9 + release + STEP / 2, STEP)
     columns = {"time": time}
-    gain = np.clip((time - 107e-9) / 5e-9, 0, 1) * 10.0
+    gain = np.clip((time - 107e-9 - release) / 5e-9, 0, 1) * 10.0
     tone_columns(time, gain, columns)
-    columns["v(pd)"] = edges(time, [(40e-9, 80.05e-9)], LOGIC)
+    tone = time >= pd_fall - tone_lead
+    columns["v(sp)"], columns["v(sn)"] = columns["v(sp)"] * tone, columns["v(sn)"] * tone
+    columns["v(pd)"] = edges(time, [(40e-9, pd_fall)], LOGIC)
     for name, value in (("v(vdd)", VDD), ("v(vdd_src)", VDD), ("v(logic_src)", LOGIC)):
         columns[name] = np.full_like(time, value)
-    bias = edges(time, [(12e-9, 55e-9), (92e-9, 1)], VDD)
-    columns["i(vvdd)"] = np.where(bias > 0, -0.025, -3e-6)
+    bias = edges(time, [(12e-9, 55e-9), (92e-9 + release, 1)], VDD)
+    # 3 uA of leakage under a decay from 30 uA as the clamps act at 55 ns
+    leak = 3e-6 + 30e-6 * np.exp(-np.clip(time - 55e-9, 0, None) / decay)
+    # the tone's feedthrough, which the window must leave out
+    leak = leak + np.where(tone, 2e-6, 0.0)
+    columns["i(vvdd)"] = np.where(bias > 0, -0.025, -leak)
     columns["i(vvdd_logic)"] = np.full_like(time, -1e-4)
     columns["i(vref)"] = np.full_like(time, -1e-4)
-    enable = edges(time, [(27e-9, 50e-9), (107e-9, 1)], VDD)
+    enable = edges(time, [(27e-9, 50e-9), (107e-9 + release, 1)], VDD)
     lines_for(time, bias, [enable] * 5, columns)
-    columns["v(xdut.so1)"] = columns["v(xdut.so1)"] - np.where((time > 108e-9) & (time < 110e-9), late_line_mv / 1e3, 0)
+    glitch = (time > 108e-9 + release) & (time < 110e-9 + release)
+    columns["v(xdut.so1)"] = columns["v(xdut.so1)"] - np.where(glitch, late_line_mv / 1e3, 0)
     # the emitter node falls half a nanosecond after the lines
     emitter = np.where((time < 55.5e-9) & (bias > 0) | (time >= 55e-9) & (time < 55.5e-9), 1.2, 0.0)
     columns["v(xdut.xvga.cp)"], columns["v(xdut.xvga.cn)"] = emitter, emitter
@@ -71,13 +81,40 @@ def test_powerup_figures(tmp_path):
     code, figures = run_post("measure.post_powerup", tmp_path)
     assert code == 0
     assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
-    # within 0.5 dB from 111.7 ns, pd fell through 0.6 V at 80.025 ns, 0.5 ns windows
+    # within 0.5 dB from 191.7 ns, pd fell through 0.6 V at 160.025 ns, 0.5 ns windows
     assert figures["settle_ns"] == pytest.approx(31.7, abs=0.6)
     assert figures["power_mw"] == pytest.approx(50.32, abs=0.01)
     assert figures["pd_current_ua"] == pytest.approx(3.0, abs=0.01)
     assert figures["line_error_mv"] == pytest.approx(3.0, abs=0.01)
     assert figures["line_release_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["reverse_vbe_max_v"] == pytest.approx(1.2, abs=0.01)
+
+
+@pytest.mark.parametrize("decay", [3e-9, 0.3e-9])
+def test_pd_current_is_the_settled_leakage(tmp_path, decay):
+    powerup_run(tmp_path, decay=decay)
+    code, figures = run_post("measure.post_powerup", tmp_path)
+    assert code == 0
+    assert figures["pd_current_ua"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_pd_current_window_ends_where_the_tone_starts(tmp_path):
+    powerup_run(tmp_path, pd_fall=200.05e-9, tone_lead=30e-9)
+    code, figures = run_post("measure.post_powerup", tmp_path)
+    assert code == 0
+    assert figures["pd_current_ua"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_pd_current_still_decaying_fails(tmp_path):
+    powerup_run(tmp_path, decay=20e-9)
+    code, figures = run_post("measure.post_powerup", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_pd_current_after_short_power_down_fails(tmp_path):
+    powerup_run(tmp_path, pd_fall=90.05e-9)
+    code, figures = run_post("measure.post_powerup", tmp_path)
+    assert code != 0 and not figures
 
 
 def test_powerup_missing_column_fails(tmp_path):
@@ -92,12 +129,16 @@ GAINS_DB = [20.0, 18.06, 16.12, 13.98, 12.04]
 SEG_EDGES = [45e-9, 73e-9, 101e-9, 129e-9]
 
 
-def codes_run(folder):
+def codes_run(folder, spikes=(0, 0, 0, 0)):
+    """Each code's gain from 15 ns after its seg edge, a spike in dB over the
+    higher code from 14.2 to 15 ns where asked, below the lower where negative."""
     time = np.arange(0, 157e-9 + STEP / 2, STEP)
     columns = {"time": time}
     level = np.full_like(time, GAINS_DB[0])
-    for edge, gain in zip(SEG_EDGES, GAINS_DB[1:]):
+    for edge, old, gain, spike in zip(SEG_EDGES, GAINS_DB, GAINS_DB[1:], spikes):
         level[time >= edge + 15e-9] = gain
+        if spike:
+            level[(time >= edge + 14.2e-9) & (time < edge + 15e-9)] = old + spike if spike > 0 else gain + spike
     tone_columns(time, 10 ** (level / 20), columns)
     columns["v(vdd)"] = np.full_like(time, VDD)
     for bit, edge in zip((3, 2, 1, 0), SEG_EDGES):
@@ -117,7 +158,17 @@ def test_codes_figures(tmp_path):
     assert figures["step_min_db"] == pytest.approx(1.94, abs=0.005)
     assert figures["step_max_db"] == pytest.approx(2.14, abs=0.005)
     assert figures["gain_max_db"] == pytest.approx(20.0, abs=0.005)
+    assert figures["spike_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["line_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("spikes, expected", [((0, 0.7, -1.2, 0), 1.2), ((0, -0.7, 0, 1.2), 1.2), ((1.0, 0, 0, 0), 1.0)])
+def test_codes_spike_is_the_worst_excursion(tmp_path, spikes, expected):
+    codes_run(tmp_path, spikes)
+    code, figures = run_post("measure.post_codes", tmp_path)
+    assert code == 0
+    assert figures["spike_db"] == pytest.approx(expected, abs=0.02)
+    assert figures["step_error_db"] == pytest.approx(0.14, abs=0.005)
 
 
 def test_codes_without_seg_edges_fails(tmp_path):

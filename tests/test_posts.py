@@ -111,10 +111,11 @@ def test_stability_garbled_fails(tmp_path):
     assert code != 0
 
 
-def compression_run(folder, gain=2.0, clip=0.3):
+def compression_run(folder, gain=2.0, clip=0.3, levels=10):
+    """The bench's levels, -35 dBm then -19 dBm up in 2 dB steps, through a tanh limiter."""
     time = np.linspace(0, 1.6e-9, 6401)
-    for level in range(11):
-        pin = -35 if level == 0 else -23 + 2 * level
+    for level in range(levels):
+        pin = -35 if level == 0 else -21 + 2 * level
         emf = np.sqrt(8 * 100 * 1e-3 * 10 ** (pin / 10))
         source = emf * np.cos(2 * np.pi * 28e9 * time)
         output = clip * np.tanh(gain / 2 * source / clip)
@@ -134,6 +135,29 @@ def test_compression_of_a_tanh(tmp_path):
     knee = fine[np.argmax(ratio <= ratio[0] - 1)]
     expected = 10 * np.log10((np.interp(knee, fine, fundamental) ** 2) / 200 / 1e-3)
     assert figures["op1db_dbm"] == pytest.approx(expected, abs=0.15)
+
+
+def test_compression_of_a_stopped_sweep(tmp_path):
+    compression_run(tmp_path, levels=10)
+    _, full = run_post("measure.post_compression", tmp_path)
+    for level in (8, 9):
+        (tmp_path / f"compression_level{level}.txt").unlink()
+    code, figures = run_post("measure.post_compression", tmp_path)
+    assert code == 0
+    assert figures["op1db_dbm"] == pytest.approx(full["op1db_dbm"], abs=1e-9)
+
+
+def test_compression_with_a_gap_fails(tmp_path):
+    compression_run(tmp_path)
+    (tmp_path / "compression_level4.txt").unlink()
+    code, figures = run_post("measure.post_compression", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_compression_stopped_before_the_knee_fails(tmp_path):
+    compression_run(tmp_path, levels=3)
+    code, figures = run_post("measure.post_compression", tmp_path)
+    assert code != 0 and not figures
 
 
 def test_compression_without_knee_fails(tmp_path):

@@ -62,3 +62,19 @@ def test_average_of_a_ramp():
     time = np.array([0.0, 1.0, 4.0])
     assert average(time, time * 2, 0.0, 4.0) == pytest.approx(4.0)
     assert average(time, time * 2, 1.0, 3.0) == pytest.approx(4.0)
+
+
+def test_envelope_window_ending_on_the_last_sample():
+    # from 90 ns in 2.5 ns windows, the last edge lands past 100 ns by rounding
+    time = np.linspace(90e-9, 100e-9, 20001)
+    source = sine(time, 1.0, 0)
+    centres, gains = envelope_db(time, 2 * sine(time, 1.0, 10), source, TONE, 90e-9, time[-1], 2.5e-9)
+    assert len(centres) == 4
+    assert gains == pytest.approx(np.full(4, 20 * np.log10(4)), abs=1e-3)
+
+
+def test_envelope_past_the_run_fails():
+    time = np.linspace(90e-9, 100e-9, 20001)
+    source = sine(time, 1.0, 0)
+    with pytest.raises(MeasureError):
+        envelope_db(time, source, source, TONE, 90.1e-9, 100.1e-9, 2.5e-9)
