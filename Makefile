@@ -10,9 +10,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff array cell stability-wide sparam-samples crossed clean
+.PHONY: all venv test signoff array layout layout-png cell stability-wide sparam-samples crossed clean
 
-all: sequencer array
+all: sequencer array layout
 
 # ---------------------------------------------------------------- set-up
 venv: $(VENV)/.installed
@@ -30,6 +30,14 @@ array: venv
 	mkdir -p build
 	$(PYTHON) scripts/gen_steering_array.py --output build/steering_array.check.spice
 	diff -q spice/steering_array.spice build/steering_array.check.spice
+
+# drawn steering array, from the generator's cell counts and order
+layout:
+	klayout -zz -r layout/steering_array.py
+
+# picture of the drawn array for the documents
+layout-png: layout
+	klayout -zz -r layout/steering_array_png.py
 
 # ---------------------------------------------------------------- tests and sign-off
 test: venv
@@ -50,12 +58,24 @@ stability-wide: venv all
 sparam-samples: venv all
 	$(SIGNOFF) sim signoff/honvga.toml sparam --corner tt --samples 300 --out build/records/sparam_samples
 
-# level shifter at slow NMOS and fast PMOS, a crossing that no locked corner holds
-crossed:
-	mkdir -p build/crossed
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/crossed/
-	cd build/crossed && PDK=ihp-sg13g2 ngspice -b ../../bench/crossed/level_shifter_sf.sp > level_shifter_sf.log
-	grep -E '^ls_[a-z_]+ += ' build/crossed/level_shifter_sf.log
+# each block's shortest bench at the crossed corners, outside CI
+# The level shifter runs at both ends of temp and vdd at every crossing. The
+# sequencer holds no HBT or resistor, so of the HBT and passive crossings it
+# runs the one of each MOS process with the heavier wire loads. cell and
+# vga_stage hold no MOS and skip sf and fs. A failed or timed-out run fails
+# the target once every group has run.
+CROSSED_SIM       := $(SIGNOFF) sim bench/crossed/crossed.toml --samples 0 -j 2
+CROSSED_ALL       := mos_slow_hbt_fast_hot,mos_fast_hbt_slow_hot,sf_hot,fs_hot,ss_cold_2v1,ff_hot_1v9,slow_rc_fast_hot,fast_rc_slow_hot
+CROSSED_SEQUENCER := mos_slow_hbt_fast_hot,fast_rc_slow_hot,sf_hot,fs_hot,ss_cold_2v1,ff_hot_1v9
+CROSSED_BIPOLAR   := mos_slow_hbt_fast_hot,mos_fast_hbt_slow_hot,ss_cold_2v1,ff_hot_1v9,slow_rc_fast_hot,fast_rc_slow_hot
+
+crossed: venv sequencer layout
+	@status=0; \
+	$(CROSSED_SIM) cell vga_stage --corner $(CROSSED_BIPOLAR) --out build/crossed/bipolar || status=1; \
+	$(CROSSED_SIM) level_shifter --corner $(CROSSED_ALL) --at temp=-40,85 --at vdd=1.9,2.1 --out build/crossed/level_shifter || status=1; \
+	$(CROSSED_SIM) driver_stage sparam --corner $(CROSSED_ALL) --out build/crossed/analog || status=1; \
+	$(CROSSED_SIM) sequencer_tran --corner $(CROSSED_SEQUENCER) --out build/crossed/sequencer_tran || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
