@@ -4,6 +4,11 @@ Honvga stability: differential mu factor of the five codes
 * ----------------------------------------------------------------------------
 .include core.inc
 
+* The collector dummies of an idle segment sit at zero bias, and at -40 C
+* with the highest supply their junction conductance underflows, so the
+* operating point of code 4 did not converge without a floor.
+.options gmin=1e-10
+
 * 50 ohm a side at both ports, AC-coupled at the output (its DC is vdd)
 .param fwd=1
 
