@@ -10,9 +10,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff array layout layout-png cell stability-wide sparam-samples crossed clean
+.PHONY: all venv test signoff array layout extract layout-png cell stability-wide sparam-samples crossed clean
 
-all: sequencer array layout
+all: sequencer array layout extract
 
 # ---------------------------------------------------------------- set-up
 venv: $(VENV)/.installed
@@ -34,6 +34,11 @@ array: venv
 # drawn steering array, from the generator's cell counts and order
 layout:
 	klayout -zz -r layout/steering_array.py
+
+# extracted array for the benches, without the dummy ring that LVS drops
+extract: layout
+	$(SIGNOFF) extract signoff/steering_array.toml steering_array -D active_netlist=
+	python3 scripts/strip_ring_dummies.py build/extracted/steering_array.spice build/extracted/steering_array_active.spice
 
 # picture of the drawn array for the documents
 layout-png: layout

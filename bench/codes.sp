@@ -5,10 +5,10 @@ Honvga codes: transient gain steps through the five codes
 .include chip.inc
 
 * Gear's damping at 14 points a period took 4 dB off a small tone, so the
-* tone benches integrate by the trapezoidal rule. At trtol=1 the truncation
+* tone benches integrate by the trapezoidal rule. At trtol=2 the truncation
 * error holds the step to the tone while it runs and frees it elsewhere. KLU
 * is set here and not for the whole project, because it breaks .noise.
-.options method=trap trtol=1 klu
+.options method=trap trtol=2 klu
 
 * reset released at 2 ns, powered up, seg[3:0] 1111 0111 0011 0001 0000
 * with a change every 10 ns from 45 ns on

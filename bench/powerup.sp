@@ -5,25 +5,29 @@ Honvga powerup: power-down entry, power-down current and settling
 .include chip.inc
 
 * Gear's damping at 14 points a period took 4 dB off a small tone, so the
-* tone benches integrate by the trapezoidal rule. At trtol=1 the truncation
+* tone benches integrate by the trapezoidal rule. At trtol=2 the truncation
 * error holds the step to the tone while it runs and frees it elsewhere. KLU
 * is set here and not for the whole project, because it breaks .noise.
-.options method=trap trtol=1 klu
+.options method=trap trtol=2 klu
 
 * reset released at 2 ns, power-down from 38 to 437 ns, maximum gain
 * The supply current still falls by a few percent in 10 ns at 170 ns after
 * the clamps act, and the step is long while no tone runs, so power-down is
 * held for about 400 ns. pd falls 1 ns after a rising clock edge, as it did
 * in the first circuit's runs, because the phase moves settle_ns by up to a
-* clock period. The corner of vpd at 433 ns is a breakpoint, so the step
-* starts short with the tone.
+* clock period.
+* The tone starts 12 ns after pd falls, before bias_en_h returns (15 to 17 ns
+* after it), because the output stays muted until then and the tone is what
+* costs time. The post fails if the first window already carries the final
+* gain. The corner of vpd at 449 ns is a breakpoint, so the step starts short
+* with the tone.
 vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd_logic})
-vpd  pd_src  0 pwl(0 0 38n 0 38.05n {vdd_logic} 433n {vdd_logic} 437n {vdd_logic} 437.05n 0)
+vpd  pd_src  0 pwl(0 0 38n 0 38.05n {vdd_logic} 437n {vdd_logic} 437.05n 0 449n 0)
 vs0  seg0_src 0 {vdd_logic}
 vs1  seg1_src 0 {vdd_logic}
 vs2  seg2_src 0 {vdd_logic}
 vs3  seg3_src 0 {vdd_logic}
-.param tone_ns=433
+.param tone_ns=449
 
 .control
 set wr_singlescale

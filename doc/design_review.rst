@@ -145,17 +145,17 @@ Each was worked as the table says.
        the locked corners.
      - serious
      - Sized for that case (see section 3).
-     - The row ``level_shifter_crossed`` of the project's configuration
-       (ss_cold with vdd 2.1 V) and ``make crossed`` (slow NMOS, fast PMOS).
+     - The rows ``level_shift_rise`` and ``level_shift_fall`` of the
+       project's configuration (ss_cold and ss_hot, vdd 1.9 and 2.1 V) and
+       ``make crossed`` (section 5).
    * - S2
      - No bench for the binding rows uses the extracted array, so the
        layout's wiring never reaches a row.
      - serious
-     - Not built yet. Once the array is drawn, ``sparam``, ``compression``
-       and ``powerup`` must instantiate its extracted netlist at every
-       corner, with its 300 devices kept as separate instances, and every
-       binding row is run again.
-     - Listed as open in ``signoff/pending``.
+     - The array is drawn, and ``signoff/honvga.toml`` gives it its layout
+       key, so every bench simulates its extraction with its 300 devices
+       kept as separate instances.
+     - Every binding row in the CI run (section 4).
 
 3. Results of the review benches
 ================================
@@ -187,10 +187,129 @@ estimate of 4.3 fF, so the bare array would already have met the phase row at
 tt, but the dummy keeps the margin at every corner.
 
 The level shifter was run in its hardest case outside the locked corners with
-``make crossed`` (slow NMOS and fast PMOS, hv and lv, HBT and passives at
+a plain ngspice deck (slow NMOS and fast PMOS, hv and lv, HBT and passives at
 their slow corner, -40 C, vdd 2.1 V, vdd_logic 1.08 V) on 2026-12-20. It
 switched both ways, rising in 1106 ps and falling in 691 ps, with 38 fA of
 static current. Within the locked corners its hardest case, ss_cold with vdd
 2.1 V, gave 1355 ps and 843 ps (``signoff sim signoff/honvga.toml
 level_shifter``). The latch still flips with 0.95 V of logic in the crossed
-case and fails at 0.85 V, where the hv NMOS reaches its threshold.
+case and fails at 0.85 V, where the hv NMOS reaches its threshold. That
+deck has since been replaced by the crossed configuration of section 5.
+
+5. Crossed corners
+==================
+
+The locked corners move every device type together. Each block's shortest
+bench was run once, outside CI, at the crossings that the specification's
+ranges allow (``make crossed``, the configuration
+``bench/crossed/crossed.toml``, which adds the corners below to the
+sign-off configuration). vdd_logic is 1.08 V at every crossing, the weakest
+drive of the level shifters and the slowest logic. The table defines the
+crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - MOS
+     - HBT
+     - res, cap
+     - temp (C)
+     - vdd (V)
+   * - mos_slow_hbt_fast_hot
+     - ss
+     - bcs
+     - wcs
+     - 85
+     - 1.9
+   * - mos_fast_hbt_slow_hot
+     - ff
+     - wcs
+     - bcs
+     - 85
+     - 2.1
+   * - sf_hot, fs_hot
+     - sf, fs
+     - wcs
+     - wcs
+     - 85
+     - 1.9
+   * - ss_cold_2v1
+     - ss
+     - wcs
+     - wcs
+     - -40
+     - 2.1
+   * - ff_hot_1v9
+     - ff
+     - bcs
+     - bcs
+     - 85
+     - 1.9
+   * - slow_rc_fast_hot
+     - ss
+     - wcs
+     - bcs
+     - 85
+     - 1.9
+   * - fast_rc_slow_hot
+     - ff
+     - bcs
+     - wcs
+     - 85
+     - 2.1
+
+85 C is the hardest end for the analog blocks, where gain, Vce and S11 are
+worst, and for the level shifter's delay. The level shifter ran at both ends
+of temperature and vdd at every crossing. The figures below come from the
+run of ``make crossed`` started at 00:10 on 2026-12-21 (commit 7d05b26 with
+the extracted array) and, for the one failure, from the runs after its mend.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - worst figure over the crossings
+     - where
+     - result
+   * - ``level_shifter``
+     - 1890.6 ps rising, 1038.1 ps falling
+     - MOS ss, 85 C, 1.9 V
+     - flips everywhere, within 2000 ps
+   * - ``sequencer_tran``
+     - unmute 30.15 ns after reset, 0 code errors
+     - mos_slow_hbt_fast_hot
+     - releases in order at every crossing run
+   * - ``driver_stage``
+     - 7.540 mA and 3.694 mA (-5.8 and -7.6%), Vce 0.509 V
+     - ff_hot_1v9, fast_rc_slow_hot
+     - currents within 15%, no saturation
+   * - ``cell``
+     - 0.030 fF on and off difference with the dummy
+     - mos_fast_hbt_slow_hot
+     - the dummy holds op's capacitance
+   * - ``vga_stage``
+     - steps 1.934 to 2.191 dB, phase spread 1.53 deg
+     - mos_fast_hbt_slow_hot, ff_hot_1v9
+     - within the limits
+   * - ``sparam``
+     - S21 13.15 dB, steps 1.937 to 2.215 dB, phase spread 1.48 deg,
+       S11 -14.12 dB
+     - slow_rc_fast_hot, sf_hot
+     - within the limits
+   * - ``sparam`` at ss_cold_2v1
+     - no figure at first, 17.00 dB after the mend
+     - ss_cold_2v1
+     - failed, mended, kept as a row
+
+``sparam`` stopped at ss_cold_2v1 because the operating point of code 4 did
+not converge. The collector dummies of segment 4, idle in that code, sit at
+zero bias (collector on op, base and emitter on sd4, both at vdd), and at
+-40 C with the highest supply their conductances underflow. The AC benches
+now set a gmin floor of 1e-10 S, which moved no ``sparam`` figure at tt in
+its fourth digit and gave S21 of 17.00 dB, steps of 1.940 to 2.214 dB, a
+phase spread of 0.56 deg and S11 of -15.00 dB at the crossing. The case is
+kept as the row ``s21_cold_high_supply`` of the project's configuration
+(ss_cold with vdd 2.1 V). The level shifter's slowest case, 85 C against
+1.9 V, is now held by the rows ``level_shift_rise`` and ``level_shift_fall``
+at ss_hot as well as ss_cold, each at 1.9 and 2.1 V.

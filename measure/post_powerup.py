@@ -60,12 +60,16 @@ def powerup_figures(run):
     bias_off = crossing(time, run["bias_en_h"], float(np.median(run["vdd"])) / 2, after=pd_rise, rising=False)
 
     # power-down: settled supply current before the tone starts, iref apart
-    pd_current = settled_current(time, -run["i_vdd"], bias_off, min(pd_fall, tone_start(time, run["sp"] - run["sn"])))
+    tone = tone_start(time, run["sp"] - run["sn"])
+    pd_current = settled_current(time, -run["i_vdd"], bias_off, min(pd_fall, tone))
 
     # settling after release, gain against the final windows
-    centres, gains = envelope_db(time, run["out_p"] - run["out_n"], run["sp"] - run["sn"], TONE, pd_fall, time[-1], WINDOW)
+    centres, gains = envelope_db(time, run["out_p"] - run["out_n"], run["sp"] - run["sn"], TONE,
+                                 max(pd_fall, tone), time[-1], WINDOW)
     final = float(np.mean(gains[centres > time[-1] - FINAL]))
     settle = settle_time(centres, gains, final, TOLERANCE_DB, pd_fall)
+    if settle <= centres[0] - pd_fall:
+        raise MeasureError("the gain is already settled when the tone starts, so the settling time is not measured")
 
     # both supplies and the reference, over the final windows
     start = time[-1] - FINAL

@@ -105,6 +105,19 @@ def test_pd_current_window_ends_where_the_tone_starts(tmp_path):
     assert figures["pd_current_ua"] == pytest.approx(3.0, abs=0.01)
 
 
+def test_settling_timed_with_a_tone_that_starts_after_release(tmp_path):
+    powerup_run(tmp_path, tone_lead=-10e-9)
+    code, figures = run_post("measure.post_powerup", tmp_path)
+    assert code == 0
+    assert figures["settle_ns"] == pytest.approx(31.7, abs=0.6)
+
+
+def test_tone_that_starts_after_the_gain_settled_fails(tmp_path):
+    powerup_run(tmp_path, tone_lead=-35e-9)
+    code, figures = run_post("measure.post_powerup", tmp_path)
+    assert code != 0 and not figures
+
+
 def test_pd_current_still_decaying_fails(tmp_path):
     powerup_run(tmp_path, decay=20e-9)
     code, figures = run_post("measure.post_powerup", tmp_path)
