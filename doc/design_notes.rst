@@ -328,6 +328,13 @@ circuit allows is to keep the layout from adding to it: an uneven coupling
 of op to cp acts exactly like the same-side trial above, so the array's
 layout couples each output equally to cp and cn.
 
+On the extracted array with the VGA load at 62 pH the largest step sits at
+28 GHz (2.206 dB at tt), where the cross-coupled capacitance would reduce it.
+It is still not fitted. The kit's MIM is valid from 7 to 75 um a side, about
+73 fF at the least, against the 2 to 5 fF needed, and a drawn coupling of
+that size would break the bound of 2 fF on C(op,cp) - C(on,cp) that holds
+the opposite coupling out.
+
 4. Drawn steering array
 =======================
 

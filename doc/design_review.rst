@@ -196,6 +196,132 @@ level_shifter``). The latch still flips with 0.95 V of logic in the crossed
 case and fails at 0.85 V, where the hv NMOS reaches its threshold. That
 deck has since been replaced by the crossed configuration of section 5.
 
+4. Third review
+===============
+
+The first whole circuit and revision 3 of the plan (the drawn array and the
+CPU budget) were reviewed for faults at limits and against the budgets. The
+table lists each finding, its fix and the test or run that covers it. The
+CI figures are those of the run named in ``doc/run_times.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or status
+     - covered by
+   * - F1
+     - pd_current was read 10 to 15 ns after the clamps acted, on a decay
+       of about 6 ns, so it measured the decay and not the leakage.
+     - minor
+     - Power-down is held for 400 ns, and the figure is the mean of the last
+       80 ns before release, whose two halves must agree within 10%.
+     - ``powerup`` at ss_hot and ff_hot (stretch row ``pd_current``), the
+       plot ``doc/pd_current_tt.png``, and the post's tests of a decaying
+       and a short window.
+   * - F2
+     - The benches took 232 CPU minutes.
+     - serious
+     - Free step (trtol 2, 1 ns maximum) with KLU in the transient decks,
+       the powerup tone from 12 ns after release, codes stepped every
+       10 ns, compression in 3 dB levels, and the extracted array simulated
+       without its dummy ring.
+     - CPU of every bench in ``doc/run_times.rst``, from the CI run.
+   * - F3
+     - compression reads each level 1.1 to 1.6 ns after the tone starts,
+       while the driver's base still settles.
+     - minor
+     - Recorded, not changed, because reading after 4 ns would double the
+       bench's CPU. At -11 dBm and tt the window reads the gain 0.074 dB
+       above its value at 7.5 to 8 ns of a level held for 8 ns, which puts
+       op1db_dbm about 0.3 dB high (5.08 dBm settled against 5.37 dBm).
+     - A long run at one level, ``signoff sim`` at tt on 2026-12-21; the
+       row ``op1db`` keeps a margin of more than 4 dB.
+   * - F4
+     - mu_min sat at the top of the 0.1 to 100 GHz sweep at ff_cold.
+     - minor
+     - The wide sweep runs to 500 GHz (``make stability-wide``). On the
+       extracted array at ff_cold (commit 6c66f89) mu_min was 1.0118 at
+       131.9 GHz for every code, 1.0126 below 100 GHz and 1.021 at
+       500 GHz.
+     - ``make stability-wide``, recorded here.
+   * - F5
+     - The gain jumps at every code change, by 1.66 dB at tt on the
+       extracted array.
+     - minor
+     - See the design notes, section 1.19.
+     - ``codes`` prints ``spike_db``, bounded by a goal of 0.5 dB.
+   * - F6
+     - envelope_db failed when the last window ended at the run's last
+       point.
+     - minor
+     - The last edge is clipped to the run.
+     - A test whose window ends exactly at the last sample.
+   * - L1
+     - Uneven coupling of op and on to cp changes the step with the code.
+     - serious
+     - The outputs are balanced by Metal3 fingers. C(op,cp) - C(on,cp) is
+       0.05 fF and C(on,cn) - C(op,cn) 0.16 fF.
+     - The array configuration prints both, bounded by goals of 2 fF.
+   * - L2
+     - A one-row array puts long trunks on op and detunes the load.
+     - serious
+     - A block of 149.4 x 126.9 um with a centre spine, the longest trunk
+       71.7 um. Its wiring is still 141 fF on op (section 4 of the design
+       notes), and the VGA load was retuned from 84 pH to 62 pH.
+     - ``s21`` and ``peak_ghz`` of ``sparam`` on the extracted array at
+       every corner.
+   * - L3
+     - The ring's dummies are simulated in every row.
+     - minor
+     - ``make extract`` writes the extraction less the 74 shorted ring
+       dummies, which still matches the schematic, and every row simulates
+       that netlist.
+     - The array configuration's LVS and extraction, and the CPU in
+       ``doc/run_times.rst``.
+   * - L4
+     - codes ran its tone for 68% of the run.
+     - minor
+     - The tone starts 2 ns before the first gain window, and seg changes
+       every 10 ns, the fastest that the sequencer accepts.
+     - CPU of ``codes`` in ``doc/run_times.rst``.
+   * - L5
+     - The planted fault rebuilt the netlist only, not the GDS.
+     - serious
+     - The fault's build runs the generator, ``make layout`` and
+       ``make extract``, because the layout script reads the generator's
+       cell counts and order.
+     - The fault ``swapped_segment_cells`` caught on the extracted array in
+       CI.
+   * - l1
+     - The CPU table did not add up and had no line for DRC, LVS and
+       extraction.
+     - minor
+     - Table corrected in revision 3.
+     - CPU recorded in ``doc/run_times.rst``.
+   * - l2
+     - KLU set in the sign-off options would break .noise.
+     - minor
+     - KLU is set in the transient decks only.
+     - ``signoff/honvga.toml`` sets no KLU.
+   * - l3
+     - The extraction renames devices, so the 20 fixed seeds become new
+       dies, and the largest step sits 0.05 dB above the cell ratio.
+     - minor
+     - 300 samples at tt on the extracted array (``make sparam-samples``,
+       commit 6c66f89): the largest step had a mean of 2.2085 dB and a
+       sigma of 0.0446 dB, and one sample of 300 reached 2.358 dB, above
+       the specification's 2.35 dB. The excess comes from the output
+       voltage fed back through the conducting output devices (design
+       notes, section 3). A cross-coupled capacitance would cancel it at
+       28 GHz, but the kit's smallest MIM is 73 fF and a drawn one would
+       break the 2 fF balance of L1, so it was not fitted.
+     - ``make sparam-samples``, recorded here and listed in
+       ``signoff/pending``.
+
 5. Crossed corners
 ==================
 
