@@ -93,24 +93,36 @@ items.
 ## 3 Benches
 
 Each row's figure comes from one ngspice testbench in `bench/`, run by
-`signoff` at the corners that the row names. The AC benches hold the
-sequencer's outputs at DC, and the transient benches run the whole circuit
-with the sequencer's RTL in ngspice's d_cosim behind kit buffers at
+`signoff` at the corners that the row names, with the steering array as its
+extraction (less the dummy ring that LVS drops, `make extract`) and every
+other block as its schematic with estimated wire loads. The AC benches hold
+the sequencer's outputs at DC, and the transient benches run the whole
+circuit with the sequencer's RTL in ngspice's d_cosim behind kit buffers at
 transistor level. Their CPU times are recorded in `doc/run_times.rst`.
 
 | bench | circuit | figures |
 |---|---|---|
 | `sparam` | VGA, driver, bias and switches, AC, five codes in one run | `s21_db`, `step_min_db`, `step_max_db`, `phase_spread_deg`, `s11_db`, `peak_ghz`, `vce_min_v`, `vbc_max_v` |
 | `stability` | the same, forward and reverse drive, 0.1 to 100 GHz | `mu_min` |
-| `compression` | the same, 28 GHz tone in eleven steps at maximum gain | `op1db_dbm` |
-| `powerup` | whole circuit through power-down and back | `settle_ns`, `gain_db`, `power_mw`, `pd_current_ua`, `line_error_mv`, `line_release_mv`, `reverse_vbe_max_v` |
-| `codes` | whole circuit through the five codes | `step_error_db`, `line_error_mv` |
+| `compression` | the same, 28 GHz tone in 3 dB steps at maximum gain | `op1db_dbm` |
+| `powerup` | whole circuit through 400 ns of power-down and back | `settle_ns`, `gain_db`, `power_mw`, `pd_current_ua`, `line_error_mv`, `line_release_mv`, `reverse_vbe_max_v` |
+| `codes` | whole circuit through the five codes, a change every 10 ns | `step_error_db`, `spike_db`, `line_error_mv` |
 | `level_shifter` | one level shifter behind a kit buffer | `ls_rise_ps`, `ls_fall_ps`, `ls_static_ua` |
+| `array` (array configuration) | the extracted array alone, five codes, 26.5 to 29.5 GHz | `step_error_db` |
+| `caps` (array configuration) | capacitances of the extracted array | `wiring_op_ff` and the other nets, `cp_imbalance_ff`, `cn_imbalance_ff`, `line_ff_per_cell_max` |
 
 The block benches `vga_stage`, `driver_stage`, `cell` and `sequencer_tran`
-serve the design and no row uses them. `make cell` runs the one-cell bench,
-and `make crossed` runs the level shifter with slow NMOS and fast PMOS, a
-crossing that no locked corner holds.
+serve the design and no row uses them. The make targets below run records
+that CI does not.
+
+| target | what it runs |
+|---|---|
+| `make layout`, `make extract` | the array's GDS, and its extraction less the dummy ring |
+| `make layout-png` | the picture of the layout in `doc/` |
+| `make cell` | the one-cell bench |
+| `make crossed` | every block's shortest bench at the crossed corners of `bench/crossed/crossed.toml` |
+| `make stability-wide` | stability to 500 GHz at ff_cold |
+| `make sparam-samples` | 300 mismatch samples of `sparam` at tt |
 
 ## 4 Layout of the repository
 
@@ -120,8 +132,9 @@ crossing that no locked corner holds.
 | `rtl/` | the sequencer and the make fragment that builds its kit-cell netlist |
 | `bench/` | ngspice testbenches, one a figure group |
 | `measure/` | measurement code that the benches' post scripts run |
-| `scripts/` | the generators of the steering array and the sequencer netlist |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `layout/` | the steering array's layout script and its picture script |
+| `scripts/` | the generators of the steering array and the sequencer netlist, the dummy-ring filter and the power-down plot |
+| `signoff/` | the two sign-off configurations, the locked limits and the open items |
 | `tests/` | tests of the measurement code, test inputs and planted faults |
 | `doc/` | design review record, design notes and run times |
 
@@ -130,6 +143,7 @@ crossing that no locked corner holds.
 The benches need ngspice 45 with Icarus Verilog's d_cosim library, Yosys
 with read_slang, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and
 the OpenROAD flow scripts' ihp-sg13g2 platform under `$FLOW_HOME` (for the
-standard-cell Liberty), and the `signoff` command. The measurement code uses
+standard-cell Liberty), KLayout for the layout, Magic and Netgen for
+`signoff extract`, and the `signoff` command. The measurement code uses
 numpy, scipy, scikit-rf, matplotlib and pytest at the versions in
 `requirements.txt`, installed by `make venv`.
