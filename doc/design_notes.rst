@@ -201,6 +201,71 @@ was retuned from 84 pH to 62 pH, which puts the peak at 28.5 GHz at tt and
 signoff/honvga.toml sparam --samples 0`` at the five corners, commit
 6c66f89).
 
+1.19 Gain spike at every code change
+------------------------------------
+
+Every code change made the gain jump for about half a nanosecond, by
+1.66 dB at tt on the extracted array (``codes`` prints it as ``spike_db``).
+The level shifter's rising output lags its falling one by about 0.6 ns, so
+for about 0.5 ns all four pass devices of the switched segment were off, and
+the gate edge kicked the floating so line to 2.062 V. The segment's output
+devices then took the whole array's current. Three mends were tried in
+block trials of one segment under the tone and in the whole circuit:
+
+- pull-downs delayed alone, which made it worse (2.06 dB to 2.18 dB);
+- each pull-up turned off late and slowly by a weak gate PMOS, which cut
+  the spike to 0.17 dB but left the so lines 40.8 mV from vl 2 ns after a
+  mute at ss_hot, against the bound of 10 mV;
+- a half-size dummy PMOS on each line driven by the opposite gate, which
+  took the kick only from 62 to 58 mV, because the cause is the gap and not
+  charge injection.
+
+The switch now interlocks its gates. Each pull-up's NAND takes the gate of
+its own line's pull-down in place of the enable, so a pull-up lets go only
+after its pull-down has turned on, and bias_en_h still releases all four at
+once in power-down. No device size changed. ``codes`` at tt gave 0.093 dB,
+and ``powerup`` gave line errors of 0.73 mV at tt and 9.27 mV at ss_hot, the
+latter from segment 0 at mute, one NAND delay later than before.
+
+1.20 Codes tone started too late
+--------------------------------
+
+With seg stepped every 10 ns, the lines followed each seg edge by 22 ns
+rather than the 23.5 ns of section 1.13, so the first gain window began as
+the tone started. The load takes about 0.3 ns to ring up, so the first gain
+read 0.28 dB low and the smallest step 1.81 dB (``codes`` at tt). The tone
+now starts 2 ns ahead of the first window.
+
+1.21 Tone feedthrough in the power-down current
+-----------------------------------------------
+
+The powerup tone started 3 ns before pd fell, inside the power-down current
+window, and its feedthrough added about 1 uA of ripple to the supply
+current. The window now ends where the tone starts, and the tone itself
+starts 12 ns after pd falls.
+
+1.22 Long tail of the power-down current
+----------------------------------------
+
+The analog supply current at tt was 46 nA 100 ns after the clamps acted and
+16 nA at 360 ns, against about 2 nA for the circuit held in reset, and it
+falls roughly as t^-0.6 at ss_hot (``powerup``). Power-down is held for
+400 ns, and the figure is taken from its last 80 ns, whose halves must agree
+within 10%. At ss_hot they differed by 8%, so the figure is an upper bound
+of the leakage.
+
+1.23 Operating point at slow, cold and the highest supply
+---------------------------------------------------------
+
+``sparam`` gave no figure at ss_cold with vdd 2.1 V (``make crossed``),
+because the operating point of code 4 did not converge. The collector
+dummies of the idle segment 4 sit at zero bias, with collector, base and
+emitter all near vdd, and at -40 C their conductances underflow. Without
+the dummy ring the run still failed, and more iterations did not help. A
+gmin floor of 1e-10 S in the AC benches converges it and moved no ``sparam``
+figure at tt in its fourth digit. The case is kept as the row
+``s21_cold_high_supply``.
+
 2. Floorplan and estimated wire loads
 =====================================
 
