@@ -52,12 +52,19 @@ def settled_current(time, current, bias_off, end):
     return (first + second) / 2
 
 
-def powerup_figures(run):
+def power_down_edges(run):
+    """Rise and fall of pd and the fall of bias_en_h, in s."""
     time = run["time"]
     half_logic = float(np.median(run["logic_src"])) / 2
     pd_rise = crossing(time, run["pd"], half_logic, rising=True)
     pd_fall = crossing(time, run["pd"], half_logic, after=pd_rise, rising=False)
     bias_off = crossing(time, run["bias_en_h"], float(np.median(run["vdd"])) / 2, after=pd_rise, rising=False)
+    return pd_rise, pd_fall, bias_off
+
+
+def powerup_figures(run):
+    time = run["time"]
+    pd_rise, pd_fall, bias_off = power_down_edges(run)
 
     # power-down: settled supply current before the tone starts, iref apart
     tone = tone_start(time, run["sp"] - run["sn"])

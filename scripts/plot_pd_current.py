@@ -14,18 +14,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure.post_powerup import PD_FLAT, read_run, tone_start  # noqa: E402
-from measure.tone import crossing  # noqa: E402
-
-
-def power_down_span(run):
-    """Fall of bias_en_h and fall of pd, in s."""
-    time = run["time"]
-    half_logic = float(np.median(run["logic_src"])) / 2
-    pd_rise = crossing(time, run["pd"], half_logic, rising=True)
-    pd_fall = crossing(time, run["pd"], half_logic, after=pd_rise, rising=False)
-    bias_off = crossing(time, run["bias_en_h"], float(np.median(run["vdd"])) / 2, after=pd_rise, rising=False)
-    return bias_off, pd_fall
+from measure.post_powerup import PD_FLAT, power_down_edges, read_run, tone_start  # noqa: E402
 
 
 def main():
@@ -36,7 +25,7 @@ def main():
     arguments = parser.parse_args()
 
     run = read_run(arguments.folder / "powerup.txt")
-    bias_off, pd_fall = power_down_span(run)
+    _, pd_fall, bias_off = power_down_edges(run)
     time, current = run["time"], -run["i_vdd"]
     shown = (time > bias_off - 5e-9) & (time < pd_fall + 2e-9)
 
