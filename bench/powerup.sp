@@ -10,24 +10,25 @@ Honvga powerup: power-down entry, power-down current and settling
 * is set here and not for the whole project, because it breaks .noise.
 .options method=trap trtol=2 klu
 
-* reset released at 2 ns, power-down from 38 to 437 ns, maximum gain
+* reset released at 2 ns, power-down from 38 to 637 ns, maximum gain
 * The supply current still falls by a few percent in 10 ns at 170 ns after
-* the clamps act, and the step is long while no tone runs, so power-down is
-* held for about 400 ns. pd falls 1 ns after a rising clock edge, as it did
-* in the first circuit's runs, because the phase moves settle_ns by up to a
-* clock period.
+* the clamps act, and by 10% from one 40 ns half of the pd_current window to
+* the next after a 400 ns hold at ss_cold. The step is long while no tone
+* runs, so power-down is held for 600 ns. pd falls 1 ns after a rising clock
+* edge, as it did in the first circuit's runs, because the phase moves
+* settle_ns by up to a clock period.
 * The tone starts 12 ns after pd falls, before bias_en_h returns (15 to 17 ns
 * after it), because the output stays muted until then and the tone is what
 * costs time. The post fails if the first window already carries the final
-* gain. The corner of vpd at 449 ns is a breakpoint, so the step starts short
+* gain. The corner of vpd at 649 ns is a breakpoint, so the step starts short
 * with the tone.
 vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd_logic})
-vpd  pd_src  0 pwl(0 0 38n 0 38.05n {vdd_logic} 437n {vdd_logic} 437.05n 0 449n 0)
+vpd  pd_src  0 pwl(0 0 38n 0 38.05n {vdd_logic} 637n {vdd_logic} 637.05n 0 649n 0)
 vs0  seg0_src 0 {vdd_logic}
 vs1  seg1_src 0 {vdd_logic}
 vs2  seg2_src 0 {vdd_logic}
 vs3  seg3_src 0 {vdd_logic}
-.param tone_ns=449
+.param tone_ns=649
 
 .control
 set wr_singlescale
@@ -38,7 +39,7 @@ save v(sp) v(sn) v(rf_out_p) v(rf_out_n) v(pd) v(vdd) v(vdd_src) v(logic_src)
 + v(xdut.so0) v(xdut.so1) v(xdut.so2) v(xdut.so3) v(xdut.so4)
 + v(xdut.sd0) v(xdut.sd1) v(xdut.sd2) v(xdut.sd3) v(xdut.sd4)
 + v(xdut.vl) v(xdut.xvga.cp) v(xdut.xvga.cn)
-tran 10p 489n 0 1n
+tran 10p 689n 0 1n
 wrdata powerup.txt v(sp) v(sn) v(rf_out_p) v(rf_out_n) v(pd) v(vdd) v(vdd_src) v(logic_src)
 + i(vvdd) i(vvdd_logic) i(vref)
 + v(xdut.bias_en_h) v(xdut.en_h0) v(xdut.en_h1) v(xdut.en_h2) v(xdut.en_h3) v(xdut.en_h4)
