@@ -249,10 +249,10 @@ starts 12 ns after pd falls.
 
 The analog supply current at tt was 46 nA 100 ns after the clamps acted and
 16 nA at 360 ns, against about 2 nA for the circuit held in reset, and it
-falls roughly as t^-0.6 at ss_hot (``powerup``). Power-down is held for
-400 ns, and the figure is taken from its last 80 ns, whose halves must agree
-within 10%. At ss_hot they differed by 8%, so the figure is an upper bound
-of the leakage.
+falls roughly as t^-0.6 at ss_hot (``powerup``). Power-down is held, now
+for 600 ns (section 1.25), and the figure is taken from its last 80 ns,
+whose halves must agree within 10%. Because it still falls, the figure is
+an upper bound of the leakage.
 
 1.23 Operating point at slow, cold and the highest supply
 ---------------------------------------------------------
@@ -265,6 +265,30 @@ the dummy ring the run still failed, and more iterations did not help. A
 gmin floor of 1e-10 S in the AC benches converges it and moved no ``sparam``
 figure at tt in its fourth digit. The case is kept as the row
 ``s21_cold_high_supply``.
+
+1.24 Compression read at unequal steps
+--------------------------------------
+
+With trtol 2 in ``compression`` the step shortened for the large levels
+only, and the first CI run of the extracted array gave op1db_dbm of 1.48 and
+1.55 dBm at ff_cold and ff_hot, against 4.70 dBm at ff_hot for the first
+circuit. The trapezoidal rule shifts a tone's apparent frequency by about
+1.7% at 14 points a period and less at shorter steps, so each level's gain
+was read at another point of the tank's slope. At ff_hot, where the gain
+rises with frequency, the -35 dBm reference read 17.50 dB against 16.59 dB
+of AC S21, and at ss_hot, where it falls, 12.83 dB against 13.58 dB. The
+deck now holds every level at the 2.5 ps step with the default trtol, and
+its reference level is -25 dBm. The five corners then gave 4.21 dBm at
+ff_hot and 5.40 to 5.90 dBm elsewhere (``signoff sim`` on 2026-12-21).
+
+1.25 Power-down current still falling at ss_cold
+------------------------------------------------
+
+In the same CI run the powerup post refused ss_cold, because the two halves
+of the pd_current window (15.8 and 14.3 nA) differed by 10.6%, so no
+powerup figure came out at that corner. The current falls faster there than
+at the other corners. Power-down is now held for 600 ns in place of 400 ns,
+which costs about 25 s of CPU a corner because no tone runs.
 
 2. Floorplan and estimated wire loads
 =====================================

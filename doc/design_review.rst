@@ -217,7 +217,7 @@ CI figures are those of the run named in ``doc/run_times.rst``.
      - pd_current was read 10 to 15 ns after the clamps acted, on a decay
        of about 6 ns, so it measured the decay and not the leakage.
      - minor
-     - Power-down is held for 400 ns, and the figure is the mean of the last
+     - Power-down is held for 600 ns, and the figure is the mean of the last
        80 ns before release, whose two halves must agree within 10%.
      - ``powerup`` at ss_hot and ff_hot (stretch row ``pd_current``), the
        plot ``doc/pd_current_tt.png``, and the post's tests of a decaying
@@ -225,10 +225,10 @@ CI figures are those of the run named in ``doc/run_times.rst``.
    * - F2
      - The benches took 232 CPU minutes.
      - serious
-     - Free step (trtol 2, 1 ns maximum) with KLU in the transient decks,
+     - Free step (trtol 2, at most 1 ns) with KLU in powerup and codes,
        the powerup tone from 12 ns after release, codes stepped every
-       10 ns, compression in 3 dB levels, and the extracted array simulated
-       without its dummy ring.
+       10 ns, compression in 3 dB levels at a 2.5 ps step with KLU, and the
+       extracted array simulated without its dummy ring.
      - CPU of every bench in ``doc/run_times.rst``, from the CI run.
    * - F3
      - compression reads each level 1.1 to 1.6 ns after the tone starts,
