@@ -10,9 +10,9 @@ Honvga run times
 ==========
 
 Every ngspice run is single-threaded, so its wall time is its CPU time. The
-table gives the time of each bench in the CI run of 2026-12-20 (``.ci/run``
-on a clean clone, eight cores), read from the start and end times of each
-run's folder under ``build/signoff/honvga/spec``.
+table gives each bench's time in the CI run of 2026-12-21 (``.ci/run`` on a
+clean clone of commit 02eedb3 with shared files beside it, eight cores), read
+from the start and end times of each run's files under ``build/signoff``.
 
 .. list-table::
    :header-rows: 1
@@ -22,46 +22,117 @@ run's folder under ``build/signoff/honvga/spec``.
      - minutes a run
      - CPU minutes
    * - sparam
-     - 5 corners and 20 mismatch samples
-     - 0.3 to 0.5
-     - 8.2
+     - 5 corners, ss_cold at 2.1 V and 20 mismatch samples
+     - 0.3 to 0.6
+     - 11.7
    * - stability
      - 5 corners
-     - 0.4 to 0.7
-     - 2.6
+     - 0.5 to 1.0
+     - 3.8
    * - compression
      - 5 corners
-     - 5.5 to 12.1
-     - 44.3
+     - 2.4 to 3.5
+     - 14.9
    * - powerup
      - 5 corners
-     - 25.2 to 32.6
-     - 137.3
+     - 10.6 to 11.7
+     - 56.7
    * - codes
      - tt
-     - 33.3
-     - 33.3
+     - 14.0
+     - 14.0
    * - level_shifter
-     - ss_cold at vdd 2.1 V
-     - 0.1
-     - 0.1
-   * - planted fault (sparam, 20 samples)
+     - ss_cold and ss_hot at 1.9 and 2.1 V
+     - 0.2
+     - 0.7
+   * - planted fault in the generator (sparam, 20 samples)
      - 20
-     - 0.3
-     - about 6
+     - 0.4
+     - 8.9
+   * - array (array configuration, 20 samples)
+     - 20
+     - 0.1 to 0.2
+     - 3.0
+   * - DRC, LVS, extraction, caps and the layout fault
+     - one each
+     - 0.2 to 0.3
+     - 1.1
 
-The benches take about 232 CPU minutes against the plan's 150. The whole-
-circuit transients cost about 12 CPU s a simulated ns, twice the plan's
-6 s, because the 300 HBTs of the steering array cost about 25 ms a time
-point and the 28 GHz tone needs a step of 1.7 to 2.5 ps. The sequencer runs
-as RTL in d_cosim, because at transistor level it alone would cost more than
-the rest of the chip (see the design notes, section 1.6).
+The benches took about 115 CPU minutes against the budget of 120, and the
+longest run, codes, took 14.0 minutes against the limit of 15. The
+extraction of ``make extract`` took 13 s more. powerup costs the most: about
+85% of its time goes to the 40 ns of the tone at the end, at about 330
+points a nanosecond while the output is muted and 600 once it carries the
+tone.
 
-2. CI
+2. Step control
+===============
+
+The powerup and codes decks integrate by the trapezoidal rule with a free
+step (trtol 2, at most 1 ns) and KLU, in place of the 2.5 ps step that the
+first circuit held through every run. compression keeps the 2.5 ps step,
+because its tone runs throughout (design notes, section 1.24). The truncation error holds the step to the
+28 GHz tone while it runs, at about 330 points a nanosecond while the output
+is muted and 600 while it carries the tone, and frees it elsewhere. The
+powerup tone starts 12 ns after pd falls, while the output is still muted.
+Each deck was run once at tt against the same deck (codes) or the first
+circuit's deck (powerup) at the fixed 2.5 ps step, all four on one netlist
+(commit 7d05b26 with the extracted array and its dummy ring, started
+together on 2026-12-21 on a loaded machine). The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - fixed 2.5 ps step
+     - free step
+     - difference
+   * - codes ``step_error_db``
+     - 0.2008
+     - 0.2040
+     - 0.003 dB
+   * - codes ``step_min_db``, ``step_max_db``
+     - 1.9778, 2.2008
+     - 1.9785, 2.2039
+     - 0.001, 0.003 dB
+   * - codes ``gain_max_db``
+     - 17.573
+     - 17.569
+     - 0.004 dB
+   * - codes ``spike_db``
+     - 1.672
+     - 1.663
+     - 0.009 dB
+   * - powerup ``settle_ns``
+     - 31.750
+     - 31.725
+     - 0.025 ns
+   * - powerup ``gain_db``
+     - 17.578
+     - 17.581
+     - 0.003 dB
+   * - powerup ``power_mw``
+     - 50.876
+     - 50.868
+     - 0.008 mW
+   * - CPU of codes
+     - 21.2 min
+     - 14.3 min
+     -
+   * - CPU of powerup
+     - about 29 min (135 ns run)
+     - 11.1 min (489 ns run)
+     -
+
+Every gain moved by less than 0.01 dB and the settling time by 0.025 ns.
+The powerup figures of the fixed step come from the first circuit's deck
+(power-down held 34 ns), read with the same envelope code, because a fixed
+step through 400 ns of power-down would take hours. Settling is timed from
+pd falling in both, and bias_en_h returned 16.43 ns after it in both.
+
+3. CI
 =====
 
-CI took 2689 s (45 minutes) in that run and 2502 s (42 minutes) in the
-final run of the same day, whose figures were the same, against the
-30 minute aim. The overrun comes from the powerup runs at five corners and the codes
-run at tt, each 25 to 33 minutes long on one core, of which the codes run
-started only when a worker came free after about 12 minutes.
+CI took 1466 s (24 minutes) in that run, against the 30 minute aim and the
+120 minute limit. Both configurations ended SIGNOFF OPEN, every failure
+being an item of ``signoff/pending``, and the tests printed 80 passed.
