@@ -60,10 +60,9 @@ from the start and end times of each run's files under ``build/signoff``.
 
 The benches took about 115 CPU minutes against the budget of 120, and the
 longest run, codes, took 14.0 minutes against the limit of 15. The
-extraction of ``make extract`` took 13 s more. powerup costs the most: about
-85% of its time goes to the 40 ns of the tone at the end, at about 330
-points a nanosecond while the output is muted and 600 once it carries the
-tone.
+extraction of ``make extract`` took 13 s more. powerup costs the most, and most
+of its time goes to the 40 ns of the tone at the end, at about 330 points a
+nanosecond while the output is muted and 600 once it carries the tone.
 
 2. Step control
 ===============

@@ -28,50 +28,64 @@ shifters and hv MOS switches.
 ## 1 Results
 
 The table below gives every row of the specification with its worst figure
-over the corners (and over 20 mismatch samples where the row has them) from
-`signoff run signoff/honvga.toml` in the CI run of 2026-12-20 (`.ci/run` on a
-clean clone). Every figure comes from the schematic with estimated wire
-loads, because the steering array is not drawn yet, so no row is signed off
-on the extracted array that the specification asks for. Rows marked open
-stand in `signoff/pending`.
+from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 02eedb3,
+`signoff run` on both configurations). Every figure of the whole circuit
+comes from the extracted steering array (less its shorted dummy ring) inside
+the schematic of every other block with estimated wire loads, and
+`array_steps` from the extracted array alone. signoff runs a row's
+mismatch samples at tt only, so for the step and phase rows the table also
+gives the worst nominal figure of the same `sparam` runs at the other
+corners. The margin is the distance from the limit at the worst corner or
+sample. Rows marked open stand in `signoff/pending`.
 
-| row | limit | worst figure | corner | status |
+| row | limit | worst figure | where | margin | status |
+|---|---|---|---|---|---|
+| S21 at 28 GHz, maximum gain | at least 10 dB | 13.58 dB | ss_hot | 3.58 dB | met |
+| smallest gain step, 26.5 to 29.5 GHz | at least 1.65 dB | 1.854 dB (corners 1.936 dB) | tt sample 11 (ff_cold) | 0.204 dB | met |
+| largest gain step, 26.5 to 29.5 GHz | at most 2.35 dB | 2.307 dB (corners 2.215 dB) | tt sample 2 (ss_hot) | 0.043 dB | met; one of 300 samples outside CI reached 2.358 dB, listed |
+| insertion-phase spread at 28 GHz | at most 6 deg | 0.71 deg (corners 1.46 deg) | tt sample 14 (ss_hot) | 4.54 deg | met |
+| differential S11, every code | at most -8 dB | -14.47 dB | ss_hot | 6.47 dB | met |
+| output 1 dB compression, maximum gain | at least 0 dBm | 4.21 dBm | ff_hot | 4.21 dB | met |
+| settling after power-down is released | at most 50 ns | 33.73 ns | ss_hot | 16.27 ns | met |
+| supply power, maximum gain | at most 60 mW | 50.88 mW | tt | 9.12 mW | met |
+| whole-circuit gain after power-up | at least 10 dB | 13.15 dB | ss_hot | 3.15 dB | met |
+| whole-circuit step error through the five codes | at most 0.35 dB | 0.205 dB | tt | 0.145 dB | met |
+| differential mu, 0.1 to 100 GHz | at least 1 | 1.0125 | ff_cold | 0.0125 | met |
+| array current steps, array alone | at most 0.35 dB from 2 dB | 0.210 dB | tt sample 7 | 0.140 dB | met |
+| model against transistors, gain at 28 GHz | at most 0.3 dB | none | | | open, no model yet |
+| sequencer self-checking bench | 0 failures | none | | | open, not built |
+| sequencer reset test in Icarus | 0 unknown outputs | none | | | open, not built |
+| sequencer setup and hold slack | at least 0 ns | none | | | open, no flow yet |
+| sequencer routing violations | 0 | none | | | open, no flow yet |
+| power-down current at 85 C (stretch) | at most 5 uA | 0.048 uA | ff_hot | 4.95 uA | met |
+| model EVM at 6 dB back-off (stretch) | at most -30 dB | none | | | open, no model yet |
+
+The project's own rows and goals bound the figures of the design reviews
+and the crossed corners, from the same run.
+
+| row | bound | worst figure | where | status |
 |---|---|---|---|---|
-| S21 at 28 GHz, maximum gain | at least 10 dB | 14.67 dB | ss_hot | met, schematic |
-| smallest gain step, 26.5 to 29.5 GHz | at least 1.65 dB | 1.863 dB | tt, sample 13 | met, schematic |
-| largest gain step, 26.5 to 29.5 GHz | at most 2.35 dB | 2.306 dB | tt, sample 16 | met, schematic |
-| insertion-phase spread at 28 GHz | at most 6 deg | 1.05 deg | tt, sample 12 | met, schematic |
-| differential S11, every code | at most -8 dB | -15.59 dB | ss_hot | met, schematic |
-| output 1 dB compression, maximum gain | at least 0 dBm | 4.70 dBm | ff_hot | met, schematic |
-| settling after power-down is released | at most 50 ns | 32.75 ns | ss_hot | met, schematic |
-| supply power, maximum gain | at most 60 mW | 50.9 mW | tt | met, schematic |
-| whole-circuit gain after power-up | at least 10 dB | 14.01 dB | ss_hot | met, schematic |
-| whole-circuit step error through the five codes | at most 0.35 dB | 0.193 dB | tt | met, schematic |
-| differential mu, 0.1 to 100 GHz | at least 1 | 1.015 | ff_cold | met, schematic |
-| model against transistors, gain at 28 GHz | at most 0.3 dB | none | | open, no model yet |
-| sequencer self-checking bench | 0 failures | none | | open, not built |
-| sequencer reset test in Icarus | 0 unknown outputs | none | | open, not built |
-| sequencer setup slack | at least 0 ns | none | | open, no flow yet |
-| sequencer hold slack | at least 0 ns | none | | open, no flow yet |
-| sequencer routing violations | 0 | none | | open, no flow yet |
-| power-down current at 85 C (stretch) | at most 5 uA | 9.41 uA | ss_hot | missed, schematic |
-| model EVM at 6 dB back-off (stretch) | at most -30 dB | none | | open, no model yet |
-
-The project's own rows and goals bound the figures of the design review.
-
-| row | bound | worst figure | corner | status |
-|---|---|---|---|---|
-| level shifter delay, 1.08 V logic against 2.1 V, rising | at most 2000 ps | 1355 ps | ss_cold, vdd 2.1 V | met |
-| level shifter delay, 1.08 V logic against 2.1 V, falling | at most 2000 ps | 843 ps | ss_cold, vdd 2.1 V | met |
+| level shifter delay, rising | at most 2000 ps | 1891 ps | ss_hot, vdd 1.9 V | met |
+| level shifter delay, falling | at most 2000 ps | 1038 ps | ss_hot, vdd 1.9 V | met |
+| S21, slow and cold at the highest supply | at least 10 dB | 17.00 dB | ss_cold, vdd 2.1 V | met |
 | smallest Vce outside the array | at least 0.5 V | 0.583 V | ss_hot | met |
 | largest forward Vbc outside the array | at most 0.3 V | 0.232 V | ss_hot | met |
-| steering line 2 ns after a switch, power-up | at most 10 mV | 7.87 mV | ss_hot | met |
-| steering line 2 ns after a switch, code changes | at most 10 mV | 0.28 mV | tt | met |
-| reverse Vbe of the array at power-down entry | at most 1 V | 0.022 V | ff_hot | met |
+| steering line 2 ns after a switch, power-up | at most 10 mV | 9.28 mV | ss_hot | met |
+| steering line 2 ns after a switch, code changes | at most 10 mV | 0.69 mV | tt | met |
+| gain spike at a code change | at most 0.5 dB | 0.092 dB | tt | met |
+| reverse Vbe of the array at power-down entry | at most 1 V | 0.217 V | ff_hot | met |
+| C(op,cp) - C(on,cp), C(on,cn) - C(op,cn), extracted | at most 2 fF | 0.05 fF, 0.16 fF | layout | met |
+| line wiring a cell of its segment, extracted | at most 30 fF | 24.3 fF | sd1 | met |
+| wiring of op, on, cp, cn, extracted | at most 60 fF | 141, 143, 191, 182 fF | layout | missed, listed |
 
-The planted fault (`tests/faults/swapped_segment_cells.patch`, two segments'
-cell counts swapped in the array generator) is caught by the row
-gain_step_min.
+Both planted faults are caught in that run: two segments' cell counts
+swapped in the array generator (`tests/faults/swapped_segment_cells.patch`,
+which rebuilds the netlist, the GDS and the extraction) by the row
+gain_step_min, and an output collector column wired to the other trunk in
+the layout script (`tests/faults/collector_on_wrong_trunk.patch`) by LVS.
+The drawn array passes DRC and LVS. Records outside CI (the crossed corners,
+the wide stability sweep and 300 mismatch samples) are in
+`doc/design_review.rst`.
 
 ## 2 Sign-off
 
@@ -84,7 +98,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds the Python environment and the sequencer netlist, then runs `signoff run` on every configuration in `signoff/` |
+| `make signoff` | builds the Python environment, the sequencer netlist and the array's GDS and extraction, then runs `signoff run` on every configuration in `signoff/` |
 | `make test` | builds the Python environment and runs the measurement code's tests |
 
 CI runs `.ci/run`, which installs what it uses, runs both and prints the open
