@@ -405,7 +405,8 @@ the extracted array) and, for the one failure, from the runs after its mend.
    * - ``sequencer_tran``
      - unmute 30.15 ns after reset, 0 code errors
      - mos_slow_hbt_fast_hot
-     - releases in order at every crossing run
+     - releases in order at five crossings; ss_cold_2v1 gave no figure
+       (listed in ``signoff/pending``)
    * - ``driver_stage``
      - 7.540 mA and 3.694 mA (-5.8 and -7.6%), Vce 0.509 V
      - ff_hot_1v9, fast_rc_slow_hot
