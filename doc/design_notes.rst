@@ -223,9 +223,10 @@ block trials of one segment under the tone and in the whole circuit:
 The switch now interlocks its gates. Each pull-up's NAND takes the gate of
 its own line's pull-down in place of the enable, so a pull-up lets go only
 after its pull-down has turned on, and bias_en_h still releases all four at
-once in power-down. No device size changed. ``codes`` at tt gave 0.093 dB,
-and ``powerup`` gave line errors of 0.73 mV at tt and 9.27 mV at ss_hot, the
-latter from segment 0 at mute, one NAND delay later than before.
+once in power-down. No device size changed. In the CI run of 2026-12-21
+``codes`` at tt gave 0.092 dB, and ``powerup`` gave line errors of 0.73 mV
+at tt and 9.28 mV at ss_hot, the latter from segment 0 at mute, one NAND
+delay later than before (7.87 mV in the first circuit's CI run).
 
 1.20 Codes tone started too late
 --------------------------------
