@@ -75,7 +75,7 @@ def powerup_figures(run):
                                  max(pd_fall, tone), time[-1], WINDOW)
     final = float(np.mean(gains[centres > time[-1] - FINAL]))
     settle = settle_time(centres, gains, final, TOLERANCE_DB, pd_fall)
-    if settle <= centres[0] - pd_fall:
+    if not np.any(np.abs(gains - final) > TOLERANCE_DB):
         raise MeasureError("the gain is already settled when the tone starts, so the settling time is not measured")
 
     # both supplies and the reference, over the final windows
