@@ -36,9 +36,8 @@ save v(sp) v(sn) v(out_p) v(out_n)
 * the levels beyond cost the most and add nothing. Large levels take several
 * times the points of a small one, so the steps are 3 dB apart. At -9 dBm
 * and tt the compression read at this step was 0.017 dB above the one at
-* trtol=0.5. Each level is read from
-* 1.1 to 1.6 ns, while the driver's base still settles through 1 kohm and
-* 1 pF. At -11 dBm and tt the gain read there is 0.074 dB above its value
+* trtol=0.5. Each level is read from 1.1 to 1.6 ns, while the driver's base
+* still settles through 1 kohm and 1 pF. At -11 dBm and tt the gain read there is 0.074 dB above its value
 * from 7.5 to 8 ns of a level held for 8 ns. Compression rises by only
 * 0.17 dB a dB of drive near the 1 dB point, so op1db_dbm reads about 0.3 dB
 * high.
