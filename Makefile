@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff array layout extract layout-png cell stability-wide sparam-samples crossed clean
+.PHONY: all venv test signoff array layout extract layout-png sequencer-png cell stability-wide sparam-samples crossed clean
 
 all: sequencer array layout extract
 
@@ -43,6 +43,11 @@ extract: layout
 # picture of the drawn array for the documents
 layout-png: layout
 	klayout -zz -r layout/steering_array_png.py
+
+# picture of the routed sequencer for the documents, from the flow's own run
+sequencer-png:
+	bash flow/sequencer/run.sh
+	$(PYTHON_EXE) flow/sequencer/routed_png.py
 
 # ---------------------------------------------------------------- tests and sign-off
 test: venv
