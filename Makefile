@@ -24,6 +24,7 @@ $(VENV)/.installed: requirements.txt
 
 # ---------------------------------------------------------------- generated netlists
 include rtl/sequencer.mk
+include doc/plots.mk
 
 # the committed array netlist must equal what its generator writes
 array: venv

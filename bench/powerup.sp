@@ -17,18 +17,18 @@ Honvga powerup: power-down entry, power-down current and settling
 * runs, so power-down is held for 600 ns. pd falls 1 ns after a rising clock
 * edge, as it did in the first circuit's runs, because the phase moves
 * settle_ns by up to a clock period.
-* The tone starts 12 ns after pd falls, before bias_en_h returns (15 to 17 ns
-* after it), because the output stays muted until then and the tone is what
-* costs time. The post fails if the first window already carries the final
-* gain. The corner of vpd at 649 ns is a breakpoint, so the step starts short
-* with the tone.
+* The tone starts 23 ns after pd falls, about 7 ns before en_h0 unmutes the
+* output (30.2 to 31.3 ns after pd falls at the five corners), because the
+* tone is what costs time. The post fails if the first window already carries
+* the final gain. The corner of vpd at 660 ns is a breakpoint, so the step
+* starts short with the tone.
 vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd_logic})
-vpd  pd_src  0 pwl(0 0 38n 0 38.05n {vdd_logic} 637n {vdd_logic} 637.05n 0 649n 0)
+vpd  pd_src  0 pwl(0 0 38n 0 38.05n {vdd_logic} 637n {vdd_logic} 637.05n 0 660n 0)
 vs0  seg0_src 0 {vdd_logic}
 vs1  seg1_src 0 {vdd_logic}
 vs2  seg2_src 0 {vdd_logic}
 vs3  seg3_src 0 {vdd_logic}
-.param tone_ns=649
+.param tone_ns=660
 
 .control
 set wr_singlescale
