@@ -1,0 +1,391 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst              Datasheet of the Honvga driver
+.. ----------------------------------------------------------------------------
+
+========================================================
+Honvga 28 GHz variable-gain transmit driver in SG13G2
+========================================================
+
+1. Description
+==============
+
+Honvga drives the power amplifier of one transmit element of a 5G
+phased-array radio chip at 28 GHz. It is built in IHP SG13G2. A
+current-steering VGA sets the gain in four 2 dB steps, and a cascode driver
+with an LC load delivers the signal into the power amplifier's input.
+
+The 100 ohm differential input is AC-coupled, terminated and applied to an
+npn13G2 input pair. Its collector currents enter an array of 50 identical
+steering cells. Each cell always carries the same current and sends it either
+to the VGA load or to vdd, so the input impedance, the load capacitance and
+the insertion phase stay fixed as the gain changes. A collector dummy in
+every cell holds the load capacitance in both states. The beam weights of
+the array therefore need no calibration for each element.
+
+HBT mirrors fed from a 100 uA reference current at the iref pin bias every
+stage. A sequencer on the 1.2 V supply releases power-down through level
+shifters and hv MOS switches in three steps: it enables the bias, waits a
+fixed count of clock cycles, and then unmutes the output. The output is
+muted by steering all 50 cells to vdd, so the bias stays on while muted and
+unmuting never waits for a bias node. The block diagram below shows the
+signal path and the control path.
+
+::
+
+    clk rst_n pd seg[3:0]           vdd_logic 1.2 V | vdd 2.0 V
+           |
+     +-----------+ bias_en  +---------------+ bias_en_h +-------------+
+     | sequencer |--------->| level_shifter |---------->| pd_switches |--> iref, bias, lines to vss
+     |  (SV)     | en[4:0]  |     x6        | en_h[4:0] +-------------+
+     +-----------+--------->|               |---------->| steering_   |--> so[4:0], sd[4:0]
+                            +---------------+           | switch x5   |
+                                                        +-------------+
+    rf_in --> vga_input --(cp,cn)--> steering_array --(op,on)--> vga_load --> driver --> rf_out
+                 ^ vb_in             ^ so/sd, vdd (dump)                        ^ vb_drv, vdd (cascode)
+                 +------------------------------- bias <-- iref 100 uA (bench)
+
+The segment inputs seg[3:0] route the cells as the table below shows. Any
+other pattern is legal and routes the sum of its segments.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - seg[3:0]
+     - cells to the output
+     - nominal gain from code 0
+   * - 0
+     - 1111
+     - 50
+     - 0 dB
+   * - 1
+     - 0111
+     - 40
+     - -1.94 dB
+   * - 2
+     - 0011
+     - 32
+     - -3.88 dB
+   * - 3
+     - 0001
+     - 25
+     - -6.02 dB
+   * - 4
+     - 0000
+     - 20
+     - -7.96 dB
+
+The nominal gains are the ratios of the cell counts. The steps that the
+circuit reaches are given in section 4.
+
+2. Features
+===========
+
+- 28 GHz band (26.5 to 29.5 GHz), 100 ohm differential input and output.
+- Gain range of 8 dB in four 2 dB steps, selected by four segment pins.
+- Insertion phase and input match that hold still over the gain codes,
+  without calibration.
+- Output into the power amplifier's input, modelled as 100 ohm differential
+  with 30 fF a side.
+- Analog supply of 1.9 to 2.1 V, logic supply of 1.08 to 1.32 V, -40 to
+  85 C.
+- Power-down input with a sequenced release by an on-chip SystemVerilog
+  sequencer clocked at 200 MHz.
+- Bias from one 100 uA reference current.
+- Python model of every code with Touchstone files, AM-AM, AM-PM, an EVM
+  estimate and a noise-figure estimate.
+
+3. Pins
+=======
+
+The top cell ``honvga`` (``spice/honvga.spice``) has the ports below, in the
+order of its subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 20 50
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - rf_in_p, rf_in_n
+     - input
+     - RF
+     - 100 ohm differential input, AC-coupled and terminated inside
+   * - rf_out_p, rf_out_n
+     - output
+     - RF, DC at vdd
+     - into the power amplifier's input, 100 ohm differential with 30 fF a
+       side
+   * - vdd
+     - supply
+     - 1.9 to 2.1 V
+     - analog supply
+   * - vdd_logic
+     - supply
+     - 1.08 to 1.32 V
+     - sequencer and level-shifter inputs
+   * - vss
+     - ground
+     -
+     - common ground
+   * - iref
+     - input
+     - 100 uA into the pin
+     - bias reference current from the bench
+   * - clk
+     - input
+     - vdd_logic
+     - sequencer clock, 200 MHz
+   * - rst_n
+     - input
+     - vdd_logic
+     - asynchronous reset, active low
+   * - pd
+     - input
+     - vdd_logic
+     - power-down request, asynchronous, 1 = down
+   * - seg0, seg1, seg2, seg3
+     - input
+     - vdd_logic
+     - segment enables seg[3:0], see section 1
+
+4. Electrical characteristics
+=============================
+
+Every figure is taken with a 100 ohm differential source, the power
+amplifier's input as the load (100 ohm differential with 30 fF a side),
+100 uA into iref and the sign-off corners below. Small-signal figures are
+mixed-mode S-parameters referred to 100 ohm differential at both ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process (MOS, HBT, R, C)
+     - vdd (V)
+     - vdd_logic (V)
+     - temperature (C)
+   * - tt
+     - typical
+     - 2.0
+     - 1.2
+     - 27
+   * - ss_cold
+     - slow, worst case
+     - 1.9
+     - 1.08
+     - -40
+   * - ss_hot
+     - slow, worst case
+     - 1.9
+     - 1.08
+     - 85
+   * - ff_cold
+     - fast, best case
+     - 2.1
+     - 1.32
+     - -40
+   * - ff_hot
+     - fast, best case
+     - 2.1
+     - 1.32
+     - 85
+
+The tables below give every row of the specification and every row that the
+project adds, as the sign-off run named in each row measured them. Min and
+max are taken over the corners and mismatch samples that the row runs, and
+typ is the figure at tt. The limit is the specification's, and a stretch
+row or a goal gates nothing. The source column says whether a figure comes
+from the extracted steering array inside the schematic of every other block
+(with estimated wire loads), from the array alone, from a schematic, from
+the model or from the sequencer. A row that has no figure in the run is
+kept and marked.
+
+.. include:: characteristics.rst
+   :end-before: .. open items
+
+5. Typical curves
+=================
+
+The curves below are drawn by ``make plots`` from the output files of the
+sign-off run that each caption names. The steering array is its extraction
+in every curve of the transistor circuit.
+
+.. figure:: ds_s21.png
+
+   Differential S21 of the five codes at tt, with the band of 26.5 to
+   29.5 GHz shaded (``sparam`` bench). From the |run|.
+
+.. figure:: ds_phase.png
+
+   Insertion phase at 28 GHz against the code at the five corners, taken
+   against code 0 (``sparam`` bench, nominal die). From the |run|.
+
+.. figure:: ds_s11.png
+
+   Differential S11 of the five codes at tt (``sparam`` bench). The five
+   curves lie on one another, because every steering device carries the
+   same current in every code. From the |run|.
+
+.. figure:: ds_compression.png
+
+   Output power and large-signal gain at 28 GHz against the available input
+   power at the five corners, code 0 (``compression`` bench, 3 dB steps
+   read 1.1 to 1.6 ns after each level starts). From the |run|.
+
+.. figure:: ds_powerup.png
+
+   Release of power-down at tt. The gain at 28 GHz is read in 0.5 ns
+   windows from the start of the tone, and the shaded band is the final
+   gain within 0.5 dB (``powerup`` bench, whole circuit). From the |run|.
+
+.. figure:: ds_amam.png
+
+   AM-AM and AM-PM of the model at tt and 28 GHz for the five codes, each
+   curve down to 3 dB of compression. From the |model_run|.
+
+.. figure:: ds_constellation.png
+
+   Received 64-QAM carriers of a 100 MHz OFDM frame with 10 dB PAPR through
+   the model at tt, code 0, average output 6 dB below the output 1 dB
+   compression point. The crosses are the sent points. From the |model_run|.
+
+The two layout pictures are made by their own make targets from the drawn
+layouts, not by a sign-off run.
+
+.. figure:: steering_array_layout.png
+
+   Drawn steering array, 300 npn13G2 devices with the dummy ring
+   (``make layout-png``).
+
+.. figure:: sequencer_routed.png
+
+   Routed sequencer in the ihp-sg13g2 standard cells (``make sequencer-png``).
+
+6. Power-down and sequencing
+============================
+
+The sequencer synchronises pd in two flip-flops and takes seg[3:0] as a bus
+once two successive synchronised samples agree, so a code change never
+passes through a code that was not asked for. A code must therefore be held
+for at least two clock cycles. When pd falls, the sequencer sets bias_en,
+waits three clock cycles and then sets en[0] (unmute) together with
+en[k] = seg[k-1]. When pd rises, it clears en[4:0] first and bias_en one
+cycle later, so the steering lines reach vss while the input pair still
+conducts. Reset clears every output.
+
+The table gives the times of the sequence at the level-shifted enables, from
+the ``powerup`` bench at the five corners of the |run|. Each time is
+counted from pd crossing half of vdd_logic to the enable crossing half of
+vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 15 15
+
+   * - event
+     - cause
+     - time (ns)
+     - limit (ns)
+   * - bias_en_h rises, bias on
+     - pd low, synchronised in two flip-flops
+     - |bias_on_ns|
+     -
+   * - en_h0 rises, output unmuted
+     - three clock cycles after bias_en
+     - |unmute_ns|
+     -
+   * - gain within 0.5 dB of final
+     - bias and steering lines settled
+     - |settle_ns|
+     - 50
+   * - en_h0 falls, output muted
+     - pd high, synchronised in two flip-flops
+     - |mute_ns|
+     -
+   * - bias_en_h falls, bias off
+     - one clock cycle after en[4:0]
+     - |bias_off_ns|
+     -
+
+In power-down the clamps hold iref, the mirror nodes and the steering lines
+at vss, and the supply current is the row "Analog supply current in
+power-down" of section 4, with the reference current excluded.
+
+7. Model
+========
+
+The Python model in ``model/`` describes the driver as two stages, the VGA
+and the driver, each a differential two-port with a memoryless compression
+of its voltage gain (Rapp for AM-AM, Saleh for AM-PM). The ``model`` bench
+takes every parameter from block simulations of the transistor circuit at
+the corner, with the extracted array, and checks the model's gain of every
+code against the transistors at 28 GHz (row "Model gain error against
+transistors" of section 4).
+
+The bench writes one Touchstone file a code (``honvga_code0.s2p`` for code 0
+to ``honvga_code4.s2p`` for code 4) into its run folder, and ``make
+touchstone`` collects them into ``build/touchstone/CORNER/``. Each file is
+the small-signal two-port from the input pins to the output pins, referred
+to 100 ohm differential at both ports (``# Hz S RI R 100``). The power
+amplifier's 30 fF a side is not part of the two-port, so a system simulation
+must place it with its own load. A file loads in scikit-rf as follows.
+
+.. code-block:: python
+
+   import skrf
+
+   code0 = skrf.Network("build/touchstone/tt/honvga_code0.s2p")
+   gain_db = code0.s_db[:, 1, 0]
+
+The reference impedance is 100 ohm at both ports, and a simulator must keep
+it rather than renormalise the file to 50 ohm, because every figure of this
+datasheet assumes a 100 ohm differential source and load.
+
+The AM-AM and AM-PM curves of section 5 are those of the model. Its EVM
+estimate sends a 100 MHz 64-QAM OFDM frame with 10 dB PAPR through the two
+stages with the average output 6 dB below the model's output 1 dB
+compression point, and reports the EVM after a least-squares gain
+correction (stretch row "EVM, model" of section 4).
+
+The model's noise figure at tt is an estimate from the ngspice .noise
+analysis of the transistor circuit at its operating point, because ngspice
+has no periodic noise analysis. It is |nf_db| dB in the |model_run|.
+
+8. Verification
+===============
+
+Every figure of section 4 comes from ``signoff run`` on the configurations
+``signoff/honvga.toml`` and ``signoff/steering_array.toml``, which CI runs on
+every landing. The rows run at the five corners of section 4. The rows of
+the gain steps and the phase spread also run 20 fixed-seed mismatch samples
+at tt on the extracted array, in which each of the 300 steering devices
+draws its own mismatch, and the project's own rows hold the nominal die to
+the same limits at every corner. The verdicts of the |run| were |verdict|.
+
+The drawn steering array passes its checks in the same run: |drc_lvs|.
+Planted faults show that the checks catch a designer's slip. The patch
+``tests/faults/swapped_segment_cells.patch`` swaps two segments' cell counts
+in the array generator and rebuilds the netlist, the GDS and the extraction,
+and ``tests/faults/collector_on_wrong_trunk.patch`` wires an output
+collector column to the other trunk in the layout script. In the |run| the
+result was: |faults|.
+
+Two records are made outside CI, by make targets, and kept in the design
+review record (sections 4 and 5). ``make crossed`` runs the shortest bench
+of every block at crossings of the MOS, HBT and passive corners that the
+specification's ranges allow, with vdd_logic at 1.08 V. The crossing of slow
+process at -40 C with vdd at 2.1 V failed to converge at first and is now
+held by the project's row "Gain S21" at ss_cold with vdd 2.1 V.
+``make sparam-samples`` runs 300 mismatch samples of ``sparam`` at tt. In
+its run at commit 6c66f89 one largest step of the 300 reached 2.358 dB,
+above the specification's 2.35 dB, and that sample is listed as open.
+
+The open items of ``signoff/pending`` at the time this datasheet was
+generated are listed below. Each is printed by CI, and no release is made
+while a binding row stands among them.
+
+.. include:: characteristics.rst
+   :start-after: .. open items
