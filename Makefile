@@ -25,6 +25,7 @@ $(VENV)/.installed: requirements.txt
 # ---------------------------------------------------------------- generated netlists
 include rtl/sequencer.mk
 include doc/plots.mk
+include model/model.mk
 
 # the committed array netlist must equal what its generator writes
 array: venv
