@@ -347,8 +347,12 @@ datasheet assumes a 100 ohm differential source and load.
 The AM-AM and AM-PM curves of section 5 are those of the model. Its EVM
 estimate sends a 100 MHz 64-QAM OFDM frame with 10 dB PAPR through the two
 stages with the average output 6 dB below the model's output 1 dB
-compression point, and reports the EVM after a least-squares gain
-correction (stretch row "EVM, model" of section 4).
+compression point, and reports the EVM after a least-squares gain and phase
+correction against the sent symbols (stretch row "EVM, model" of section
+4). The frame has 792 occupied carriers of 120 kHz (66 resource blocks),
+14 symbols from a fixed seed, and its PAPR is held to 10 dB by repeated
+clipping and filtering. No receiver equalisation or time alignment is
+applied, so the group delay across the channel counts as error.
 
 The model's noise figure at tt is an estimate from the ngspice .noise
 analysis of the transistor circuit at its operating point, because ngspice
@@ -369,9 +373,13 @@ The drawn steering array passes its checks in the same run: |drc_lvs|.
 Planted faults show that the checks catch a designer's slip. The patch
 ``tests/faults/swapped_segment_cells.patch`` swaps two segments' cell counts
 in the array generator and rebuilds the netlist, the GDS and the extraction,
-and ``tests/faults/collector_on_wrong_trunk.patch`` wires an output
-collector column to the other trunk in the layout script. In the |run| the
-result was: |faults|.
+``tests/faults/collector_on_wrong_trunk.patch`` wires an output collector
+column to the other trunk in the layout script,
+``tests/faults/driver_ballast_narrow.patch`` draws one of the driver's
+emitter ballast resistors at a tenth of its width, which moves the model's
+compression point, and ``tests/faults/sequencer_bias_with_en.patch`` clears
+bias_en together with en[4:0] in the sequencer. In the |run| the result
+was: |faults|.
 
 Two records are made outside CI, by make targets, and kept in the design
 review record (sections 4 and 5). ``make crossed`` runs the shortest bench

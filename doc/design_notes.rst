@@ -291,6 +291,97 @@ powerup figure came out at that corner. The current falls faster there than
 at the other corners. Power-down is now held for 600 ns in place of 400 ns,
 which costs about 25 s of CPU a corner because no tone runs.
 
+1.26 Code changes closer than the bus acceptance
+-------------------------------------------------
+
+To shorten ``codes``, seg was stepped every 8 ns in place of 10 ns in one
+run at tt (the CI run's deck of 2026-12-21, changed by hand). Two of the
+four code changes then reached the lines in the same cycle (en_h2 and en_h1
+both fell at 92 ns), and the post refused the run. The sequencer accepts a
+code only once two successive synchronised samples agree, so a code must be
+held for two clock cycles, and 10 ns is the shortest step. The deck keeps
+it. The same day, trtol 3 in place of 2 gave exactly the same time points
+in ``powerup`` (27051) and ``codes`` (39378), so it saves nothing. Only the
+later tone of ``powerup`` was kept (``doc/run_times.rst``).
+
+1.27 Current probes that slowed the model's operating point
+-------------------------------------------------------------
+
+The model's first deck measured the driver's output current through
+zero-volt sources between the driver and its load. At ff_cold they pushed
+the operating point into true gmin stepping, at about five times the CPU of
+the other corners. The driver's output current is now worked out from the
+load's resistor and capacitors, and the probes at the split node alone
+remain.
+
+1.28 AM-PM read from the time step
+----------------------------------
+
+The model's 28 GHz ramp first ran at the default trtol. The step shrank as
+the tone grew, and at tt the VGA stage's insertion phase moved by about
+7 deg with the step alone, which the fit would have taken as AM-PM. The
+ramp deck now sets trtol to 100, which holds the step at 2.5 ps through the
+ramp, as the compression bench does for its levels (section 1.24).
+
+1.29 Model compression against the transistors
+----------------------------------------------
+
+The model's output 1 dB compression at tt is 6.45 dBm, against 5.73 dBm
+from the transistors' ``compression`` bench in the CI run of 2026-12-21,
+and at ss_hot it is 5.55 dBm against 5.90 dBm. The model reads compression
+from a ramp of 2.2 ns through 36 dB, which is faster than the driver's base
+bias (1 kohm and 1 pF) can follow, while the compression bench holds each
+level for 1.6 ns from its operating point. The difference is not mended, and
+the model's compression row ``model_op1db`` carries it. The specification
+compares the model with the transistors on small-signal gain alone.
+
+1.30 Reset test that hid a missing reset
+----------------------------------------
+
+The first reset test let the clock run before the first reset. The state
+decoder's default branch then cleared the unknown state registers in
+simulation, so a register left out of the reset would still have passed.
+The clock now starts only after the first reset, and with one output's
+reset taken out on a copy of the RTL the test counted 35 unknown bits.
+
+1.31 EVM above the stretch limit
+--------------------------------
+
+The model's EVM at 6 dB below its own output 1 dB compression is -28.26 to
+-28.82 dB at code 0 over the five corners (``doc/model_sweep.rst``),
+against the stretch limit of -30 dB. With the fitted parameters of the
+model bench's tt run (``signoff sim`` at commit 61345e4) altered one at a
+time through the model's own functions, the EVM at code 0 became as the
+table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to the fitted model
+     - output 1 dB compression (dBm)
+     - EVM (dB)
+   * - none
+     - 6.45
+     - -28.51
+   * - no AM-PM in either stage
+     - 6.45
+     - -29.40
+   * - VGA stage saturating at twice the level
+     - 6.81
+     - -28.25
+   * - driver's Rapp smoothness 2 in place of 1.46
+     - 8.01
+     - -27.67
+   * - driver's smoothness 2 and no driver AM-PM
+     - 8.01
+     - -29.18
+
+Most of the excess comes from the driver's AM-PM and the rest from its
+compression. A more linear VGA stage or a sharper driver knee raises the
+compression point, so the frame's peaks, 4 dB above it at this back-off,
+compress harder and the EVM does not improve. No circuit change has been
+tried, and the row stands in ``signoff/pending``.
+
 2. Floorplan and estimated wire loads
 =====================================
 

@@ -119,11 +119,28 @@ transistor level. Their CPU times are recorded in `doc/run_times.rst`.
 | `sparam` | VGA, driver, bias and switches, AC, five codes in one run | `s21_db`, `step_min_db`, `step_max_db`, `phase_spread_deg`, `s11_db`, `peak_ghz`, `vce_min_v`, `vbc_max_v` |
 | `stability` | the same, forward and reverse drive, 0.1 to 100 GHz | `mu_min` |
 | `compression` | the same, 28 GHz tone in 3 dB steps at maximum gain | `op1db_dbm` |
-| `powerup` | whole circuit through 400 ns of power-down and back | `settle_ns`, `gain_db`, `power_mw`, `pd_current_ua`, `line_error_mv`, `line_release_mv`, `reverse_vbe_max_v` |
+| `powerup` | whole circuit through 600 ns of power-down and back | `settle_ns`, `gain_db`, `power_mw`, `pd_current_ua`, `line_error_mv`, `line_release_mv`, `reverse_vbe_max_v` |
 | `codes` | whole circuit through the five codes, a change every 10 ns | `step_error_db`, `spike_db`, `line_error_mv` |
 | `level_shifter` | one level shifter behind a kit buffer | `ls_rise_ps`, `ls_fall_ps`, `ls_static_ua` |
 | `array` (array configuration) | the extracted array alone, five codes, 26.5 to 29.5 GHz | `step_error_db` |
 | `caps` (array configuration) | capacitances of the extracted array | `wiring_op_ff` and the other nets, `cp_imbalance_ff`, `cn_imbalance_ff`, `line_ff_per_cell_max` |
+| `model` (command) | the Python model: AC of both stages in place for every code, one 28 GHz amplitude ramp, the transistor reference at 28 GHz, `.noise` at tt, fits, cascade and EVM | `gain_error_db`, `evm_db`, `op1db_dbm`, `model_step_min_db`, `model_step_max_db`, `nf_db` (tt) |
+| `sequencer` (command) | self-checking RTL testbench around a reference model, and the reset test, in Icarus | `failures`, `unknown_outputs` |
+| `sequencer_flow` (command) | the OpenROAD flow scripts on ihp-sg13g2 to a routed layout, timed at the slow and fast Liberty corners with a 5% derate | `setup_slack_ns`, `hold_slack_ns`, `violations` |
+
+The model describes the circuit as two stages split at op and on, the VGA
+stage and the driver, each a differential two-port at 100 ohm with a
+memoryless AM-AM (Rapp) and AM-PM fitted to a 28 GHz amplitude ramp. Both
+two-ports are measured in place, each between its real neighbours, from two
+independent AC drives of the analog core at the corner. Because the core is
+an exact cascade of the two at op and on, the model's small-signal gain
+agrees with the transistor reference to far better than the specification's
+0.3 dB, and `gain_error_db` checks the extraction and the cascade, not the
+large-signal fit. The model's own compression point is held to the
+specification's 0 dBm by the project's row `model_op1db`, and the noise
+figure is an estimate from `.noise`. The system designer's view is one
+Touchstone file a code and corner (`make touchstone`), described in the
+datasheet.
 
 The block benches `vga_stage`, `driver_stage`, `cell` and `sequencer_tran`
 serve the design and no row uses them. The make targets below run records
@@ -137,6 +154,10 @@ that CI does not.
 | `make crossed` | every block's shortest bench at the crossed corners of `bench/crossed/crossed.toml` |
 | `make stability-wide` | stability to 500 GHz at ff_cold |
 | `make sparam-samples` | 300 mismatch samples of `sparam` at tt |
+| `make touchstone` | collects the model's Touchstone files of every corner of a run into `build/touchstone/CORNER/` |
+| `make model-sweep` | the model's long record, AM-AM and AM-PM of every code and EVM against back-off at every corner (`doc/model_sweep.rst`) |
+| `make plots RUN_NAME="..."` | the datasheet's curves and characteristics table from a sign-off run |
+| `make sequencer-png` | the sequencer's flow and the picture of its routed layout in `doc/` |
 
 ## 4 Layout of the repository
 
@@ -144,20 +165,24 @@ that CI does not.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the levels `vga` and `honvga` |
 | `rtl/` | the sequencer and the make fragment that builds its kit-cell netlist |
-| `bench/` | ngspice testbenches, one a figure group |
+| `model/` | the Python model, its command bench and its make fragment |
+| `flow/` | the sequencer's configuration of the OpenROAD flow scripts, its constraints and timing script |
+| `bench/` | ngspice testbenches, one a figure group, and the sequencer's SystemVerilog testbenches |
 | `measure/` | measurement code that the benches' post scripts run |
 | `layout/` | the steering array's layout script and its picture script |
-| `scripts/` | the generators of the steering array and the sequencer netlist, the dummy-ring filter and the power-down plot |
+| `scripts/` | the generators of the steering array and the sequencer netlist, the dummy-ring filter, the power-down plot and the datasheet's plots |
 | `signoff/` | the two sign-off configurations, the locked limits and the open items |
 | `tests/` | tests of the measurement code, test inputs and planted faults |
-| `doc/` | design review record, design notes and run times |
+| `doc/` | datasheet, design review record, design notes, run times and the model's long record |
 
 ## 5 Tools
 
 The benches need ngspice 45 with Icarus Verilog's d_cosim library, Yosys
 with read_slang, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and
-the OpenROAD flow scripts' ihp-sg13g2 platform under `$FLOW_HOME` (for the
-standard-cell Liberty), KLayout for the layout, Magic and Netgen for
-`signoff extract`, and the `signoff` command. The measurement code uses
-numpy, scipy, scikit-rf, matplotlib and pytest at the versions in
-`requirements.txt`, installed by `make venv`.
+the OpenROAD flow scripts under `$FLOW_HOME` with their ihp-sg13g2 platform
+(the sequencer's flow, and the standard-cell Liberty), OpenROAD with
+OpenSTA, KLayout for the layouts (`$PYTHON_EXE` with the klayout module for
+the routed sequencer's picture), Magic and Netgen for `signoff extract`, and
+the `signoff` command. The measurement code and the model use numpy, scipy
+and scikit-rf, and the plots matplotlib, with pytest for the tests, at the
+versions in `requirements.txt`, installed by `make venv`.
