@@ -55,8 +55,9 @@ sequencer-png:
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, so one that fails does not hide the next
 signoff: venv all
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # one steering cell switched on and off, outside the sign-off rows
 cell: venv
