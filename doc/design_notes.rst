@@ -243,7 +243,7 @@ now starts 2 ns ahead of the first window.
 The powerup tone started 3 ns before pd fell, inside the power-down current
 window, and its feedthrough added about 1 uA of ripple to the supply
 current. The window now ends where the tone starts, and the tone itself
-starts 12 ns after pd falls.
+starts after pd falls (12 ns then, 23 ns now, ``doc/run_times.rst``).
 
 1.22 Long tail of the power-down current
 ----------------------------------------
@@ -379,8 +379,44 @@ table shows.
 Most of the excess comes from the driver's AM-PM and the rest from its
 compression. A more linear VGA stage or a sharper driver knee raises the
 compression point, so the frame's peaks, 4 dB above it at this back-off,
-compress harder and the EVM does not improve. No circuit change has been
-tried, and the row stands in ``signoff/pending``.
+compress harder and the EVM does not improve.
+
+Three changes to the driver were then tried, each in a copy of commit
+83d4456 with ``signoff sim signoff/honvga.toml model --corner tt``. The
+table gives code 0 at tt. More emitter degeneration takes the driver's AM-PM
+down, but it costs gain at the rate that the margin of S21 at ss_hot
+(3.58 dB) cannot carry, and none of the three reached -30 dB. The driver is
+left as it was, and the row stands in ``signoff/pending`` with its best
+figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - driver
+     - S21 (dB)
+     - output 1 dB compression (dBm)
+     - driver AM-PM, Saleh alpha (rad/V2)
+     - EVM (dB)
+   * - as built, 5 ohm emitter ballast
+     - 17.39
+     - 6.45
+     - -0.785
+     - -28.51
+   * - 7.5 ohm emitter ballast
+     - 15.59
+     - 5.29
+     - -0.484
+     - -29.20
+   * - 10 ohm emitter ballast
+     - 13.96
+     - 4.07
+     - -0.287
+     - -29.71
+   * - 5 ohm, cascode devices Nx = 6 in place of 8
+     - 17.43
+     - 6.28
+     - -0.992
+     - -28.05
 
 2. Floorplan and estimated wire loads
 =====================================

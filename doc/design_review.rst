@@ -226,7 +226,7 @@ CI figures are those of the run named in ``doc/run_times.rst``.
      - The benches took 232 CPU minutes.
      - serious
      - Free step (trtol 2, at most 1 ns) with KLU in powerup and codes,
-       the powerup tone from 12 ns after release, codes stepped every
+       the powerup tone from 23 ns after release, codes stepped every
        10 ns, compression in 3 dB levels at a 2.5 ps step with KLU, and the
        extracted array simulated without its dummy ring.
      - CPU of every bench in ``doc/run_times.rst``, from the CI run.

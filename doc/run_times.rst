@@ -11,8 +11,12 @@ Honvga run times
 
 Every ngspice run is single-threaded, so its wall time is its CPU time. The
 table gives each bench's time in the CI run of 2026-12-21 (``.ci/run`` on a
-clean clone of commit 02eedb3 with shared files beside it, eight cores), read
-from the start and end times of each run's files under ``build/signoff``.
+clean clone of commit 83d4456 with shared files beside it, eight cores),
+read from the start and end times of each run's files under
+``build/signoff``. Three model runs outside CI shared the machine for its
+first five minutes, so the sparam and compression runs read longer than in
+the CI run of commit abf0644 an hour before (11.8 and 13.4 CPU minutes, same
+decks).
 
 .. list-table::
    :header-rows: 1
@@ -23,46 +27,76 @@ from the start and end times of each run's files under ``build/signoff``.
      - CPU minutes
    * - sparam
      - 5 corners, ss_cold at 2.1 V and 20 mismatch samples
-     - 0.3 to 0.6
-     - 11.7
+     - 0.4 to 1.1
+     - 16.9
    * - stability
      - 5 corners
-     - 0.5 to 1.0
-     - 3.8
+     - 0.5 to 0.9
+     - 3.7
    * - compression
      - 5 corners
-     - 2.4 to 3.5
-     - 14.9
+     - 2.7 to 4.1
+     - 17.1
    * - powerup
      - 5 corners
-     - 10.6 to 11.7
-     - 56.7
+     - 8.4 to 9.2
+     - 44.2
    * - codes
      - tt
-     - 14.0
-     - 14.0
+     - 12.3
+     - 12.3
    * - level_shifter
      - ss_cold and ss_hot at 1.9 and 2.1 V
-     - 0.2
-     - 0.7
-   * - planted fault in the generator (sparam, 20 samples)
-     - 20
-     - 0.4
-     - 8.9
-   * - array (array configuration, 20 samples)
-     - 20
      - 0.1 to 0.2
-     - 3.0
+     - 0.6
+   * - model
+     - 5 corners
+     - 1.0 to 1.3
+     - 5.5
+   * - sequencer (RTL bench and reset test)
+     - one
+     - 0.05
+     - 0.1
+   * - sequencer_flow (OpenROAD flow and timing)
+     - one
+     - 2.1
+     - 2.1
+   * - planted fault in the generator (sparam, 5 corners)
+     - 5
+     - 0.4 to 0.7
+     - 2.5
+   * - planted fault in the driver (model, 5 corners)
+     - 5
+     - 1.0 to 1.4
+     - 5.9
+   * - planted fault in the sequencer (sequencer)
+     - one
+     - 0.05
+     - 0.1
+   * - array (array configuration, 5 corners and 20 samples)
+     - 25
+     - 0.03 to 0.2
+     - 2.7
    * - DRC, LVS, extraction, caps and the layout fault
      - one each
      - 0.2 to 0.3
-     - 1.1
+     - 1.0
 
 The benches took about 115 CPU minutes against the budget of 120, and the
-longest run, codes, took 14.0 minutes against the limit of 15. The
-extraction of ``make extract`` took 13 s more. powerup costs the most, and most
-of its time goes to the 40 ns of the tone at the end, at about 330 points a
-nanosecond while the output is muted and 600 once it carries the tone.
+longest run, codes, took 12.3 minutes against the limit of 15. The
+extraction of ``make extract`` took 13 s more. powerup costs the most, and
+most of its time goes to the last 22 ns, in which the output carries the
+tone at about 620 points a nanosecond.
+
+The planted fault in the generator is caught by the project's row
+gain_step_min_corners, which runs the nominal die at the five corners, in
+place of gain_step_min and its 20 samples (8.9 CPU minutes in the CI run of
+commit 02eedb3). The powerup tone now starts 23 ns after pd falls in place
+of 12 ns, which took the run at tt from 31569 to 26030 time points and its
+analysis from 685 s to 543 s, with settle_ns 31.730 against 31.725 and
+gain_db 17.580 in both (the CI run's tt deck of commit 02eedb3, changed by
+hand and run on 2026-12-21). Stepping seg every 8 ns in place of 10 ns to
+shorten codes failed (design notes, section 1.26).
 
 2. Step control
 ===============
@@ -73,8 +107,8 @@ first circuit held through every run. compression keeps the 2.5 ps step,
 because its tone runs throughout (design notes, section 1.24). The truncation error holds the step to the
 28 GHz tone while it runs, at about 330 points a nanosecond while the output
 is muted and 600 while it carries the tone, and frees it elsewhere. The
-powerup tone starts 12 ns after pd falls, while the output is still muted.
-Each deck was run once at tt against the same deck (codes) or the first
+powerup tone started 12 ns after pd fell in these runs, while the output
+was still muted. Each deck was run once at tt against the same deck (codes) or the first
 circuit's deck (powerup) at the fixed 2.5 ps step, all four on one netlist
 (commit 7d05b26 with the extracted array and its dummy ring, started
 together on 2026-12-21 on a loaded machine). The table gives the figures.
@@ -132,6 +166,7 @@ pd falling in both, and bias_en_h returned 16.43 ns after it in both.
 3. CI
 =====
 
-CI took 1466 s (24 minutes) in that run, against the 30 minute aim and the
-120 minute limit. Both configurations ended SIGNOFF OPEN, every failure
-being an item of ``signoff/pending``, and the tests printed 80 passed.
+CI took 1558 s (26 minutes) in that run, against the 30 minute aim and the
+120 minute limit. honvga ended SIGNOFF PASS and steering_array SIGNOFF OPEN,
+every failure there being one of the four wiring goals in
+``signoff/pending``, and the tests printed 104 passed.
