@@ -115,8 +115,8 @@ def average_output_dbm(output):
     return float(10 * np.log10(np.mean(np.abs(output) ** 2) / (2 * LOAD_OHMS) / 1e-3))
 
 
-def model_evm_db(chain, frame, backoff_db, p1db_dbm, centre):
-    """EVM of the chain with the frame's average output backoff_db below p1db_dbm."""
+def received_carriers(chain, frame, backoff_db, p1db_dbm, centre):
+    """Demodulated carriers of the chain's output with the frame's average output backoff_db below p1db_dbm."""
     response = chain.response(centre + frequency_offsets())
     unit = frame.envelope / np.sqrt(np.mean(np.abs(frame.envelope) ** 2))
     target = p1db_dbm - backoff_db
@@ -125,6 +125,10 @@ def model_evm_db(chain, frame, backoff_db, p1db_dbm, centre):
         return average_output_dbm(chain.envelope(unit * np.exp(log_volts), response)) - target
 
     log_volts = brentq(excess, np.log(1e-5), np.log(10.0), xtol=1e-6)
-    output = chain.envelope(unit * np.exp(log_volts), response)
-    return evm_db(demodulate(output), frame.carriers)
+    return demodulate(chain.envelope(unit * np.exp(log_volts), response))
+
+
+def model_evm_db(chain, frame, backoff_db, p1db_dbm, centre):
+    """EVM of the chain with the frame's average output backoff_db below p1db_dbm."""
+    return evm_db(received_carriers(chain, frame, backoff_db, p1db_dbm, centre), frame.carriers)
 

@@ -342,30 +342,13 @@ def plot_amam(context):
     finish(figure, context.output / "ds_amam.png", context.model_run_name)
 
 
-def received_symbols(chain, frame, backoff_db, p1db_dbm):
-    """Demodulated carriers with the frame's average output backoff_db below
-    p1db_dbm, set as the model's own EVM figure sets it."""
-    from scipy.optimize import brentq
-
-    from model.evm import average_output_dbm, demodulate, frequency_offsets
-
-    response = chain.response(CENTRE + frequency_offsets())
-    unit = frame.envelope / np.sqrt(np.mean(np.abs(frame.envelope) ** 2))
-
-    def excess(log_volts):
-        return average_output_dbm(chain.envelope(unit * np.exp(log_volts), response)) - (p1db_dbm - backoff_db)
-
-    log_volts = brentq(excess, np.log(1e-5), np.log(10.0), xtol=1e-6)
-    return demodulate(chain.envelope(unit * np.exp(log_volts), response))
-
-
 def plot_constellation(context):
     from model.bench import BACKOFF_DB
-    from model.evm import evm_db, make_frame
+    from model.evm import evm_db, make_frame, received_carriers
 
     chains, codes = context.model_chains()
     frame = make_frame()
-    received = received_symbols(chains[0], frame, BACKOFF_DB, codes[0]["op1db_dbm"]).reshape(-1)
+    received = received_carriers(chains[0], frame, BACKOFF_DB, codes[0]["op1db_dbm"], CENTRE).reshape(-1)
     sent = frame.carriers.reshape(-1)
     evm = evm_db(received, sent)
     if abs(evm - codes[0]["evm_db"]) > 0.05:
