@@ -9,14 +9,14 @@ Honvga run times
 1. Benches
 ==========
 
-Every ngspice run is single-threaded, so its wall time is its CPU time. The
-table gives each bench's time in the CI run of 2026-12-21 (``.ci/run`` on a
-clean clone of commit 83d4456 with shared files beside it, eight cores),
-read from the start and end times of each run's files under
-``build/signoff``. Three model runs outside CI shared the machine for its
-first five minutes, so the sparam and compression runs read longer than in
-the CI run of commit abf0644 an hour before (11.8 and 13.4 CPU minutes, same
-decks).
+Every ngspice run is single-threaded, so its wall time is its CPU time
+while no more runs than cores share the machine. The table gives each
+bench's time in the CI run of 2026-12-21 (``.ci/run`` on a clean clone of
+commit 1db66a4 with shared files beside it, eight cores, nothing else
+running), read from the start and end times of each run's files under
+``build/signoff``. Two CI runs of the same decks that shared the machine
+with other simulations read 115 and 121 minutes in all, so the figures
+below hold only for a machine that runs CI alone.
 
 .. list-table::
    :header-rows: 1
@@ -27,48 +27,48 @@ decks).
      - CPU minutes
    * - sparam
      - 5 corners, ss_cold at 2.1 V and 20 mismatch samples
-     - 0.4 to 1.1
-     - 16.9
+     - 0.4 to 0.6
+     - 11.8
    * - stability
      - 5 corners
-     - 0.5 to 0.9
+     - 0.6 to 0.8
      - 3.7
    * - compression
      - 5 corners
-     - 2.7 to 4.1
-     - 17.1
+     - 2.4 to 3.5
+     - 14.8
    * - powerup
      - 5 corners
-     - 8.4 to 9.2
-     - 44.2
+     - 8.1 to 9.1
+     - 44.0
    * - codes
      - tt
-     - 12.3
-     - 12.3
+     - 13.0
+     - 13.0
    * - level_shifter
      - ss_cold and ss_hot at 1.9 and 2.1 V
-     - 0.1 to 0.2
-     - 0.6
+     - 0.2
+     - 0.7
    * - model
      - 5 corners
-     - 1.0 to 1.3
-     - 5.5
+     - 0.9 to 1.4
+     - 5.7
    * - sequencer (RTL bench and reset test)
      - one
-     - 0.05
+     - 0.06
      - 0.1
    * - sequencer_flow (OpenROAD flow and timing)
      - one
-     - 2.1
-     - 2.1
+     - 2.5
+     - 2.5
    * - planted fault in the generator (sparam, 5 corners)
      - 5
-     - 0.4 to 0.7
-     - 2.5
+     - 0.3 to 0.6
+     - 2.4
    * - planted fault in the driver (model, 5 corners)
      - 5
-     - 1.0 to 1.4
-     - 5.9
+     - 1.0 to 1.3
+     - 5.7
    * - planted fault in the sequencer (sequencer)
      - one
      - 0.05
@@ -76,14 +76,14 @@ decks).
    * - array (array configuration, 5 corners and 20 samples)
      - 25
      - 0.03 to 0.2
-     - 2.7
+     - 3.2
    * - DRC, LVS, extraction, caps and the layout fault
      - one each
      - 0.2 to 0.3
      - 1.0
 
-The benches took about 115 CPU minutes against the budget of 120, and the
-longest run, codes, took 12.3 minutes against the limit of 15. The
+The benches took about 109 CPU minutes against the budget of 120, and the
+longest run, codes, took 13.0 minutes against the limit of 15. The
 extraction of ``make extract`` took 13 s more. powerup costs the most, and
 most of its time goes to the last 22 ns, in which the output carries the
 tone at about 620 points a nanosecond.
@@ -166,7 +166,7 @@ pd falling in both, and bias_en_h returned 16.43 ns after it in both.
 3. CI
 =====
 
-CI took 1558 s (26 minutes) in that run, against the 30 minute aim and the
+CI took 1524 s (25 minutes) in that run, against the 30 minute aim and the
 120 minute limit. honvga ended SIGNOFF PASS and steering_array SIGNOFF OPEN,
 every failure there being one of the four wiring goals in
 ``signoff/pending``, and the tests printed 104 passed.

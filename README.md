@@ -28,7 +28,7 @@ shifters and hv MOS switches.
 ## 1 Results
 
 The table below gives every row of the specification with its worst figure
-from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 83d4456,
+from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 1db66a4,
 `signoff run` on both configurations). Every figure of the whole circuit
 comes from the extracted steering array (less its shorted dummy ring) inside
 the schematic of every other block with estimated wire loads, the model's
