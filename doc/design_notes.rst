@@ -418,6 +418,21 @@ figure.
      - -0.992
      - -28.05
 
+1.32 Sequencer bench six times slower at -40 C
+----------------------------------------------
+
+``sequencer_tran`` at the crossing ss_cold_2v1 gave no figure in ``make
+crossed``, because it reached signoff's 30 minute limit. Its first 30 ns,
+run alone with ngspice from the same deck, took 314 s for 849 time points
+at -40 C, against 49 s for 820 at 27 C and the same process and supply, and
+317 s at -40 C with 1.9 V. The points are as many, and each Newton
+iteration costs about six times more at -40 C. The whole deck, run without
+a limit on 2026-12-21, took 3585 s and gave bias_en_h 14.69 ns and en_h0
+29.68 ns after pd falls, 5.00 ns from en_h0 falling to bias_en_h falling,
+and no code error. ``bench/crossed/crossed.toml`` now triples every time-out of the
+crossed runs. The cause of the cost inside the device models was not
+looked for.
+
 2. Floorplan and estimated wire loads
 =====================================
 

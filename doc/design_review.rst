@@ -403,10 +403,11 @@ the extracted array) and, for the one failure, from the runs after its mend.
      - MOS ss, 85 C, 1.9 V
      - flips everywhere, within 2000 ps
    * - ``sequencer_tran``
-     - unmute 30.15 ns after reset, 0 code errors
+     - unmute 30.15 ns after pd falls, 0 code errors
      - mos_slow_hbt_fast_hot
-     - releases in order at five crossings; ss_cold_2v1 gave no figure
-       (listed in ``signoff/pending``)
+     - releases in order at all six crossings; ss_cold_2v1 (unmute
+       29.68 ns after pd falls, 0 code errors) ran for 60 CPU minutes, past
+       signoff's 30 minute limit, and was run again without it
    * - ``driver_stage``
      - 7.540 mA and 3.694 mA (-5.8 and -7.6%), Vce 0.509 V
      - ff_hot_1v9, fast_rc_slow_hot
