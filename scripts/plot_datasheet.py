@@ -312,18 +312,17 @@ def model_chains(folder):
         raise MeasureError(f"{parameters_path}: the codes are not 0 to {CODES - 1}")
 
     try:
-        from model.bench import read_stages
-        from model.stage import Chain, Distortion, Stage
+        from model.bench import build_chains
+        from model.stage import Distortion
     except ImportError as error:
         raise MeasureError(f"the model package lacks a function the curves need ({error})") from None
-    chains = []
+    distortions = []
     for entry in codes:
-        vga, driver = read_stages(folder, entry["code"])
         try:
-            chains.append(Chain(Stage(vga, Distortion(**entry["vga"])), Stage(driver, Distortion(**entry["driver"]))))
+            distortions.append((Distortion(**entry["vga"]), Distortion(**entry["driver"])))
         except (KeyError, TypeError) as error:
             raise MeasureError(f"{parameters_path}: code {entry['code']} has no stage parameters ({error})") from None
-    return chains, codes
+    return build_chains(folder, distortions), codes
 
 
 def plot_amam(context):
