@@ -23,6 +23,25 @@ def tone_phasor(time, signal, frequency, start, stop, points_per_period=32):
     return cosine - 1j * sine
 
 
+def tone_phasor_on_points(time, signal, frequency, start, stop):
+    """Complex amplitude of one tone over a window, by a least-squares fit of
+    offset, cosine and sine on the run's own time points.
+
+    For a run at a fixed step, where linear resampling would take about
+    0.13 dB off a 28 GHz tone at 14 points a period.
+    """
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    if (stop - start) * frequency < 1 - 1e-6:
+        raise MeasureError("the window holds less than one period")
+    inside = (time >= start) & (time <= stop)
+    points = time[inside]
+    basis = np.stack([np.ones_like(points), np.cos(2 * np.pi * frequency * points), np.sin(2 * np.pi * frequency * points)], 1)
+    (offset, cosine, sine), *_ = np.linalg.lstsq(basis, signal[inside], rcond=None)
+    return cosine - 1j * sine
+
+
 def envelope_db(time, output, source, frequency, start, stop, window):
     """Gain 20 log10(2 |output| / |source|) in consecutive windows, with their centres."""
     time = np.asarray(time)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from measure.compression import MeasureError, dbm, output_p1db_dbm
+from measure.compression import MeasureError, dbm, output_p1db_dbm, trapezoidal_drive_hz, uniform_step_s
 
 
 def test_dbm_of_one_milliwatt():
@@ -35,3 +35,40 @@ def test_expansion_is_not_compression():
 def test_garbled_sweeps_fail(pin, pout):
     with pytest.raises(MeasureError):
         output_p1db_dbm(pin, pout)
+
+
+# ---------------------------------------------------------------- trapezoidal step rule
+def test_trapezoidal_drive_undoes_the_warp():
+    step = 2.5e-12
+    drive = trapezoidal_drive_hz(28e9, step)
+    assert drive == pytest.approx(27.561e9, rel=1e-4)
+    assert np.tan(np.pi * drive * step) / (np.pi * step) == pytest.approx(28e9, rel=1e-12)
+
+
+def test_trapezoidal_drive_shrinks_with_the_step():
+    assert trapezoidal_drive_hz(28e9, 1.25e-12) > trapezoidal_drive_hz(28e9, 2.5e-12)
+    assert trapezoidal_drive_hz(28e9, 1e-15) == pytest.approx(28e9, rel=1e-6)
+
+
+def test_trapezoidal_drive_refuses_a_step_past_nyquist():
+    with pytest.raises(MeasureError):
+        trapezoidal_drive_hz(28e9, 20e-12)
+    with pytest.raises(MeasureError):
+        trapezoidal_drive_hz(28e9, 0.0)
+
+
+def test_uniform_step_reads_the_step():
+    time = np.concatenate([[0.0, 1e-14, 5e-14], 5e-14 + 2.5e-12 * np.arange(1, 400)])
+    assert uniform_step_s(time, 0.1e-9, 0.9e-9) == pytest.approx(2.5e-12)
+    # a short last step that lands on the stop time
+    time = np.append(time, time[-1] + 1.8e-12)
+    assert uniform_step_s(time, 0.1e-9, time[-1]) == pytest.approx(2.5e-12)
+
+
+def test_uniform_step_fails_on_a_cut_step():
+    time = 2.5e-12 * np.arange(400)
+    time = np.sort(np.append(time, 0.5e-9 + 1.25e-12))
+    with pytest.raises(MeasureError):
+        uniform_step_s(time, 0.1e-9, 0.9e-9)
+    with pytest.raises(MeasureError):
+        uniform_step_s(time, 2e-9, 3e-9)

@@ -111,16 +111,23 @@ def test_stability_garbled_fails(tmp_path):
     assert code != 0
 
 
-def compression_run(folder, gain=2.0, clip=0.3, levels=10):
-    """The bench's levels, -35 dBm then -19 dBm up in 2 dB steps, through a tanh limiter."""
-    time = np.linspace(0, 1.6e-9, 6401)
+def compression_run(folder, gain=2.0, clip=0.3, levels=10, ac_offset_db=0.0):
+    """The bench's levels, -35 dBm then -19 dBm up in 2 dB steps, through a
+    tanh limiter, at the bench's fixed 2.5 ps step and warped drive, with the
+    AC point ac_offset_db above the limiter's small-signal gain."""
+    step = 2.5e-12
+    drive = np.arctan(np.pi * 28e9 * step) / (np.pi * step)
+    time = np.linspace(0, 1.6e-9, 641)
     for level in range(levels):
         pin = -35 if level == 0 else -21 + 2 * level
         emf = np.sqrt(8 * 100 * 1e-3 * 10 ** (pin / 10))
-        source = emf * np.cos(2 * np.pi * 28e9 * time)
+        source = emf * np.cos(2 * np.pi * drive * time)
         output = clip * np.tanh(gain / 2 * source / clip)
         columns = [time, source / 2, -source / 2, output / 2, -output / 2]
         write_table(folder / f"compression_level{level}.txt", ["time", "v(sp)", "v(sn)", "v(out_p)", "v(out_n)"], columns)
+    ac = gain / 2 * 10 ** (ac_offset_db / 20) * np.exp(0.7j)
+    columns = [np.array([28e9 + 0j]), np.array([0.5 + 0j]), np.array([-0.5 + 0j]), np.array([ac / 2]), np.array([-ac / 2])]
+    write_table(folder / "compression_ac.txt", ["frequency", "v(sp)", "v(sn)", "v(out_p)", "v(out_n)"], columns)
 
 
 def test_compression_of_a_tanh(tmp_path):
@@ -135,6 +142,33 @@ def test_compression_of_a_tanh(tmp_path):
     knee = fine[np.argmax(ratio <= ratio[0] - 1)]
     expected = 10 * np.log10((np.interp(knee, fine, fundamental) ** 2) / 200 / 1e-3)
     assert figures["op1db_dbm"] == pytest.approx(expected, abs=0.15)
+
+
+def test_compression_small_level_against_ac(tmp_path):
+    compression_run(tmp_path, ac_offset_db=0.4)
+    code, figures = run_post("measure.post_compression", tmp_path)
+    assert code == 0
+    assert figures["small_gain_error_db"] == pytest.approx(-0.4, abs=0.01)
+
+
+def test_compression_without_ac_point_fails(tmp_path):
+    compression_run(tmp_path)
+    (tmp_path / "compression_ac.txt").unlink()
+    code, figures = run_post("measure.post_compression", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_compression_with_a_moved_step_fails(tmp_path):
+    compression_run(tmp_path)
+    path = tmp_path / "compression_level2.txt"
+    lines = path.read_text().splitlines()
+    # a time point at 1.3 ns moved by half a step, inside the reading window
+    fields = lines[521].split()
+    fields[0] = f"{float(fields[0]) + 1.25e-12:.12e}"
+    lines[521] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures = run_post("measure.post_compression", tmp_path)
+    assert code != 0 and not figures
 
 
 def test_compression_of_a_stopped_sweep(tmp_path):

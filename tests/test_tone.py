@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from measure.tone import MeasureError, average, crossing, envelope_db, settle_time, tone_phasor
+from measure.tone import MeasureError, average, crossing, envelope_db, settle_time, tone_phasor, tone_phasor_on_points
 
 TONE = 28e9
 
@@ -78,3 +78,20 @@ def test_envelope_past_the_run_fails():
     source = sine(time, 1.0, 0)
     with pytest.raises(MeasureError):
         envelope_db(time, source, source, TONE, 90.1e-9, 100.1e-9, 2.5e-9)
+
+
+def test_tone_on_points_of_a_coarse_run():
+    # 14 points a period, where resampling loses about 0.13 dB
+    time = np.linspace(0, 1.6e-9, 641)
+    signal = 0.2 * np.cos(2 * np.pi * 27.561e9 * time - 0.4) + 0.05
+    phasor = tone_phasor_on_points(time, signal, 27.561e9, 1.1e-9, 1.6e-9)
+    assert abs(phasor) == pytest.approx(0.2, rel=1e-6)
+    assert np.angle(phasor) == pytest.approx(-0.4, abs=1e-6)
+
+
+def test_tone_on_points_outside_the_run_fails():
+    time = np.linspace(0, 1.6e-9, 641)
+    with pytest.raises(MeasureError):
+        tone_phasor_on_points(time, np.cos(time), 28e9, 1.1e-9, 1.7e-9)
+    with pytest.raises(MeasureError):
+        tone_phasor_on_points(time, np.cos(time), 28e9, 1.1e-9, 1.12e-9)
