@@ -27,7 +27,9 @@ cloadp rf_out_p 0 30f
 cloadn rf_out_n 0 30f
 
 * logic pins through 100 ohm with 50 ps edges
-vclk clk_src 0 pulse(0 {vdd_logic} 1n 50p 50p 2.45n 5n)
+* clk_pulses stops the clock after that many periods (0 runs it throughout).
+.param clk_pulses=0
+vclk clk_src 0 pulse(0 {vdd_logic} 1n 50p 50p 2.45n 5n {clk_pulses})
 rclk clk_src clk 100
 rrst rst_src rst_n 100
 rpd  pd_src  pd    100

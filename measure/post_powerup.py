@@ -12,8 +12,6 @@ TONE = 28e9
 WINDOW = 0.5e-9
 FINAL = 10e-9
 TOLERANCE_DB = 0.5
-PD_FLAT = 80e-9
-PD_FLATNESS = 0.1
 
 SIGNALS = {"time": "time", "sp": "v(sp)", "sn": "v(sn)", "out_p": "v(rf_out_p)", "out_n": "v(rf_out_n)", "pd": "v(pd)",
            "vdd": "v(vdd)", "vdd_src": "v(vdd_src)", "logic_src": "v(logic_src)",
@@ -35,23 +33,6 @@ def tone_start(time, source):
     return float(time[loud[0]])
 
 
-def settled_current(time, current, bias_off, end):
-    """Mean current over the last PD_FLAT of power-down before end, which must be flat.
-
-    The halves of the window may differ by PD_FLATNESS of the larger one at
-    most, because a current still decaying from the clamps' action is not
-    the power-down current.
-    """
-    start = end - PD_FLAT
-    if start <= bias_off:
-        raise MeasureError("power-down is too short for a settled current window")
-    middle = start + PD_FLAT / 2
-    first, second = average(time, current, start, middle), average(time, current, middle, end)
-    if abs(first - second) > PD_FLATNESS * max(abs(first), abs(second)):
-        raise MeasureError(f"the power-down current is not flat: {first:.4g} A then {second:.4g} A")
-    return (first + second) / 2
-
-
 def power_down_edges(run):
     """Rise and fall of pd and the fall of bias_en_h, in s."""
     time = run["time"]
@@ -64,13 +45,10 @@ def power_down_edges(run):
 
 def powerup_figures(run):
     time = run["time"]
-    pd_rise, pd_fall, bias_off = power_down_edges(run)
-
-    # power-down: settled supply current before the tone starts, iref apart
-    tone = tone_start(time, run["sp"] - run["sn"])
-    pd_current = settled_current(time, -run["i_vdd"], bias_off, min(pd_fall, tone))
+    pd_rise, pd_fall, _ = power_down_edges(run)
 
     # settling after release, gain against the final windows
+    tone = tone_start(time, run["sp"] - run["sn"])
     centres, gains = envelope_db(time, run["out_p"] - run["out_n"], run["sp"] - run["sn"], TONE,
                                  max(pd_fall, tone), time[-1], WINDOW)
     final = float(np.mean(gains[centres > time[-1] - FINAL]))
@@ -87,7 +65,6 @@ def powerup_figures(run):
         "settle_ns": settle * 1e9,
         "gain_db": final,
         "power_mw": power * 1e3,
-        "pd_current_ua": pd_current * 1e6,
         "line_error_mv": line_error_mv(time, run),
         "line_release_mv": line_error_mv(time, run, release=True),
         "reverse_vbe_max_v": reverse_vbe_max(time, run, ("cp", "cn"), pd_rise, pd_fall),

@@ -14,24 +14,24 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure.post_powerup import PD_FLAT, power_down_edges, read_run, tone_start  # noqa: E402
+from measure.post_powerdown import PD_FLAT, entry_edges, read_run  # noqa: E402
 
 
 def main():
     parser = argparse.ArgumentParser(description="Plot the analog supply current through power-down.")
-    parser.add_argument("folder", type=Path, help="powerup run folder holding powerup.txt")
+    parser.add_argument("folder", type=Path, help="powerdown run folder holding powerdown.txt")
     parser.add_argument("--output", type=Path, default=Path("doc/pd_current.png"))
     parser.add_argument("--label", default="", help="corner named in the title")
     arguments = parser.parse_args()
 
-    run = read_run(arguments.folder / "powerup.txt")
-    _, pd_fall, bias_off = power_down_edges(run)
+    run = read_run(arguments.folder / "powerdown.txt")
+    _, bias_off = entry_edges(run)
     time, current = run["time"], -run["i_vdd"]
-    shown = (time > bias_off - 5e-9) & (time < pd_fall + 2e-9)
+    shown = time > bias_off - 5e-9
 
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.semilogy((time[shown] - bias_off) * 1e9, np.abs(current[shown]) * 1e6, lw=1.0)
-    end = min(pd_fall, tone_start(time, run["sp"] - run["sn"]))
+    end = time[-1]
     axes.axvspan((end - PD_FLAT - bias_off) * 1e9, (end - bias_off) * 1e9, color="0.85", label="pd_current window")
     axes.set_xlabel("time after bias_en_h falls (ns)")
     axes.set_ylabel("|analog supply current| (uA)")

@@ -84,25 +84,10 @@ def test_powerup_figures(tmp_path):
     # within 0.5 dB from 191.7 ns, pd fell through 0.6 V at 160.025 ns, 0.5 ns windows
     assert figures["settle_ns"] == pytest.approx(31.7, abs=0.6)
     assert figures["power_mw"] == pytest.approx(50.32, abs=0.01)
-    assert figures["pd_current_ua"] == pytest.approx(3.0, abs=0.01)
+    assert "pd_current_ua" not in figures
     assert figures["line_error_mv"] == pytest.approx(3.0, abs=0.01)
     assert figures["line_release_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["reverse_vbe_max_v"] == pytest.approx(1.2, abs=0.01)
-
-
-@pytest.mark.parametrize("decay", [3e-9, 0.3e-9])
-def test_pd_current_is_the_settled_leakage(tmp_path, decay):
-    powerup_run(tmp_path, decay=decay)
-    code, figures = run_post("measure.post_powerup", tmp_path)
-    assert code == 0
-    assert figures["pd_current_ua"] == pytest.approx(3.0, abs=0.01)
-
-
-def test_pd_current_window_ends_where_the_tone_starts(tmp_path):
-    powerup_run(tmp_path, pd_fall=200.05e-9, tone_lead=30e-9)
-    code, figures = run_post("measure.post_powerup", tmp_path)
-    assert code == 0
-    assert figures["pd_current_ua"] == pytest.approx(3.0, abs=0.01)
 
 
 def test_settling_timed_with_a_tone_that_starts_after_release(tmp_path):
@@ -118,15 +103,52 @@ def test_tone_that_starts_after_the_gain_settled_fails(tmp_path):
     assert code != 0 and not figures
 
 
+def powerdown_run(folder, decay=3e-9, hold=600e-9, release=None):
+    """Powered from reset, pd up at 38 ns, bias_en_h down 12 ns later, then
+    3 uA of leakage under a decay from 30 uA, held for hold after bias_en_h
+    falls."""
+    time = np.linspace(0, 50e-9 + hold, 20001)
+    columns = {"time": time, "v(pd)": edges(time, [(38e-9, release or 1)], LOGIC)}
+    for name, value in (("v(vdd)", VDD), ("v(logic_src)", LOGIC)):
+        columns[name] = np.full_like(time, value)
+    bias = edges(time, [(12e-9, 50e-9)], VDD)
+    leak = 3e-6 + 30e-6 * np.exp(-np.clip(time - 50e-9, 0, None) / decay)
+    columns["i(vvdd)"] = np.where(bias > 0, -0.025, -leak)
+    columns["v(xdut.bias_en_h)"] = bias
+    write_run(folder / "powerdown.txt", columns)
+
+
+@pytest.mark.parametrize("decay", [3e-9, 0.3e-9])
+def test_pd_current_is_the_settled_leakage(tmp_path, decay):
+    powerdown_run(tmp_path, decay=decay)
+    code, figures = run_post("measure.post_powerdown", tmp_path)
+    assert code == 0
+    assert figures["pd_current_ua"] == pytest.approx(3.0, abs=0.01)
+
+
 def test_pd_current_still_decaying_fails(tmp_path):
-    powerup_run(tmp_path, decay=20e-9)
-    code, figures = run_post("measure.post_powerup", tmp_path)
+    powerdown_run(tmp_path, decay=60e-9, hold=200e-9)
+    code, figures = run_post("measure.post_powerdown", tmp_path)
     assert code != 0 and not figures
 
 
 def test_pd_current_after_short_power_down_fails(tmp_path):
-    powerup_run(tmp_path, pd_fall=90.05e-9)
-    code, figures = run_post("measure.post_powerup", tmp_path)
+    powerdown_run(tmp_path, hold=60e-9)
+    code, figures = run_post("measure.post_powerdown", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_pd_current_with_pd_released_fails(tmp_path):
+    powerdown_run(tmp_path, release=400e-9)
+    code, figures = run_post("measure.post_powerdown", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_powerdown_missing_column_fails(tmp_path):
+    powerdown_run(tmp_path)
+    text = (tmp_path / "powerdown.txt").read_text().replace("i(vvdd)", "i(vother)", 1)
+    (tmp_path / "powerdown.txt").write_text(text)
+    code, figures = run_post("measure.post_powerdown", tmp_path)
     assert code != 0 and not figures
 
 
