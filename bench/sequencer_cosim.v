@@ -12,12 +12,16 @@ module sequencer_cosim (
   input  wire seg1,
   input  wire seg2,
   input  wire seg3,
+  input  wire fine,
+  input  wire att,
   output wire bias_en,
   output wire en0,
   output wire en1,
   output wire en2,
   output wire en3,
-  output wire en4
+  output wire en4,
+  output wire fine_en,
+  output wire att_en
 );
 
   sequencer core (
@@ -25,8 +29,12 @@ module sequencer_cosim (
     .rst_n   (rst_n),
     .pd      (pd),
     .seg     ({seg3, seg2, seg1, seg0}),
+    .fine    (fine),
+    .att     (att),
     .bias_en (bias_en),
-    .en      ({en4, en3, en2, en1, en0})
+    .en      ({en4, en3, en2, en1, en0}),
+    .fine_en (fine_en),
+    .att_en  (att_en)
   );
 
 endmodule

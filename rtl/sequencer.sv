@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// sequencer.sv               Power-up sequencer and segment enables
+// sequencer.sv               Power-up sequencer and gain controls
 // ----------------------------------------------------------------------------
 
 module sequencer #(
@@ -9,8 +9,12 @@ module sequencer #(
   input  logic       rst_n,
   input  logic       pd,
   input  logic [3:0] seg,
+  input  logic       fine,
+  input  logic       att,
   output logic       bias_en,
-  output logic [4:0] en
+  output logic [4:0] en,
+  output logic       fine_en,
+  output logic       att_en
 );
 
   localparam int COUNT_BITS = (WAIT > 1) ? $clog2(WAIT) : 1;
@@ -37,23 +41,59 @@ module sequencer #(
     end
   end
 
-  // seg synchroniser and bus acceptance
-  // Bits may resolve one cycle apart, so a code is accepted only after two
-  // equal synchronised samples. A skewed mixture never lasts that long.
-  logic [3:0] seg_meta, seg_sync, seg_last, seg_accepted;
+  // gain bus synchroniser and acceptance
+  // {att, fine, seg} is one bus. Bits may resolve one cycle apart, so a value
+  // is accepted only after two equal synchronised samples. A skewed mixture
+  // never lasts that long.
+  logic [5:0] bus_meta, bus_sync, bus_last, bus_accepted;
+  logic [1:0] window;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      seg_meta     <= '0;
-      seg_sync     <= '0;
-      seg_last     <= '0;
-      seg_accepted <= '0;
+      bus_meta     <= '0;
+      bus_sync     <= '0;
+      bus_last     <= '0;
+      bus_accepted <= '0;
+      window       <= '0;
     end else begin
-      seg_meta <= seg;
-      seg_sync <= seg_meta;
-      seg_last <= seg_sync;
-      if (seg_sync == seg_last)
-        seg_accepted <= seg_sync;
+      bus_meta <= {att, fine, seg};
+      bus_sync <= bus_meta;
+      bus_last <= bus_sync;
+      if (bus_sync == bus_last && bus_sync != bus_accepted) begin
+        bus_accepted <= bus_sync;
+        window       <= 2'd2;
+      end else if (window != 2'd0) begin
+        window <= window - 2'd1;
+      end
+    end
+  end
+
+  // two-step gain change
+  // Bits in gain sense, 1 = more gain: {attenuator out, fine off, seg}. While
+  // the window is open a bit may only fall, and it takes the accepted value
+  // once the window has closed. A change inside the window opens it again, so
+  // a raise waits for two quiet cycles and the gain never exceeds a state
+  // that the bus has passed through.
+  logic [3:0] segments;
+  logic [5:0] gain_wanted, gain_held, gain_next;
+
+  assign gain_wanted = {~bus_accepted[5:4], bus_accepted[3:0]};
+  assign gain_held   = {~att_en, ~fine_en, segments};
+  assign gain_next   = (window == 2'd0) ? gain_wanted : (gain_held & gain_wanted);
+
+  // gain controls
+  // fine_en and att_en follow the bus in every state, so their paths have
+  // settled before unmute. segments keeps the segment state while en[4:1] is
+  // cleared.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      segments <= '0;
+      fine_en  <= 1'b0;
+      att_en   <= 1'b0;
+    end else begin
+      segments <= gain_next[3:0];
+      fine_en  <= ~gain_next[4];
+      att_en   <= ~gain_next[5];
     end
   end
 
@@ -86,7 +126,7 @@ module sequencer #(
             bias_en <= 1'b0;
           end else if (count == COUNT_BITS'(WAIT - 1)) begin
             state <= UP;
-            en    <= {seg_accepted, 1'b1};
+            en    <= {gain_next[3:0], 1'b1};
           end else begin
             count <= count + 1'b1;
           end
@@ -94,7 +134,7 @@ module sequencer #(
 
         UP: begin
           if (up_sync) begin
-            en <= {seg_accepted, 1'b1};
+            en <= {gain_next[3:0], 1'b1};
           end else begin
             state <= MUTED;
             en    <= '0;

@@ -75,6 +75,7 @@ def main():
     parser.add_argument("kit_spice")
     parser.add_argument("output")
     parser.add_argument("--top", default="sequencer")
+    parser.add_argument("--ports", help="expected port order, blank-separated, supplies excluded")
     args = parser.parse_args()
 
     with open(args.json) as handle:
@@ -83,6 +84,8 @@ def main():
     orders = kit_pin_orders(args.kit_spice)
 
     names, ports = port_nets(module)
+    if args.ports is not None and ports != args.ports.split():
+        sys.exit(f"{args.top} has ports {' '.join(ports)}, expected {args.ports}")
     names = inner_nets(module, names)
     constants = {"0": "vss", "1": "vdd_logic"}
 

@@ -14,14 +14,18 @@ module reset_tb;
   logic       rst_n;
   logic       pd;
   logic [3:0] seg;
+  logic       fine;
+  logic       att;
   logic       bias_en;
   logic [4:0] en;
+  logic       fine_en;
+  logic       att_en;
 
   int reset_seed = 23;
   int input_seed = 29;
 
   sequencer dut (
-    .clk, .rst_n, .pd, .seg, .bias_en, .en
+    .clk, .rst_n, .pd, .seg, .fine, .att, .bias_en, .en, .fine_en, .att_en
   );
 
   always begin
@@ -48,10 +52,12 @@ module reset_tb;
 
   task automatic check(input string moment);
     int found;
-    found = unknown_bits(bias_en, 1) + unknown_bits(en, 5);
+    found = unknown_bits(bias_en, 1) + unknown_bits(en, 5)
+          + unknown_bits(fine_en, 1) + unknown_bits(att_en, 1);
     samples++;
     if (found > 0 && unknown_outputs < 20)
-      $display("%0t ps (%s): bias_en %b en %b", $time, moment, bias_en, en);
+      $display("%0t ps (%s): bias_en %b en %b fine_en %b att_en %b",
+               $time, moment, bias_en, en, fine_en, att_en);
     unknown_outputs += found;
   endtask
 
@@ -72,14 +78,18 @@ module reset_tb;
   endfunction
 
   initial begin
-    pd  = 1'b1;
-    seg = 4'b0000;
+    pd   = 1'b1;
+    seg  = 4'b0000;
+    fine = 1'b0;
+    att  = 1'b0;
     forever begin
       #(pick_input(1, 8 * PERIOD));
-      if (pick_input(0, 1))
-        pd = ~pd;
-      else
-        seg = pick_input(0, 15);
+      case (pick_input(0, 3))
+        0: pd = ~pd;
+        1: seg = pick_input(0, 15);
+        2: fine = ~fine;
+        3: att = ~att;
+      endcase
     end
   end
 

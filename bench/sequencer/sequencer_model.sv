@@ -11,16 +11,30 @@ module sequencer_model #(
   input  logic       rst_n,
   input  logic       pd,
   input  logic [3:0] seg,
+  input  logic       fine,
+  input  logic       att,
   output logic       bias_en,
-  output logic [4:0] en
+  output logic [4:0] en,
+  output logic       fine_en,
+  output logic       att_en
 );
 
-  // pd and seg samples, highest index oldest
+  // pd and bus samples, highest index oldest
   // pd resets to its power-down value, so no output moves until two samples
-  // of pd low have arrived after reset.
+  // of pd low have arrived after reset. The bus is {att, fine, seg[3:0]}.
   logic [1:0]      pd_samples;
-  logic [2:0][3:0] seg_samples;
-  logic [3:0]      code;
+  logic [2:0][5:0] bus_samples;
+  logic [5:0]      code;
+  logic [1:0][5:0] code_before;
+
+  // controls in effect
+  // A control that lowers the gain follows the code at once. One that raises
+  // it waits until the code has been the same at the last three edges.
+  logic [3:0] segments;
+  wire        quiet         = code == code_before[0] && code == code_before[1];
+  wire  [3:0] segments_next = quiet ? code[3:0] : segments & code[3:0];
+  wire        fine_next     = quiet ? code[4] : fine_en | code[4];
+  wire        att_next      = quiet ? code[5] : att_en | code[5];
 
   // sequence
   int unsigned cycle;
@@ -32,8 +46,12 @@ module sequencer_model #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       pd_samples  <= 2'b11;
-      seg_samples <= '0;
-      code        <= 4'b0000;
+      bus_samples <= '0;
+      code        <= '0;
+      code_before <= '0;
+      segments    <= 4'b0000;
+      fine_en     <= 1'b0;
+      att_en      <= 1'b0;
       cycle       <= 0;
       bias_cycle  <= 0;
       muting      <= 1'b0;
@@ -41,10 +59,14 @@ module sequencer_model #(
       en          <= 5'b00000;
     end else begin
       pd_samples  <= {pd_samples[0], pd};
-      seg_samples <= {seg_samples[1:0], seg};
-      if (seg_samples[1] == seg_samples[2])
-        code <= seg_samples[1];
-      cycle <= cycle + 1;
+      bus_samples <= {bus_samples[1:0], {att, fine, seg}};
+      if (bus_samples[1] == bus_samples[2])
+        code <= bus_samples[1];
+      code_before <= {code_before[0], code};
+      segments    <= segments_next;
+      fine_en     <= fine_next;
+      att_en      <= att_next;
+      cycle       <= cycle + 1;
 
       if (muting) begin
         bias_en <= 1'b0;
@@ -60,7 +82,7 @@ module sequencer_model #(
         bias_en    <= 1'b1;
         bias_cycle <= cycle;
       end else if (en[0] || cycle - bias_cycle == WAIT) begin
-        en <= {code, 1'b1};
+        en <= {segments_next, 1'b1};
       end
     end
   end

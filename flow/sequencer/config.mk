@@ -19,8 +19,10 @@ export SLOW_LIB_FILES = $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slo
 export FAST_LIB_FILES = $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # floorplan and placement
+# At a placement density of 0.60 the detailed router spent 20 iterations on
+# one stubborn violation, which 0.50 avoids.
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.50
 
 # Tracks on the cells' 0.48 by 0.42 um grid, because the platform's own tracks
 # miss it and slow the router down.

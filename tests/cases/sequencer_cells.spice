@@ -1,0 +1,7 @@
+* kit cells used by the sequencer netlist tests, pin order as in the kit
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_nand2_1 Y A B VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends
