@@ -433,6 +433,112 @@ and no code error. ``bench/crossed/crossed.toml`` now triples every time-out of 
 crossed runs. The cause of the cost inside the device models was not
 looked for.
 
+1.33 Compression read at the tank's warped frequency
+----------------------------------------------------
+
+The compression bench held its step at 2.5 ps for a small level, while the
+truncation error shortened it to about 1.6 ps for the large ones. The
+trapezoidal rule maps a sampled tone at f onto the circuit's response at
+tan(pi f h) / (pi h), about 1.6% above f at 2.5 ps and 0.7% at 1.6 ps, so
+every level was read at another point of the tank's slope, and the small
+level read -0.76 to +0.90 dB against the AC gain. A trial at tt with the
+step held at exactly 2.5 ps (trtol 1000, so that no truncation error
+shortens it) and the tone driven at atan(pi 28 GHz h) / (pi h), 27.561 GHz,
+read the gain within 0.001 dB of the AC gain at 28 GHz, against +0.28 dB
+with a 28 GHz tone. The bench now drives every level so, checks that the
+step is uniform over each reading window, reads the tone on the run's own
+points (linear resampling took 0.13 dB off a tone at 14 points a period),
+and prints its smallest level against an AC point at 28 GHz. The table
+gives op1db_dbm before, from the CI run of commit 1db66a4, and after, from
+``signoff sim signoff/honvga.toml compression`` at the five corners on
+2026-12-21 with the circuit of that commit and the new deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - op1db_dbm before
+     - op1db_dbm after
+     - small level against AC after
+   * - tt
+     - 5.73
+     - 5.98
+     - -0.030 dB
+   * - ss_hot
+     - 5.90
+     - 4.92
+     - -0.016 dB
+   * - ss_cold
+     - 6.40
+     - 5.79
+     - -0.025 dB
+   * - ff_hot
+     - 4.21
+     - 5.93
+     - -0.027 dB
+   * - ff_cold
+     - 5.40
+     - 6.98
+     - -0.037 dB
+
+The worst corner moved from ff_hot to ss_hot, as the warp's direction at
+each corner's tank peak predicts, and the bench took 8.1 CPU minutes for
+the five corners against 14.8, because the large levels no longer take the
+shorter steps.
+
+1.34 AC point that stopped the sweep's break
+--------------------------------------------
+
+The first run of the new compression deck ran its AC point before the
+levels. The vector that holds the smallest level's gain was then created in
+the AC plot, where the transient plots could not see it, so the break at
+2 dB of compression never fired and the sweep ran on to +1 dBm. At ff_hot
+the trapezoidal rule at the fixed step failed there (time step too small in
+the bias reference), and at tt and ff_cold the largest levels took
+shortened steps. The AC point now runs after the levels, and every sweep
+stops at -8 or -5 dBm of available power, once its peak gain has fallen by
+2 dB.
+
+1.35 Step check tripped by the run's last step
+----------------------------------------------
+
+The check that the step stays at 2.5 ps over the reading window failed on
+every level, because the run's first steps start shorter than the maximum
+and its last step is cut to land on the stop time (1.8 ps). The check now
+leaves out the run's last step. Steps cut anywhere else in the window still
+fail it.
+
+1.36 Sequencer netlist twice as costly with the gain modes
+----------------------------------------------------------
+
+The kit-cell netlist of the sequencer grew from 82 to 120 cells (46
+flip-flops) with the gain bus and its two-step window, and cost 3.8 CPU s a
+simulated ns over its first 80 ns at tt, against 1.9 s before. At 340 ns
+``sequencer_tran`` would have taken about 21 CPU minutes. The deck now
+changes codes every 30 ns (a change reaches the outputs at most 23 ns after
+the pin) and releases reset at 10 ns, so it ends at 258 ns. It is a design
+bench that no row uses, and its whole run at transistor level was not
+repeated.
+
+1.37 Acceptance latency miscounted in a deck
+--------------------------------------------
+
+The first timeline of ``sequencer_tran`` with the gain bus assumed that the
+bus is accepted two clock edges after its first sample. It is three,
+because a value must stand in both the synchronised and the previous
+register. fine_en_h would have risen only 0.6 ns before the power-down word
+was read at the slow corners. A run with the RTL in d_cosim showed the real
+times, and every word is now read at least 2.5 ns after its latest edge.
+
+1.38 Detailed routing held up by one violation
+----------------------------------------------
+
+With the gain controls the sequencer's flow at a placement density of 0.60
+spent about 20 detailed-routing iterations on one violation (112 CPU s of
+routing, 3.8 CPU minutes for the flow). At 0.50 the router converges in 6
+iterations (61 s), and the flow takes 2.7 minutes with a setup slack of
+0.890 ns and a hold slack of 0.094 ns.
+
 2. Floorplan and estimated wire loads
 =====================================
 
