@@ -27,16 +27,16 @@ xrvl     vdd    vl     vss        rppd     w=2u    l=7.5u       ; 1 kohm, 0.35 V
 xcvl     vdd    vl                cap_cmim w=115u  l=115u       ; 20 pF to vdd, so power-down draws no charge
 
 * ------------------------------ input pair reference
-* Each reference is a diode-connected copy of its stage, at 1/10 of the
-* current for the input pair and 1/20 for the driver. The base resistor's drop
-* rises as beta falls, which makes up for the stage's base current drawn from
-* this node and for the hotter, denser stage devices, and holds the stage
-* current within about 10 % over the corners. Both references run at 400 uA
-* because their nodes also charge the stages' coupling MIMs at power-up, and a
-* slower reference overshot by 0.2 V there.
+* Each reference is a diode-connected copy of its stage, the input pair's at
+* 0.9 of one section's current (ten sections a side) and the driver's at 1/20
+* of its current. The base resistor's drop rises as beta falls, which makes up
+* for the stage's base current drawn from this node and for the hotter, denser
+* stage devices. Both references run at 400 uA because their nodes also charge
+* the stages' coupling MIMs at power-up, and a slower reference overshot by
+* 0.2 V there.
 xqrin    vb_in  brin   erin  vss  npn13G2  Nx=1                 ; 400 uA
 xrbrin   vb_in  brin   vss        rppd     w=0.5u  l=75u        ; 39 kohm, beta compensation
-xrerin   erin   vss    vss        rppd     w=1u    l=0.54u      ; 210 ohm, trimmed for 4.0 mA at tt
+xrerin   erin   vss    vss        rppd     w=1u    l=0.31u      ; 150 ohm, trimmed for 0.45 mA a section at tt
 xcbin    vb_in  vss               cap_cmim w=26u   l=26u        ; 1 pF
 
 * ------------------------------ driver reference
