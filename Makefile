@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff array layout extract layout-png sequencer-png cell stability-wide sparam-samples crossed clean
+.PHONY: all venv test signoff array layout extract layout-png sequencer-png cell stability-wide sparam-samples modes-tran crossed clean
 
 all: sequencer array layout extract
 
@@ -70,6 +70,10 @@ stability-wide: venv all
 
 sparam-samples: venv all
 	$(SIGNOFF) sim signoff/honvga.toml sparam --corner tt --samples 300 --out build/records/sparam_samples
+
+# the whole circuit at tt through three gain-mode changes, outside CI
+modes-tran: venv all
+	$(SIGNOFF) sim signoff/honvga.toml modes_tran --corner tt --out build/records/modes_tran
 
 # each block's shortest bench at the crossed corners, outside CI
 # The level shifter runs at both ends of temp and vdd at every crossing. The

@@ -37,5 +37,7 @@ rs0  seg0_src seg0 100
 rs1  seg1_src seg1 100
 rs2  seg2_src seg2 100
 rs3  seg3_src seg3 100
+rfn  fine_src fine 100
+rat  att_src  att  100
 
-xdut rf_in_p rf_in_n rf_out_p rf_out_n vdd vdd_logic 0 iref clk rst_n pd seg0 seg1 seg2 seg3 honvga
+xdut rf_in_p rf_in_n rf_out_p rf_out_n vdd vdd_logic 0 iref clk rst_n pd seg0 seg1 seg2 seg3 fine att honvga

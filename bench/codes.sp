@@ -20,6 +20,8 @@ vs3  seg3_src 0 pwl(0 {vdd_logic} 45n {vdd_logic} 45.05n 0)
 vs2  seg2_src 0 pwl(0 {vdd_logic} 55n {vdd_logic} 55.05n 0)
 vs1  seg1_src 0 pwl(0 {vdd_logic} 65n {vdd_logic} 65.05n 0)
 vs0  seg0_src 0 pwl(0 {vdd_logic} 75n {vdd_logic} 75.05n 0)
+vfn  fine_src 0 0
+vat  att_src  0 0
 
 * tone from 62 ns, 2 ns ahead of the first gain window, because the load
 * takes about 0.3 ns to ring up

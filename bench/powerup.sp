@@ -25,6 +25,8 @@ vs0  seg0_src 0 {vdd_logic}
 vs1  seg1_src 0 {vdd_logic}
 vs2  seg2_src 0 {vdd_logic}
 vs3  seg3_src 0 {vdd_logic}
+vfn  fine_src 0 0
+vat  att_src  0 0
 .param tone_ns=125
 
 .control
