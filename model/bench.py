@@ -6,127 +6,289 @@ import json
 import os
 import resource
 import sys
+from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
+from measure.compression import dbm, uniform_step_s
 from measure.post_sparam import code_sparams
-from measure.sparam import db20, differential_waves, two_port
+from measure.sparam import db20, differential_waves
 from measure.table import MeasureError, read_table, report
-from measure.tone import tone_phasor
+from measure.tone import tone_phasor_on_points
 
 from . import spice
 from .evm import make_frame, model_evm_db
-from .spice import AC_COLUMNS, CENTRE, CODES, RAMP_COLUMNS, REFERENCE_COLUMNS, SWEEP
-from .stage import LOAD_OHMS, LOAD_SIDE_FARADS, Chain, Stage, fit_distortion, network, output_p1db_dbm
+from .spice import CENTRE, CODES, DEFAULT, DRIVE, SWEEP, Circuit, Levels, State
+from .stage import LOAD_OHMS, LOAD_SIDE_FARADS, Chain, Distortion, Stage, fit_distortion, interpolate_s, network, output_p1db_dbm
 
-BACKOFF_DB = 6.0
+BACKOFF_DB         = 6.0
 RECORD_BACKOFFS_DB = np.arange(3.0, 12.5, 1.0)
-SOURCE_OHMS = 50.0
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
+SOURCE_OHMS        = 50.0
+BOLTZMANN          = 1.380649e-23
+T0                 = 290.0
+REFERENCE_COLUMNS  = ["frequency", "v(sp)", "v(sn)", "v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)"]
 
-# windows of the ramp: two periods each, one period apart, read after the
-# tone's start-up; the first windows up to SMALL_SIGNAL_END give the small-signal gain
-RAMP_FIRST = 0.45e-9
-SMALL_SIGNAL_END = 0.62e-9
-WINDOW_PERIODS = 2
+# ---------------------------------------------------------------- held levels
+# Output power (dBm into the PA's 100 ohm) that each held level aims at,
+# less the state's small-signal gain from the stage runs, and its hold (s).
+# Aimed at the output, the levels bracket the 1 dB point at every corner
+# (input -12 to -7 dBm over the corners), and the last compresses the core
+# by 1.3 dB at ff_cold and 2.6 dB at ss_hot. The first level gives the
+# small-signal gain and lets both tanks start (0.7 ns); -25 dBm in was
+# already 0.027 dB compressed at tt. The driver's base bias (1 kohm, 1 pF)
+# and vb_drv settle for several ns: at tt, -10 dBm in and a 4 ns hold, the
+# core's gain fell by 0.070 dB after 1 ns, 0.029 dB after 2 ns and 0.008 dB
+# after 3 ns, and still by 0.008 dB/ns at the end. The three levels about
+# the 1 dB point are therefore held longest.
+HELD_OUTPUTS_DBM = (-18.0, 3.0, 5.0, 6.5, 8.5)
+HELD_HOLDS       = (0.8e-9, 0.9e-9, 1.3e-9, 1.3e-9, 1.3e-9)
+
+# The attenuated state's levels put the same outputs on the VGA stage and
+# the driver. Only the attenuator is fitted from them, normalised to its
+# linear gain, and its own nodes settle within 0.3 ns of the start (its
+# input MIMs charge through the source) and within 0.15 ns of a step.
+ATTENUATED_OUTPUTS_DBM = (0.0, 3.0, 5.0, 6.5, 8.5)
+ATTENUATED_HOLDS       = (0.35e-9, 0.22e-9, 0.22e-9, 0.22e-9, 0.22e-9)
+ATTENUATED_PERIODS     = 2
+
+# Each level is read over whole periods of the drive that end 10 ps before
+# its hold does, clear of the step that the source's corner cuts short. The
+# window before it gives the drift that is left at the end of the hold.
+WINDOW_GUARD = 10e-12
 
 
 # ---------------------------------------------------------------- stage two-ports
-def port_waves(table, drive):
-    """Differential waves (a, b) at the four ports of one drive: VGA in, VGA out, driver in, driver out."""
+def port_waves(table, circuit, drive):
+    """Differential waves (a, b) at both ports of every stage, for one drive."""
     source_p = (table["v(sp)"] - table["v(in_p)"]) / SOURCE_OHMS
     source_n = (table["v(sn)"] - table["v(in_n)"]) / SOURCE_OHMS
+    first = differential_waves(table["v(in_p)"], table["v(in_n)"], source_p, source_n)
 
     # the driver's output current is the test current less what the load's
     # resistor and capacitors draw
     out_p, out_n = table["v(out_p)"], table["v(out_n)"]
     omega = 2 * np.pi * table["frequency"].real
-    test = drive["load"] * np.exp(1j * np.radians(spice.LOAD_PHASE_DEG))
+    test = (spice.LOAD_AMPS if drive == "reverse" else 0.0) * np.exp(1j * np.radians(spice.LOAD_PHASE_DEG))
     load_p = (out_p - out_n) / LOAD_OHMS + 1j * omega * LOAD_SIDE_FARADS * out_p
     load_n = (out_n - out_p) / LOAD_OHMS + 1j * omega * LOAD_SIDE_FARADS * out_n
+    last = differential_waves(out_p, out_n, test - load_p, -test - load_n)
 
-    split_p, split_n = table["v(jp)"], table["v(jn)"]
-    return {
-        "vga_in": differential_waves(table["v(in_p)"], table["v(in_n)"], source_p, source_n),
-        "vga_out": differential_waves(split_p, split_n, -table["i(vvga_p)"], -table["i(vvga_n)"]),
-        "driver_in": differential_waves(split_p, split_n, table["i(vdrv_p)"], table["i(vdrv_n)"]),
-        "driver_out": differential_waves(out_p, out_n, test - load_p, -test - load_n),
-    }
-
-
-def stage_sparams(forward, reverse, first, second):
-    """S matrices of the two-port between ports first and second, from two drives."""
-    drives = []
-    for waves in (forward, reverse):
-        (a1, b1), (a2, b2) = waves[first], waves[second]
-        drives.append((a1, b1, a2, b2))
-    incident = np.stack([np.stack([drives[0][0], drives[1][0]], -1), np.stack([drives[0][2], drives[1][2]], -1)], -2)
-    if np.max(np.linalg.cond(incident)) > 1e8:
-        raise MeasureError(f"the two drives hardly differ between {first} and {second}")
-    return two_port(*drives)
+    inputs, outputs = [first], []
+    for split in circuit.splits:
+        p, n = table[f"v({split.p})"], table[f"v({split.n})"]
+        outputs.append(differential_waves(p, n, -table[f"i({split.before}_p)"], -table[f"i({split.before}_n)"]))
+        inputs.append(differential_waves(p, n, table[f"i({split.after}_p)"], table[f"i({split.after}_n)"]))
+    outputs.append(last)
+    return list(zip(inputs, outputs))
 
 
-def read_stages(folder, code):
-    """VGA stage and driver two-ports of one code."""
-    forward = read_table(folder / f"stages_code{code}_forward.txt", AC_COLUMNS)
-    reverse = read_table(folder / f"stages_code{code}_reverse.txt", AC_COLUMNS)
-    freq = forward["frequency"].real
-    if len(freq) != SWEEP[2] or not np.array_equal(freq, reverse["frequency"].real):
-        raise MeasureError(f"stages_code{code}: the drives were not swept over the {SWEEP[2]} points of the bench")
-    forward, reverse = port_waves(forward, spice.FORWARD), port_waves(reverse, spice.REVERSE)
-    vga = network(freq, stage_sparams(forward, reverse, "vga_in", "vga_out"), f"vga_code{code}")
-    driver = network(freq, stage_sparams(forward, reverse, "driver_in", "driver_out"), f"driver_code{code}")
-    return vga, driver
+def stage_sparams(drives):
+    """S matrices of one two-port from its port waves under two or more drives.
+
+    B = S A with the drives as the columns of A and B, solved in the least
+    squares where more than two drives were made.
+    """
+    incident = np.stack([np.stack([a1 for (a1, _), _ in drives], -1), np.stack([a2 for _, (a2, _) in drives], -1)], -2)
+    reflected = np.stack([np.stack([b1 for (_, b1), _ in drives], -1), np.stack([b2 for _, (_, b2) in drives], -1)], -2)
+    values = np.linalg.svd(incident, compute_uv=False)
+    if np.any(values[:, -1] <= values[:, 0] * 1e-8):
+        raise MeasureError("the drives hardly differ at the stage's ports")
+    return reflected @ np.linalg.pinv(incident)
 
 
-# ---------------------------------------------------------------- AM-AM and AM-PM
-def ramp_curves(folder, code):
-    """Input amplitude and normalised complex gain of each stage along the ramp."""
-    table = read_table(folder / f"ramp_code{code}.txt", RAMP_COLUMNS)
+def forward_sparams(waves, borrowed):
+    """S matrices of a two-port from one drive, with S12 and S22 taken from a borrowed two-port."""
+    (a1, b1), (a2, b2) = waves
+    if np.any(np.abs(a1) == 0):
+        raise MeasureError("the forward drive does not reach the stage's input")
+    s = np.array(borrowed.s, complex)
+    s[:, 0, 0] = (b1 - s[:, 0, 1] * a2) / a1
+    s[:, 1, 0] = (b2 - s[:, 1, 1] * a2) / a1
+    return s
+
+
+def read_waves(folder, circuit, state):
+    """Frequencies, and the port waves of every stage under each of a state's drives."""
+    waves = []
+    freq = None
+    for drive in circuit.drives(state):
+        table = read_table(folder / f"stages_{state.name}_{drive}.txt", circuit.ac_columns())
+        if freq is None:
+            freq = table["frequency"].real
+        if len(table["frequency"]) != SWEEP[2] or not np.array_equal(table["frequency"].real, freq):
+            raise MeasureError(f"stages_{state.name}_{drive}: not swept over the {SWEEP[2]} points of the bench")
+        waves.append(port_waves(table, circuit, drive))
+    return freq, waves
+
+
+def read_stages(folder, circuit, state):
+    """Two-ports of every stage at a state with both drives, by name."""
+    freq, waves = read_waves(folder, circuit, state)
+    if len(waves) < 2:
+        raise MeasureError(f"{state.name} has the forward drive alone")
+    return {name: network(freq, stage_sparams([drive[index] for drive in waves]), f"{name}_{state.name}")
+            for index, name in enumerate(circuit.stages)}
+
+
+def read_fine_vga(folder, circuit, state, plain):
+    """The VGA stage in the fine state, from its forward drive and the same code's plain VGA stage."""
+    freq, waves = read_waves(folder, circuit, state)
+    if not np.array_equal(freq, plain.frequency.f):
+        raise MeasureError(f"{state.name}: not swept as the plain state")
+    index = circuit.stages.index("vga")
+    return network(freq, forward_sparams(waves[0][index], plain), f"vga_{state.name}")
+
+
+def state_networks(folder, circuit):
+    """Two-ports of every stage in every state.
+
+    The attenuator comes from code 0 without the fine step in each of its
+    own settings, the VGA stage and the driver from each code with the
+    attenuator out. The fine step changes the input pair alone, so the
+    VGA stage in the fine state keeps the plain state's S12 and S22.
+    """
+    measured = {state: read_stages(folder, circuit, state) for state in circuit.ac_states() if state.fine == 0}
+    fine = {state: read_fine_vga(folder, circuit, state, measured[State(state.code)]["vga"])
+            for state in circuit.ac_states() if state.fine}
+    networks = {}
+    for state in circuit.states():
+        plain = measured[State(state.code)]
+        chosen = {name: plain[name] for name in circuit.stages}
+        if state.fine:
+            chosen["vga"] = fine[State(state.code, 1)]
+        if circuit.attenuator:
+            chosen["attenuator"] = measured[State(0, 0, state.att)]["attenuator"]
+        networks[state] = chosen
+    return networks
+
+
+# ---------------------------------------------------------------- held runs
+@dataclass
+class Held:
+    """Phasors of one held-level run: source EMF and every stage node, and each stage's drift, a row a level."""
+
+    source: np.ndarray
+    nodes: np.ndarray
+    drift_db: np.ndarray
+
+    @property
+    def available_dbm(self):
+        # the source's EMF sees 100 ohm inside, so its available power is |Vs|^2 / (8 R)
+        return dbm(np.abs(self.source) / 2, 100.0)
+
+    @property
+    def output_dbm(self):
+        return dbm(np.abs(self.nodes[:, -1]), LOAD_OHMS)
+
+
+def level_windows(levels):
+    """Reading window and the window before it, of every level."""
+    width = levels.periods / DRIVE
+    windows = []
+    for start, end in zip(levels.ends - np.array(levels.holds), levels.ends):
+        stop = end - WINDOW_GUARD
+        if stop - 2 * width < start + spice.EDGE:
+            raise MeasureError(f"a hold of {end - start:g} s is shorter than its edge and two windows")
+        windows.append(((stop - width, stop), (stop - 2 * width, stop - width)))
+    return windows
+
+
+def held_phasors(table, circuit, levels, name):
+    """Phasors of the source and the stage nodes at every level, and each stage's drift over its hold."""
     time = table["time"].real
-    nodes = [(table[f"v({p})"] - table[f"v({n})"]).real for p, n in (("in_p", "in_n"), ("jp", "jn"), ("out_p", "out_n"))]
-    period = 1 / CENTRE
-    starts = np.arange(RAMP_FIRST, spice.RAMP_SECONDS - WINDOW_PERIODS * period * (1 + 1e-6), period)
-    if len(starts) < 20 or time[-1] < spice.RAMP_SECONDS * (1 - 1e-6):
-        raise MeasureError(f"ramp_code{code}: the run stops at {time[-1]:g} s")
-    phasors = np.array([[tone_phasor(time, node, CENTRE, start, start + WINDOW_PERIODS * period) for node in nodes]
-                        for start in starts])
-    small = starts + WINDOW_PERIODS * period / 2 < SMALL_SIGNAL_END
+    if time[-1] < levels.seconds * (1 - 1e-6):
+        raise MeasureError(f"{name}: the run stops at {time[-1]:g} s")
+    signals = [(table["v(sp)"] - table["v(sn)"]).real]
+    signals += [(table[f"v({p})"] - table[f"v({n})"]).real for p, n in circuit.nodes]
+
+    rows, drift = [], []
+    for (start, stop), (before, after) in level_windows(levels):
+        step = uniform_step_s(time, before, stop)
+        if abs(step - spice.STEP) > 1e-3 * spice.STEP:
+            raise MeasureError(f"{name}: the step is {step:g} s, not {spice.STEP:g} s")
+        late = [tone_phasor_on_points(time, signal, DRIVE, start, stop) for signal in signals]
+        early = [tone_phasor_on_points(time, signal, DRIVE, before, after) for signal in signals]
+        rows.append(late)
+        drift.append([db20(late[index + 1] / late[index]) - db20(early[index + 1] / early[index])
+                      for index in range(1, len(signals) - 1)])
+    rows = np.array(rows)
+    if np.any(np.abs(rows) == 0):
+        raise MeasureError(f"{name}: a tone is zero")
+    return Held(rows[:, 0], rows[:, 1:], np.array(drift))
+
+
+def read_held(folder, circuit, state, levels):
+    name = f"held_{state.name}"
+    return held_phasors(read_table(folder / f"{name}.txt", circuit.held_columns()), circuit, levels, name)
+
+
+def stage_curves(held, chain):
+    """Input amplitude and complex gain of every stage at each level, normalised to the chain's linear gain."""
+    nodes = [value[0] for value in chain.nodes([CENTRE])]
     curves = {}
-    for name, index in (("vga", 0), ("driver", 1)):
-        gain = phasors[:, index + 1] / phasors[:, index]
-        curves[name] = (np.abs(phasors[:, index]), gain / np.mean(gain[small]))
+    for index, name in enumerate(chain.stages):
+        linear = nodes[index + 1] / nodes[index]
+        curves[name] = (np.abs(held.nodes[:, index]), held.nodes[:, index + 1] / held.nodes[:, index] / linear)
     return curves
 
 
-# ---------------------------------------------------------------- reference and noise
-def reference_s21(folder):
-    """Transistor S21 at 28 GHz of every code, read as the sparam bench reads it."""
-    gains = []
-    for code in range(CODES):
-        table = read_table(folder / f"reference_code{code}.txt", REFERENCE_COLUMNS)
-        if len(table["frequency"]) != 1 or not np.isclose(table["frequency"][0].real, CENTRE):
-            raise MeasureError(f"reference_code{code}: not a single point at {CENTRE:g} Hz")
-        gains.append(code_sparams(table)[1][0])
-    return np.array(gains)
+def fitted(curves, names):
+    return {name: fit_distortion(*curves[name]) for name in names}
 
 
-def noise_figure_db(folder, kelvin):
-    """Noise figure from the output noise and the gain of each 50 ohm source leg.
+# ---------------------------------------------------------------- transistor compression
+def reference_p1db_dbm(available_dbm, output_dbm):
+    """Output 1 dB compression of a held-level sweep, the lowest level taken as small signal.
 
-    The noise run's input-referred noise is taken to vsp, so their ratio is
-    the gain from the p leg. The source legs are noisy at the run's
-    temperature, so their share is scaled to the standard 290 K.
+    The lowest level is checked against the AC gain apart (small_gain_error_db).
+    Compression is interpolated between the levels by a monotone cubic
+    against input power, which the levels' 2 to 3 dB spacing needs.
     """
-    spectrum = read_table(folder / "noise_spectrum.txt", ["frequency", "onoise_spectrum", "inoise_spectrum"])
-    leg_n = read_table(folder / "noise_gain_n.txt", ["frequency", "v(out_p)", "v(out_n)"])
+    pin, pout = np.asarray(available_dbm, float), np.asarray(output_dbm, float)
+    if len(pin) < 3 or np.any(np.diff(pin) <= 0) or pin.shape != pout.shape:
+        raise MeasureError("compression needs at least three rising levels")
+    small = pout[0] - pin[0]
+    compression = small - (pout - pin)
+    beyond = np.nonzero(compression >= 1)[0]
+    if len(beyond) == 0:
+        raise MeasureError(f"the levels compress the core by {compression.max():.2f} dB, never 1 dB")
+    curve = PchipInterpolator(pin, compression)
+    level = brentq(lambda value: curve(value) - 1, pin[beyond[0] - 1], pin[beyond[0]], xtol=1e-6)
+    return float(level + small - 1)
+
+
+# ---------------------------------------------------------------- reference and noise
+def reference_s21(folder, states):
+    """Transistor S21 at 28 GHz in every state, from the forward drive as the sparam bench reads it."""
+    gains = {}
+    for state in states:
+        table = read_table(folder / f"stages_{state.name}_forward.txt", REFERENCE_COLUMNS)
+        sweep = table["frequency"].real
+        point = np.nonzero(np.isclose(sweep, CENTRE, rtol=0, atol=1.0))[0]
+        if len(point) != 1:
+            raise MeasureError(f"stages_{state.name}_forward: no point at {CENTRE:g} Hz")
+        gains[state] = code_sparams({name: values[point] for name, values in table.items()})[1][0]
+    return gains
+
+
+def noise_figure_db(folder, state, kelvin):
+    """Noise figure from the output noise and the gain from the source.
+
+    The input-referred noise is taken to vsp, half the differential EMF, so
+    the ratio of output to input noise is the gain from each 50 ohm leg's
+    own EMF; each leg's share of the gain is half of it for a balanced core,
+    and an imbalance enters only in its square. The source legs are noisy
+    at the run's temperature, so their share is scaled to the standard 290 K.
+    """
+    spectrum = read_table(folder / f"noise_{state.name}.txt", ["frequency", "onoise_spectrum", "inoise_spectrum"])
     output, referred = spectrum["onoise_spectrum"][0].real, spectrum["inoise_spectrum"][0].real
     if not (output > 0 and referred > 0):
         raise MeasureError(f"noise densities {output:g} and {referred:g} V/sqrt(Hz) are not both positive")
-    transfer = (output / referred) ** 2 + abs(leg_n["v(out_p)"][0] - leg_n["v(out_n)"][0]) ** 2
+    gain = output / referred
     total = output ** 2
-    source = 4 * BOLTZMANN * kelvin * SOURCE_OHMS * transfer
+    source = 2 * 4 * BOLTZMANN * kelvin * SOURCE_OHMS * (gain / 2) ** 2
     if not source < total:
         raise MeasureError(f"output noise {total:g} V2/Hz is not above the source's share {source:g} V2/Hz")
     standard = source * T0 / kelvin
@@ -134,117 +296,241 @@ def noise_figure_db(folder, kelvin):
 
 
 # ---------------------------------------------------------------- model
-def build_chains(folder, distortions):
-    """One chain a code from the stage runs and the fitted distortions of each code."""
-    chains = []
-    for code in range(CODES):
-        vga, driver = read_stages(folder, code)
-        vga_distortion, driver_distortion = distortions[code]
-        chains.append(Chain(Stage(vga, vga_distortion), Stage(driver, driver_distortion)))
+@dataclass
+class Model:
+    """Chains of every state, and the held runs that their distortions come from."""
+
+    chains: dict
+    held: dict
+
+
+def aimed_levels(outputs_dbm, holds, gain_db, periods=4):
+    """Held levels whose available powers put the given outputs behind a small-signal gain."""
+    return Levels(tuple(round(output - gain_db, 3) for output in outputs_dbm), holds, periods)
+
+
+def held_runs(circuit, gains_db, long_record=False):
+    """States with held levels, and their levels, from each state's small-signal gain (dB).
+
+    The CI run holds levels at maximum gain, and in the attenuated state for
+    the attenuator alone. The long record holds each code and the fine state
+    too.
+    """
+    def levels(state):
+        if state.att:
+            return aimed_levels(ATTENUATED_OUTPUTS_DBM, ATTENUATED_HOLDS, gains_db[state], ATTENUATED_PERIODS)
+        return aimed_levels(HELD_OUTPUTS_DBM, HELD_HOLDS, gains_db[state])
+
+    states = [DEFAULT]
+    if circuit.attenuator:
+        states.append(State(att=1))
+    if long_record:
+        states += [State(code) for code in range(1, CODES)]
+        if circuit.fine:
+            states.append(State(fine=1))
+    return [(state, levels(state)) for state in states]
+
+
+def small_signal_gains_db(folder, circuit):
+    """Transistor S21 at 28 GHz (dB) of every state of the stage runs."""
+    return {state: float(db20(gain)) for state, gain in reference_s21(folder, circuit.ac_states()).items()}
+
+
+def fitted_stages(state, circuit):
+    """Stages that a held run at a state is fitted for."""
+    return ["attenuator"] if state.att else circuit.stages
+
+
+def build_model(folder, circuit, long_record=False):
+    """Chains of every state from the stage runs, with the distortions fitted from the held runs.
+
+    Every code and fine state without a held run of its own takes the fits
+    of maximum gain: the input pair sets the VGA stage's compression, and
+    the driver is the same in every state. The attenuated states take the
+    attenuator's fit from its own run.
+    """
+    networks = state_networks(folder, circuit)
+    linear = {state: Chain({name: Stage(item, Distortion()) for name, item in stages.items()})
+              for state, stages in networks.items()}
+    runs = held_runs(circuit, small_signal_gains_db(folder, circuit), long_record)
+    held = {state: read_held(folder, circuit, state, levels) for state, levels in runs}
+    fits = {state: fitted(stage_curves(run, linear[state]), fitted_stages(state, circuit)) for state, run in held.items()}
+
+    chains = {}
+    for state, stages in networks.items():
+        distortions = dict(fits.get(State(state.code, state.fine), fits.get(State(state.code), fits[DEFAULT])))
+        if state.att:
+            distortions["attenuator"] = fits[State(att=1)]["attenuator"]
+        chains[state] = Chain({name: Stage(stages[name], distortions[name]) for name in circuit.stages})
+    return Model(chains, held)
+
+
+def saved_chains(folder, circuit=None):
+    """Chains of every state rebuilt from a run folder's stage runs and its model_parameters.json."""
+    circuit = circuit or Circuit.from_core()
+    path = folder / "model_parameters.json"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file (written by the model bench)")
+    try:
+        entries = {State(entry["code"], entry["fine"], entry["att"]): entry
+                   for entry in json.loads(path.read_text())["states"]}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+    networks = state_networks(folder, circuit)
+    if set(entries) != set(networks):
+        raise MeasureError(f"{path}: the states are not the circuit's {len(networks)}")
+    chains = {}
+    for state, stages in networks.items():
+        try:
+            distortions = {name: Distortion(**entries[state][name]) for name in circuit.stages}
+        except (KeyError, TypeError) as error:
+            raise MeasureError(f"{path}: {state.name} has no stage parameters ({error})") from None
+        chains[state] = Chain({name: Stage(stages[name], distortions[name]) for name in circuit.stages})
     return chains
 
 
-def fitted(curves):
-    return fit_distortion(*curves["vga"]), fit_distortion(*curves["driver"])
-
-
+# ---------------------------------------------------------------- figures
 def figures(folder, corner_name, kelvin, long_record=False):
     """Figures of a run folder that holds every simulation's output."""
-    ramp = fitted(ramp_curves(folder, 0))
-    # The CI run ramps the maximum-gain code alone, and every code takes its
-    # fit: the input pair sets the VGA's compression, and the driver is the
-    # same in every code. The long record ramps each code.
-    distortions = [fitted(ramp_curves(folder, code)) if long_record and code else ramp for code in range(CODES)]
-    chains = build_chains(folder, distortions)
+    circuit = Circuit.from_core()
+    model = build_model(folder, circuit, long_record)
+    chains = model.chains
+    codes = [State(code) for code in range(CODES)]
 
-    model = np.array([chain.s21(CENTRE) for chain in chains])
-    transistors = reference_s21(folder)
-    p1db = [output_p1db_dbm(chain, CENTRE) for chain in chains]
+    gains = {state: chain.s21(CENTRE) for state, chain in chains.items()}
+    transistors = reference_s21(folder, circuit.ac_states())
+    p1db = {state: output_p1db_dbm(chain, CENTRE) for state, chain in chains.items()}
+    held = model.held[DEFAULT]
+    reference_p1db = reference_p1db_dbm(held.available_dbm, held.output_dbm)
+
     frame = make_frame()
-    evm = [model_evm_db(chain, frame, BACKOFF_DB, level, CENTRE) for chain, level in zip(chains, p1db)]
+    evm = {DEFAULT: model_evm_db(chains[DEFAULT], frame, p1db[DEFAULT] - BACKOFF_DB, CENTRE)}
+    if circuit.attenuator:
+        # the same output as at maximum gain, so the attenuator carries 8 dB more
+        evm[State(att=1)] = model_evm_db(chains[State(att=1)], frame, p1db[DEFAULT] - BACKOFF_DB, CENTRE)
 
-    for code, chain in enumerate(chains):
-        chain.linear().write_touchstone(f"honvga_code{code}", dir=folder)
-    write_parameters(folder, corner_name, chains, model, transistors, p1db, evm)
+    for state, chain in chains.items():
+        chain.linear().write_touchstone(f"honvga_{state.name}", dir=folder)
+    write_parameters(folder, corner_name, model, gains, transistors, p1db, evm)
+    write_levels(folder, circuit, model.held)
     if long_record:
-        write_record(folder, corner_name, chains, p1db, frame)
+        write_record(folder, corner_name, circuit, model, p1db, frame)
 
-    values = summarise(model, transistors, evm, p1db)
+    values = summarise([gains[state] for state in codes], [transistors[state] for state in codes])
+    modes = [state for state in transistors if state not in codes]
+    if modes:
+        values["gain_error_modes_db"] = max(abs(db20(gains[state]) - db20(transistors[state])) for state in modes)
+    values["small_gain_error_db"] = float(held.output_dbm[0] - held.available_dbm[0] - db20(transistors[DEFAULT]))
+    values["hold_drift_db"] = largest_drift_db(model.held, circuit)
+    values["op1db_dbm"] = p1db[DEFAULT]
+    values["op1db_ref_dbm"] = reference_p1db
+    values["op1db_error_db"] = abs(p1db[DEFAULT] - reference_p1db)
+    values["evm_db"], values["evm_single_gain_db"] = evm[DEFAULT]
+    if circuit.attenuator:
+        values["evm_att_db"] = evm[State(att=1)][0]
+        values["att_loss_db"] = attenuator_loss_db(chains[DEFAULT].stages["attenuator"].network, CENTRE)
     if corner_name == "tt":
-        values["nf_db"] = noise_figure_db(folder, kelvin)
+        for state, name in spice.noise_states(circuit):
+            values[name] = noise_figure_db(folder, state, kelvin)
     return values
 
 
-def summarise(model, transistors, evm, p1db):
-    """Figures from the codes' model and transistor S21, EVM and compression, highest gain first."""
+def attenuator_loss_db(network, frequency):
+    """Insertion loss of the attenuator's two-port between 100 ohm terminations, in dB."""
+    s21 = interpolate_s(network, np.array([frequency]))[0, 1, 0]
+    return float(-db20(s21))
+
+
+def largest_drift_db(held, circuit):
+    """Largest change of a fitted stage's gain between the last two windows of any hold."""
+    drifts = []
+    for state, run in held.items():
+        columns = [circuit.stages.index(name) for name in fitted_stages(state, circuit)]
+        drifts.append(np.max(np.abs(run.drift_db[:, columns])))
+    return float(max(drifts))
+
+
+def summarise(model, transistors):
+    """Gain error and steps from the five codes' model and transistor S21, highest gain first."""
     model, transistors = np.asarray(model), np.asarray(transistors)
-    if model.shape != (CODES,) or transistors.shape != (CODES,) or len(evm) != CODES or len(p1db) != CODES:
+    if model.shape != (CODES,) or transistors.shape != (CODES,):
         raise MeasureError(f"figures need {CODES} codes")
     steps = db20(model[:-1]) - db20(model[1:])
     return {
-        "gain_error_db": np.max(np.abs(db20(model) - db20(transistors))),
-        "evm_db": max(evm),
-        "op1db_dbm": p1db[0],
-        "model_step_min_db": steps.min(),
-        "model_step_max_db": steps.max(),
+        "gain_error_db": float(np.max(np.abs(db20(model) - db20(transistors)))),
+        "model_step_min_db": float(steps.min()),
+        "model_step_max_db": float(steps.max()),
     }
 
 
-def write_parameters(folder, corner_name, chains, model, transistors, p1db, evm):
-    """The parameter set of every code, beside its Touchstone file."""
-    codes = []
-    for code, chain in enumerate(chains):
-        codes.append({
-            "code": code,
-            "touchstone": f"honvga_code{code}.s2p",
-            "vga": vars(chain.vga.distortion),
-            "driver": vars(chain.driver.distortion),
-            "s21_db": float(db20(model[code])),
-            "s21_deg": float(np.angle(model[code], deg=True)),
-            "transistor_s21_db": float(db20(transistors[code])),
-            "transistor_s21_deg": float(np.angle(transistors[code], deg=True)),
-            "op1db_dbm": p1db[code],
-            "evm_db": evm[code],
-        })
-    text = json.dumps({"corner": corner_name, "backoff_db": BACKOFF_DB, "codes": codes}, indent=1)
+def write_parameters(folder, corner_name, model, gains, transistors, p1db, evm):
+    """The parameter set of every state, beside its Touchstone file."""
+    states = []
+    for state, chain in model.chains.items():
+        entry = {"code": state.code, "fine": state.fine, "att": state.att, "touchstone": f"honvga_{state.name}.s2p"}
+        entry.update({name: vars(stage.distortion) for name, stage in chain.stages.items()})
+        entry.update({"s21_db": float(db20(gains[state])), "s21_deg": float(np.angle(gains[state], deg=True)),
+                      "op1db_dbm": p1db[state]})
+        if state in transistors:
+            entry.update({"transistor_s21_db": float(db20(transistors[state])),
+                          "transistor_s21_deg": float(np.angle(transistors[state], deg=True))})
+        if state in evm:
+            entry["evm_db"], entry["evm_single_gain_db"] = evm[state]
+        states.append(entry)
+    text = json.dumps({"corner": corner_name, "backoff_db": BACKOFF_DB, "states": states}, indent=1)
     (folder / "model_parameters.json").write_text(text + "\n")
 
 
-def write_record(folder, corner_name, chains, p1db, frame):
-    """AM-AM, AM-PM and EVM against back-off of every code, for the sweep's table."""
-    rows = ["corner,code,stage,input_v,gain_db,phase_deg,fit_gain_db,fit_phase_deg"]
-    for code in range(CODES):
-        curves = ramp_curves(folder, code)
-        for stage, distortion in (("vga", chains[code].vga.distortion), ("driver", chains[code].driver.distortion)):
-            amplitude, gain = curves[stage]
-            fit = distortion(amplitude)
+def write_levels(folder, circuit, held):
+    """Every held level: powers, each stage's gain, and the drift over the end of its hold."""
+    names = circuit.stages
+    rows = ["state,available_dbm,output_dbm," + ",".join(f"{name}_gain_db,{name}_phase_deg,{name}_drift_db" for name in names)]
+    for state, run in held.items():
+        for index in range(len(run.source)):
+            values = [run.available_dbm[index], run.output_dbm[index]]
+            for stage in range(len(names)):
+                gain = run.nodes[index, stage + 1] / run.nodes[index, stage]
+                values += [db20(gain), np.angle(gain, deg=True), run.drift_db[index, stage]]
+            rows.append(f"{state.name}," + ",".join(f"{value:.5f}" for value in values))
+    (folder / "model_levels.csv").write_text("\n".join(rows) + "\n")
+
+
+def write_record(folder, corner_name, circuit, model, p1db, frame):
+    """AM-AM and AM-PM of every held run and EVM against back-off of every state, for the sweep's table."""
+    rows = ["corner,state,stage,input_v,gain_db,phase_deg,fit_gain_db,fit_phase_deg"]
+    for state, run in model.held.items():
+        chain = model.chains[state]
+        linear = Chain({name: Stage(stage.network, Distortion()) for name, stage in chain.stages.items()})
+        curves = stage_curves(run, linear)
+        for name in fitted_stages(state, circuit):
+            amplitude, gain = curves[name]
+            fit = chain.stages[name].distortion(amplitude)
             for values in zip(amplitude, db20(gain), np.angle(gain, deg=True), db20(fit), np.angle(fit, deg=True)):
-                rows.append(f"{corner_name},{code},{stage}," + ",".join(f"{value:.6g}" for value in values))
+                rows.append(f"{corner_name},{state.name},{name}," + ",".join(f"{value:.6g}" for value in values))
     (folder / "model_amam.csv").write_text("\n".join(rows) + "\n")
 
-    rows = ["corner,code,op1db_dbm," + ",".join(f"evm_{backoff:g}db" for backoff in RECORD_BACKOFFS_DB)]
-    for code, chain in enumerate(chains):
-        evm = [model_evm_db(chain, frame, backoff, p1db[code], CENTRE) for backoff in RECORD_BACKOFFS_DB]
-        rows.append(f"{corner_name},{code},{p1db[code]:.4f}," + ",".join(f"{value:.3f}" for value in evm))
+    rows = ["corner,state,op1db_dbm," + ",".join(f"evm_{backoff:g}db" for backoff in RECORD_BACKOFFS_DB)]
+    for state, chain in model.chains.items():
+        evm = [model_evm_db(chain, frame, p1db[state] - backoff, CENTRE)[0] for backoff in RECORD_BACKOFFS_DB]
+        rows.append(f"{corner_name},{state.name},{p1db[state]:.4f}," + ",".join(f"{value:.3f}" for value in evm))
     (folder / "model_record.csv").write_text("\n".join(rows) + "\n")
 
 
 # ---------------------------------------------------------------- simulations
-def simulate(corner, long_record=False):
-    corner.run("stages", spice.stages_deck(corner), spice.stages_outputs())
-    for code in range(CODES if long_record else 1):
-        corner.run(f"ramp_code{code}", spice.ramp_deck(corner, code), [f"ramp_code{code}.txt"])
-    corner.run("reference", spice.reference_deck(corner), spice.reference_outputs())
+def simulate(corner, circuit, long_record=False):
+    corner.run("stages", spice.stages_deck(corner, circuit), spice.stages_outputs(circuit))
+    for state, levels in held_runs(circuit, small_signal_gains_db(corner.folder, circuit), long_record):
+        corner.run(f"held_{state.name}", spice.held_deck(corner, circuit, state, levels), [f"held_{state.name}.txt"])
     if corner.name == "tt":
-        corner.run("noise", spice.noise_deck(corner), spice.NOISE_OUTPUTS)
+        corner.run("noise", spice.noise_deck(corner, circuit), spice.noise_outputs(circuit))
 
 
 def cpu_log(corner):
     own = resource.getrusage(resource.RUSAGE_SELF)
-    lines = [f"{name:<12} {cpu:8.1f} s CPU {wall:8.1f} s wall" for name, cpu, wall in corner.log]
-    lines.append(f"{'python':<12} {own.ru_utime + own.ru_stime:8.1f} s CPU")
+    lines = [f"{name:<22} {cpu:8.1f} s CPU {wall:8.1f} s wall" for name, cpu, wall in corner.log]
+    lines.append(f"{'python':<22} {own.ru_utime + own.ru_stime:8.1f} s CPU")
     total = sum(cpu for _, cpu, _ in corner.log) + own.ru_utime + own.ru_stime
-    lines.append(f"{'total':<12} {total:8.1f} s CPU")
+    lines.append(f"{'total':<22} {total:8.1f} s CPU")
     (corner.folder / "model_cpu.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines), file=sys.stderr)
 
@@ -253,7 +539,8 @@ def main():
     long_record = os.environ.get("MODEL_RECORD", "") == "long"
     try:
         corner = spice.Corner.from_environment()
-        simulate(corner, long_record)
+        circuit = Circuit.from_core()
+        simulate(corner, circuit, long_record)
         values = figures(corner.folder, corner.name, corner.temperature + 273.15, long_record)
         cpu_log(corner)
         report(values)

@@ -26,6 +26,11 @@ PAPR_DB = 10.0
 PAPR_TOLERANCE_DB = 0.05
 SEED = 28
 
+# The equaliser's estimate is a moving average over 19 carriers. Each
+# carrier's own estimate from 14 symbols would absorb 1/14 of the error power
+# and read 0.3 dB low.
+SMOOTHING_CARRIERS = 19
+
 
 @dataclass
 class Frame:
@@ -103,32 +108,86 @@ def make_frame(papr_target_db=PAPR_DB, seed=SEED, iterations=60):
 
 def evm_db(received, sent):
     """EVM after the least-squares complex gain that maps the sent symbols onto the received ones."""
-    received, sent = np.asarray(received).reshape(-1), np.asarray(sent).reshape(-1)
-    if received.shape != sent.shape or not np.all(np.isfinite(received)):
-        raise MeasureError("received symbols are missing or not finite")
+    received, sent = checked_symbols(received, sent)
     gain = np.vdot(sent, received) / np.vdot(sent, sent)
     error = received - gain * sent
     return float(10 * np.log10(np.sum(np.abs(error) ** 2) / np.sum(np.abs(gain * sent) ** 2)))
 
 
+def checked_symbols(received, sent):
+    received, sent = np.asarray(received), np.asarray(sent)
+    if received.shape != sent.shape or received.size == 0 or not np.all(np.isfinite(received)):
+        raise MeasureError("received symbols are missing or not finite")
+    return received, sent
+
+
+# ---------------------------------------------------------------- equalised EVM
+def carrier_offsets_hz():
+    """Frequency of every occupied carrier from the channel's centre."""
+    return (np.arange(CARRIERS) - CARRIERS // 2) * SPACING
+
+
+def channel_estimate(received, sent):
+    """Least-squares gain of every carrier over the frame's symbols (symbols x carriers)."""
+    received, sent = checked_symbols(received, sent)
+    return np.sum(np.conj(sent) * received, axis=0) / np.sum(np.abs(sent) ** 2, axis=0)
+
+
+def delay_s(channel):
+    """Time offset of the received frame, from the phase slope of the channel across the carriers."""
+    weight = np.abs(channel)
+    phase = np.unwrap(np.angle(channel))
+    slope = np.polyfit(carrier_offsets_hz(), phase, 1, w=weight)[0]
+    return float(-slope / (2 * np.pi))
+
+
+def smoothed(channel, width=SMOOTHING_CARRIERS):
+    """Moving average of the channel across carriers, narrowed symmetrically at the band's edges."""
+    channel = np.asarray(channel)
+    half = width // 2
+    total = np.concatenate([[0], np.cumsum(channel)])
+    index = np.arange(len(channel))
+    reach = np.minimum(half, np.minimum(index, len(channel) - 1 - index))
+    return (total[index + reach + 1] - total[index - reach]) / (2 * reach + 1)
+
+
+def equalised_symbols(received, sent):
+    """Received symbols after timing alignment and a per-carrier zero-forcing equaliser estimated from the frame."""
+    received, sent = checked_symbols(received, sent)
+    if received.ndim != 2 or received.shape[1] != CARRIERS:
+        raise MeasureError(f"equalised EVM needs symbols x {CARRIERS} carriers, not {received.shape}")
+    delay = delay_s(channel_estimate(received, sent))
+    aligned = received * np.exp(2j * np.pi * carrier_offsets_hz() * delay)
+    channel = smoothed(channel_estimate(aligned, sent))
+    if np.any(np.abs(channel) == 0):
+        raise MeasureError("a carrier's channel estimate is zero")
+    return aligned / channel
+
+
+def equalised_evm_db(received, sent):
+    """EVM after timing alignment and a per-carrier zero-forcing equaliser estimated from the frame."""
+    error = equalised_symbols(received, sent) - sent
+    return float(10 * np.log10(np.sum(np.abs(error) ** 2) / np.sum(np.abs(sent) ** 2)))
+
+
+# ---------------------------------------------------------------- model EVM
 def average_output_dbm(output):
     return float(10 * np.log10(np.mean(np.abs(output) ** 2) / (2 * LOAD_OHMS) / 1e-3))
 
 
-def received_carriers(chain, frame, backoff_db, p1db_dbm, centre):
-    """Demodulated carriers of the chain's output with the frame's average output backoff_db below p1db_dbm."""
+def received_carriers(chain, frame, average_dbm, centre):
+    """Demodulated carriers of the chain's output at an average output power."""
     response = chain.response(centre + frequency_offsets())
     unit = frame.envelope / np.sqrt(np.mean(np.abs(frame.envelope) ** 2))
-    target = p1db_dbm - backoff_db
 
     def excess(log_volts):
-        return average_output_dbm(chain.envelope(unit * np.exp(log_volts), response)) - target
+        return average_output_dbm(chain.envelope(unit * np.exp(log_volts), response)) - average_dbm
 
     log_volts = brentq(excess, np.log(1e-5), np.log(10.0), xtol=1e-6)
     return demodulate(chain.envelope(unit * np.exp(log_volts), response))
 
 
-def model_evm_db(chain, frame, backoff_db, p1db_dbm, centre):
-    """EVM of the chain with the frame's average output backoff_db below p1db_dbm."""
-    return evm_db(received_carriers(chain, frame, backoff_db, p1db_dbm, centre), frame.carriers)
-
+def model_evm_db(chain, frame, average_dbm, centre):
+    """Equalised and single-gain EVM of the chain at an average output power."""
+    received = received_carriers(chain, frame, average_dbm, centre)
+    return equalised_evm_db(received, frame.carriers), evm_db(received, frame.carriers)

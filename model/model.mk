@@ -8,8 +8,9 @@ MODEL_SWEEP_CORNERS ?= tt,ss_hot,ss_cold,ff_hot,ff_cold
 
 .PHONY: touchstone model-sweep
 
-# each corner's Touchstone files of the model bench, from a sign-off run or
-# any signoff sim folder (make touchstone MODEL_RUNS=build/records/model_sweep)
+# each corner's Touchstone files of the model bench, one a state of code,
+# fine and att, from a sign-off run or any signoff sim folder
+# (make touchstone MODEL_RUNS=build/records/model_sweep)
 touchstone:
 	@found=0; \
 	for run in $(MODEL_RUNS)/spec/model/*/; do \
@@ -22,9 +23,10 @@ touchstone:
 	done; \
 	[ $$found = 1 ] || { echo "touchstone: no model run under $(MODEL_RUNS)"; exit 1; }
 
-# AM-AM and AM-PM of every code and EVM against back-off, outside CI. A
-# corner took 2.5 to 3 CPU minutes in the recorded sweep. The table lists
-# failed corners too, and the target fails when one did.
+# AM-AM and AM-PM of every code and of the fine state, and EVM against
+# back-off of all 20 states, outside CI. The tt corner took 7.5 CPU minutes,
+# 1.4 of them for the EVM. The table lists failed corners too, and the
+# target fails when one did.
 model-sweep: venv all
 	@status=0; \
 	MODEL_RECORD=long $(SIGNOFF) sim signoff/honvga.toml model --corner $(MODEL_SWEEP_CORNERS) -j 2 --out $(MODEL_SWEEP_OUT) || status=1; \

@@ -10,45 +10,152 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
+from measure.compression import trapezoidal_drive_hz
 from measure.table import MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
-CORE = ROOT / "bench" / "core.inc"
+ROOT       = Path(__file__).resolve().parent.parent
+CORE       = ROOT / "bench" / "core.inc"
 SPLIT_CORE = ROOT / "model" / "split_core.inc"
 
-CODES = 5
+CODES  = 5
 CENTRE = 28e9
 
-# A 100 MHz grid puts 27.9, 28.0 and 28.1 GHz on points. Across the channel
-# its spline differed from a 50 MHz grid's by 1.1e-8 of the node gains at
-# ff_cold, and a 50 MHz grid cost 8 s more a corner.
-SWEEP = (10e9, 50e9, 401)
+# A 200 MHz grid puts 27.8, 28.0 and 28.2 GHz on points. Across the channel
+# its spline differed from a 100 MHz grid's by 5e-6 of the chain's S21 at tt,
+# and each sweep cost about 0.5 s less.
+SWEEP = (10e9, 50e9, 201)
 
-# ---------------------------------------------------------------- ramp
-# The available source power rises exponentially from RAMP_START_DBM to
-# RAMP_STOP_DBM over RAMP_SECONDS, so every dB gets the same number of periods.
-RAMP_START_DBM = -32.0
-RAMP_STOP_DBM = 4.0
-RAMP_SECONDS = 2.2e-9
-RAMP_STEP = 2.5e-12
+# ---------------------------------------------------------------- held levels
+# Every tone runs at one fixed step and is driven at the frequency that the
+# trapezoidal rule maps onto 28 GHz, so its gain is the AC gain at 28 GHz.
+STEP  = 2.5e-12
+DRIVE = trapezoidal_drive_hz(CENTRE, STEP)
+EDGE  = 50e-12
 
 # ngspice reports these in its log and goes on with the control script, so a
 # later wrdata would write the previous plot's vectors. A singular matrix
 # inside gmin stepping is a warning that it recovers from.
 FAILURES = re.compile(r"^\s*error|aborted|timestep too small|simulation interrupted", re.IGNORECASE | re.MULTILINE)
 
-# ---------------------------------------------------------------- signal columns
-AC_COLUMNS = ["frequency", "v(sp)", "v(sn)", "v(in_p)", "v(in_n)", "v(jp)", "v(jn)",
-              "i(vvga_p)", "i(vvga_n)", "i(vdrv_p)", "i(vdrv_n)", "v(out_p)", "v(out_n)"]
-RAMP_COLUMNS = ["time", "v(sp)", "v(sn)", "v(in_p)", "v(in_n)", "v(jp)", "v(jn)", "v(out_p)", "v(out_n)"]
-
 # ---------------------------------------------------------------- drives
-# source EMF a side (V), test currents into the split and the load (A); the
-# load current leads the source by 90 degrees
-FORWARD = {"source": 0.5, "split": 0.0, "load": 20e-3}
-REVERSE = {"source": 0.0, "split": 5e-3, "load": 0.0}
+# The forward drive is the 100 ohm source alone, which is the terminated
+# chain of the sparam bench and so the transistor reference. The reverse
+# drive is a test current into the split node ahead of the driver and one
+# into the load, in quadrature. It reaches the attenuator's output only
+# through the VGA stage's reverse gain, which is small but exact in an AC run.
+DRIVES         = ("forward", "reverse")
+SOURCE_VOLTS   = 0.5
+SPLIT_AMPS     = 5e-3
+LOAD_AMPS      = 20e-3
 LOAD_PHASE_DEG = 90
-REFERENCE_COLUMNS = ["frequency", "v(sp)", "v(sn)", "v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)"]
+
+
+# ---------------------------------------------------------------- circuit
+@dataclass(frozen=True)
+class Split:
+    """A node between two stages, with the probes on its two sides."""
+
+    name: str
+    p: str
+    n: str
+    before: str
+    after: str
+
+    def columns(self):
+        return [f"v({self.p})", f"v({self.n})", f"i({self.before}_p)", f"i({self.before}_n)",
+                f"i({self.after}_p)", f"i({self.after}_n)"]
+
+
+ATTENUATOR_SPLIT = Split("att", "att_p", "att_n", "vatt", "vvin")
+DRIVER_SPLIT = Split("j", "jp", "jn", "vvga", "vdrv")
+
+
+@dataclass(frozen=True)
+class State:
+    code: int = 0
+    fine: int = 0
+    att: int = 0
+
+    @property
+    def name(self):
+        return f"code{self.code}_fine{self.fine}_att{self.att}"
+
+
+DEFAULT = State()
+
+
+@dataclass(frozen=True)
+class Circuit:
+    """The gain controls that the analog core has, and the stages that follow from them."""
+
+    fine: bool
+    attenuator: bool
+
+    @classmethod
+    def from_core(cls, path=None):
+        path = path or CORE
+        controls = core_parameters(path)
+        if "code" not in controls:
+            raise MeasureError(f"{path.name}: no .param code")
+        return cls("fine" in controls, "att" in controls)
+
+    @property
+    def stages(self):
+        return ["attenuator", "vga", "driver"] if self.attenuator else ["vga", "driver"]
+
+    @property
+    def splits(self):
+        return [ATTENUATOR_SPLIT, DRIVER_SPLIT] if self.attenuator else [DRIVER_SPLIT]
+
+    @property
+    def nodes(self):
+        """Differential nodes at the stages' ports, input first."""
+        return [("in_p", "in_n")] + [(split.p, split.n) for split in self.splits] + [("out_p", "out_n")]
+
+    def states(self):
+        return [State(code, fine, att) for att in self.options(self.attenuator) for fine in self.options(self.fine)
+                for code in range(CODES)]
+
+    @staticmethod
+    def options(present):
+        return (0, 1) if present else (0,)
+
+    def ac_columns(self):
+        columns = ["frequency", "v(sp)", "v(sn)", "v(in_p)", "v(in_n)"]
+        for split in self.splits:
+            columns += split.columns()
+        return columns + ["v(out_p)", "v(out_n)"]
+
+    def held_columns(self):
+        return ["time", "v(sp)", "v(sn)"] + [f"v({side})" for pair in self.nodes for side in pair]
+
+    @staticmethod
+    def drives(state):
+        """The fine step changes the input pair alone, so the fine state has
+        the forward drive only and keeps the plain state's S12 and S22 of
+        the VGA stage. Measured with both drives at tt, the two states' S22
+        differed by 9e-5 and their S12 (-62 dB) by 0.24 %, and the reverse
+        drives cost 2.1 s of CPU each."""
+        return DRIVES[:1] if state.fine else DRIVES
+
+    def ac_states(self):
+        """States of the stage runs: the VGA stage and the driver are taken
+        from every state with the attenuator out, the attenuator from code 0
+        without the fine step in each of its own states."""
+        return [state for state in self.states() if state.att == 0 or (state.code == 0 and state.fine == 0)]
+
+
+def core_parameters(path):
+    """Names of the parameters that a core netlist declares."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    names = []
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".param"):
+            names += [word.split("=")[0].strip().lower() for word in re.findall(r"\w+\s*=\s*[^\s=]+", line[6:])]
+    return names
 
 
 @dataclass
@@ -124,36 +231,65 @@ def code_lines(code, vdd):
     return "\n".join(lines)
 
 
-def drive(source, split, load):
+def drive_lines(name):
     """alter commands of one drive."""
+    source, split, load = (SOURCE_VOLTS, 0.0, 0.0) if name == "forward" else (0.0, SPLIT_AMPS, LOAD_AMPS)
     return "\n".join([f"alter vsp acmag={source:g}", f"alter vsn acmag={source:g}",
                       f"alter isplit_p acmag={split:g}", f"alter isplit_n acmag={split:g}",
                       f"alter iout_p acmag={load:g}", f"alter iout_n acmag={load:g}"])
 
 
-# ---------------------------------------------------------------- stage two-ports
-def stages_deck(corner):
-    """Two drives of both stages for every code.
+def control_groups(states):
+    """States grouped by their fine and attenuator settings, each group's codes
+    reached by altering the steering lines after one reset."""
+    groups = {}
+    for state in states:
+        groups.setdefault((state.fine, state.att), []).append(state)
+    return list(groups.values())
 
-    The first drive is the 100 ohm source together with a test current into
-    the load, in quadrature, and the second a test current into the split
-    node alone. Neither is the terminated chain of the reference, so the
-    reference checks the cascade of the two-ports and not a copy of one run.
-    """
+
+def group_lines(circuit, group, opening=False):
+    """alterparam and reset for the fine and attenuator settings of a group,
+    where the circuit has them. The first group of a deck in the netlist's
+    own setting needs none."""
+    first = group[0]
+    if opening and first.fine == 0 and first.att == 0:
+        return ""
+    lines = []
+    if circuit.fine:
+        lines.append(f"alterparam fine={first.fine}")
+    if circuit.attenuator:
+        lines.append(f"alterparam att={first.att}")
+    return "\n".join(lines + ["reset"] if lines else [])
+
+
+# ---------------------------------------------------------------- stage two-ports
+def stages_deck(corner, circuit):
+    """Both drives of every stage in place, in every state that the model takes a stage from."""
     start, stop, points = SWEEP
-    columns = " ".join(AC_COLUMNS[1:])
+    columns = " ".join(circuit.ac_columns()[1:])
     sweep = f"ac lin {points} {start:g} {stop:g}"
     runs = []
-    for code in range(CODES):
-        runs += [f"* code {code}", code_lines(code, corner.vdd),
-                 drive(**FORWARD), sweep, f"wrdata stages_code{code}_forward.txt {columns}",
-                 drive(**REVERSE), sweep, f"wrdata stages_code{code}_reverse.txt {columns}"]
-    control = "\n".join(runs)
-    return corner.preamble("Honvga model: two-ports of the VGA stage and the driver", SPLIT_CORE) + f"""
+    for index, group in enumerate(control_groups(circuit.ac_states())):
+        runs.append(group_lines(circuit, group, opening=index == 0))
+        for state in group:
+            runs += [f"* {state.name}", code_lines(state.code, corner.vdd)]
+            for drive in circuit.drives(state):
+                runs += [drive_lines(drive), sweep, f"wrdata stages_{state.name}_{drive}.txt {columns}"]
+    control = "\n".join(line for line in runs if line)
+
+    saved = ["v(sp) v(sn) v(in_p) v(in_n) v(out_p) v(out_n)"]
+    for split in circuit.splits:
+        saved.append(f"v({split.p}) v({split.n}) {split.before}_p#branch {split.before}_n#branch "
+                     f"{split.after}_p#branch {split.after}_n#branch")
+    return corner.preamble("Honvga model: two-ports of the stages in place", SPLIT_CORE) + f"""
 * The collector dummies of an idle segment sit at zero bias and need a
 * conductance floor at -40 C, as in the sparam bench. KLU and noopiter take
-* the operating point's time to less than half.
-.options gmin=1e-10 klu noopiter
+* the operating point's time to less than half. At ff_hot the operating
+* point of code 2 with the fine step failed every stepping method with the
+* probes in place, where the core alone converged; a 1 Tohm shunt at every
+* node lets gmin stepping finish and moved the AC node voltages by 1e-6.
+.options gmin=1e-10 klu noopiter rshunt=1e12
 
 * 100 ohm differential source
 vsp sp 0 dc 0 ac 0.5 0
@@ -161,9 +297,9 @@ vsn sn 0 dc 0 ac 0.5 180
 rsp sp in_p 50
 rsn sn in_n 50
 
-* test currents into the split node and the load
-isplit_p 0 jp dc 0 ac 0 0
-isplit_n 0 jn dc 0 ac 0 180
+* test currents into the split node ahead of the driver and into the load
+isplit_p 0 {DRIVER_SPLIT.p} dc 0 ac 0 0
+isplit_n 0 {DRIVER_SPLIT.n} dc 0 ac 0 180
 iout_p   0 out_p dc 0 ac 0 {LOAD_PHASE_DEG}
 iout_n   0 out_n dc 0 ac 0 {LOAD_PHASE_DEG + 180}
 
@@ -171,33 +307,75 @@ iout_n   0 out_n dc 0 ac 0 {LOAD_PHASE_DEG + 180}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(sp) v(sn) v(in_p) v(in_n) v(jp) v(jn) v(out_p) v(out_n) vvga_p#branch vvga_n#branch vdrv_p#branch vdrv_n#branch
+save {' '.join(saved)}
 {control}
 .endc
 .end
 """
 
 
-def stages_outputs():
-    return [f"stages_code{code}_{drive}.txt" for code in range(CODES) for drive in ("forward", "reverse")]
+def stages_outputs(circuit):
+    return [f"stages_{state.name}_{drive}.txt" for state in circuit.ac_states() for drive in circuit.drives(state)]
 
 
-# ---------------------------------------------------------------- amplitude ramp
-def ramp_deck(corner, code=0):
-    """28 GHz tone rising through both stages at one code."""
-    start_volts = (8 * 100 * 1e-3 * 10 ** (RAMP_START_DBM / 10)) ** 0.5
-    rate = (RAMP_STOP_DBM - RAMP_START_DBM) / 20 * 2.302585093 / RAMP_SECONDS
-    columns = " ".join(RAMP_COLUMNS[1:])
-    return corner.preamble(f"Honvga model: 28 GHz amplitude ramp at code {code}", SPLIT_CORE) + f"""
-* Trapezoidal rule as in the compression bench. trtol=100 holds the step at
-* 2.5 ps through the whole ramp: with the default trtol the step shrank as
-* the tone grew, and the VGA's insertion phase moved by about 7 degrees with
-* the step alone (tt) and would have read as AM-PM.
-.options gmin=1e-10 klu noopiter method=trap trtol=100
+# ---------------------------------------------------------------- held levels
+@dataclass(frozen=True)
+class Levels:
+    """Available source powers, each held for its own time after a short edge
+    and read over the given number of drive periods at its end."""
 
-* source EMF of the ramp, 100 ohm differential
-bsp sp 0 v = {start_volts / 2:.6e}*exp({rate:.6e}*time)*sin(2*pi*{CENTRE:g}*time)
-bsn sn 0 v = {-start_volts / 2:.6e}*exp({rate:.6e}*time)*sin(2*pi*{CENTRE:g}*time)
+    dbm: tuple
+    holds: tuple
+    periods: int = 4
+
+    def __post_init__(self):
+        if len(self.dbm) != len(self.holds) or len(self.dbm) < 2:
+            raise MeasureError("held levels need at least two levels, each with its hold")
+        if np.any(np.diff(self.dbm) <= 0) or min(self.holds) <= EDGE:
+            raise MeasureError("held levels must rise, each held longer than its edge")
+
+    def shifted(self, db):
+        return Levels(tuple(level + db for level in self.dbm), self.holds, self.periods)
+
+    @property
+    def ends(self):
+        return np.cumsum(self.holds)
+
+    @property
+    def seconds(self):
+        return float(self.ends[-1])
+
+    def amplitude_points(self):
+        """PWL corners of the source EMF's amplitude a side (V peak)."""
+        points = []
+        start = 0.0
+        for level, hold in zip(self.dbm, self.holds):
+            volts = emf_volts(level) / 2
+            points += [(start + (EDGE if start else 0.0), volts), (start + hold, volts)]
+            start += hold
+        return points
+
+
+def emf_volts(available_dbm):
+    """Differential EMF (V peak) of a 100 ohm source of the given available power."""
+    return float(np.sqrt(8 * 100 * 1e-3 * 10 ** (available_dbm / 10)))
+
+
+def held_deck(corner, circuit, state, levels):
+    """28 GHz tone held at each level in turn, through the whole core at one state."""
+    columns = " ".join(circuit.held_columns()[1:])
+    corners = " ".join(f"{moment:.6e} {volts:.6e}" for moment, volts in levels.amplitude_points())
+    return corner.preamble(f"Honvga model: held 28 GHz levels at {state.name}", SPLIT_CORE) + f"""
+* The step is held at exactly {STEP * 1e12:g} ps (trtol=1000 lets no truncation
+* error shorten it), and the tone is driven at the frequency that the
+* trapezoidal rule maps onto 28 GHz. The operating point takes the stage
+* runs' options.
+.options gmin=1e-10 klu noopiter rshunt=1e12 method=trap trtol=1000
+
+* source EMF, 100 ohm differential, amplitude a side from vamp
+vamp amp 0 pwl({corners})
+bsp sp 0 v = v(amp)*sin(2*pi*{DRIVE:.9e}*time)
+bsn sn 0 v = -v(amp)*sin(2*pi*{DRIVE:.9e}*time)
 rsp sp in_p 50
 rsn sn in_n 50
 
@@ -205,62 +383,47 @@ rsn sn in_n 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{code_lines(code, corner.vdd)}
+{group_lines(circuit, [state], opening=True)}
+{code_lines(state.code, corner.vdd)}
 save {columns}
-tran 1p {RAMP_SECONDS:g} 0 {RAMP_STEP:g}
-wrdata ramp_code{code}.txt {columns}
+tran {STEP:g} {levels.seconds:.6e} 0 {STEP:g}
+wrdata held_{state.name}.txt {columns}
 .endc
 .end
 """
-
-
-# ---------------------------------------------------------------- transistor reference
-def reference_deck(corner):
-    """The whole core at 28 GHz for every code, with the sparam bench's terminations."""
-    columns = " ".join(REFERENCE_COLUMNS[1:])
-    control = "\n".join(f"{code_lines(code, corner.vdd)}\nac lin 1 {CENTRE:g} {CENTRE:g}\n"
-                         f"wrdata reference_code{code}.txt {columns}" for code in range(CODES))
-    return corner.preamble("Honvga model: transistor reference at 28 GHz", CORE) + f"""
-.options gmin=1e-10 klu noopiter
-
-* 100 ohm differential source ahead of the input MIMs
-vsp sp 0 dc 0 ac 0.5
-vsn sn 0 dc 0 ac -0.5
-rsp sp in_p 50
-rsn sn in_n 50
-
-* power amplifier input as the load
-rload out_p out_n 100
-cloadp out_p 0 30f
-cloadn out_n 0 30f
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
-
-
-def reference_outputs():
-    return [f"reference_code{code}.txt" for code in range(CODES)]
 
 
 # ---------------------------------------------------------------- noise
-def noise_deck(corner):
-    """Output noise of the whole core at 28 GHz, and the gain from each source leg.
+def noise_states(circuit):
+    """The default state and, where the circuit has them, the fine and the
+    attenuated state at code 0, each with the name of its noise figure."""
+    states = [(DEFAULT, "nf_db")]
+    if circuit.fine:
+        states.append((State(fine=1), "nf_fine_db"))
+    if circuit.attenuator:
+        states.append((State(att=1), "nf_att_db"))
+    return states
 
-    vsp is the only AC source in the noise run, so its gain is the ratio of
-    output to input noise, and one AC run gives the gain from vsn. KLU is left out because it breaks .noise. The load resistor is noiseless,
-    since the power amplifier's own noise is no part of the driver's figure.
+
+def noise_deck(corner, circuit):
+    """Output noise of the whole core at 28 GHz and its gain from the source, in each noise state.
+
+    vsn follows vsp inverted, so vsp is the differential source's half EMF
+    and the ratio of output to input noise is the gain from it. KLU is left
+    out because it breaks .noise. The load resistor is noiseless, since the
+    power amplifier's own noise is no part of the driver's figure.
     """
+    runs = []
+    for index, (state, _) in enumerate(noise_states(circuit)):
+        runs += [group_lines(circuit, [state], opening=index == 0),
+                 f"noise v(out_p,out_n) vsp lin 1 {CENTRE:g} {CENTRE:g}",
+                 f"wrdata noise_{state.name}.txt onoise_spectrum inoise_spectrum"]
+    control = "\n".join(line for line in runs if line)
     return corner.preamble("Honvga model: noise of the analog core at 28 GHz", CORE) + f"""
 .options gmin=1e-10 noopiter
 
 vsp sp 0 dc 0 ac 1
-vsn sn 0 dc 0 ac 0
+esn sn 0 sp 0 -1
 rsp sp in_p 50
 rsn sn in_n 50
 
@@ -272,15 +435,11 @@ cloadn out_n 0 30f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-noise v(out_p,out_n) vsp lin 1 {CENTRE:g} {CENTRE:g}
-wrdata noise_spectrum.txt onoise_spectrum inoise_spectrum
-alter vsp acmag=0
-alter vsn acmag=1
-ac lin 1 {CENTRE:g} {CENTRE:g}
-wrdata noise_gain_n.txt v(out_p) v(out_n)
+{control}
 .endc
 .end
 """
 
 
-NOISE_OUTPUTS = ["noise_spectrum.txt", "noise_gain_n.txt"]
+def noise_outputs(circuit):
+    return [f"noise_{state.name}.txt" for state, _ in noise_states(circuit)]

@@ -17,6 +17,10 @@ from measure.table import MeasureError
 LOAD_OHMS = 100.0
 LOAD_SIDE_FARADS = 30e-15
 
+# AM-AM fits
+MIN_LEVELS = 5
+LINEAR_DB = 0.02
+
 
 # ---------------------------------------------------------------- AM-AM and AM-PM
 def rapp(amplitude, saturation, smoothness):
@@ -27,10 +31,10 @@ def rapp(amplitude, saturation, smoothness):
     return np.exp(-np.logaddexp(0, power) / (2 * smoothness))
 
 
-def saleh_phase(amplitude, alpha, beta):
-    """Saleh phase shift alpha A^2 / (1 + beta A^2), in radians."""
-    square = np.asarray(amplitude) ** 2
-    return alpha * square / (1 + beta * square)
+def saleh_phase(amplitude, alpha, beta, power=2.0):
+    """Saleh phase shift alpha A^q / (1 + beta A^q) in radians, with Saleh's q = 2 unless given."""
+    raised = np.asarray(amplitude, float) ** power
+    return alpha * raised / (1 + beta * raised)
 
 
 @dataclass
@@ -41,33 +45,48 @@ class Distortion:
     smoothness: float = 2.0
     alpha: float = 0.0
     beta: float = 0.0
+    power: float = 2.0
 
     def __call__(self, amplitude):
         amplitude = np.abs(amplitude)
-        return rapp(amplitude, self.saturation, self.smoothness) * np.exp(1j * saleh_phase(amplitude, self.alpha, self.beta))
+        phase = saleh_phase(amplitude, self.alpha, self.beta, self.power)
+        return rapp(amplitude, self.saturation, self.smoothness) * np.exp(1j * phase)
 
 
 def fit_distortion(amplitude, gain):
-    """Rapp and Saleh parameters from input amplitudes and complex gains normalised to the small signal."""
+    """Rapp and Saleh parameters from input amplitudes and complex gains normalised to the small signal.
+
+    The AM-PM's power is fitted too: the driver's phase grows as about the
+    third power of its input, where Saleh's square missed it by 1.5 degrees
+    on both sides. A stage that stays within LINEAR_DB of its small-signal
+    gain (the attenuator) keeps an infinite saturation, and only its AM-PM
+    is fitted. The core's own compression is checked apart.
+    """
     amplitude, gain = np.asarray(amplitude, float), np.asarray(gain, complex)
-    if len(amplitude) < 6 or np.any(amplitude <= 0) or not np.all(np.isfinite(gain)):
-        raise MeasureError("AM-AM fit needs at least six positive amplitudes and finite gains")
+    if len(amplitude) < MIN_LEVELS or amplitude.shape != gain.shape:
+        raise MeasureError(f"AM-AM fit needs at least {MIN_LEVELS} levels with one gain each")
+    if np.any(amplitude <= 0) or not np.all(np.isfinite(amplitude)) or not np.all(np.isfinite(gain)):
+        raise MeasureError("AM-AM fit needs positive amplitudes and finite gains")
     magnitude, phase = np.abs(gain), np.unwrap(np.angle(gain))
-    if magnitude.min() > 0.97:
-        raise MeasureError("the ramp never compresses the stage by 0.25 dB")
+    compression_db = -20 * np.log10(magnitude.min())
 
-    # Rapp in dB, so the small and the large levels weigh alike
-    def rapp_db(level, log_saturation, smoothness):
-        return 20 * np.log10(rapp(level, np.exp(log_saturation), smoothness))
+    saturation, smoothness = np.inf, 2.0
+    if compression_db > LINEAR_DB:
+        # Rapp in dB, so the small and the large levels weigh alike
+        def rapp_db(level, log_saturation, smoothness):
+            return 20 * np.log10(rapp(level, np.exp(log_saturation), smoothness))
 
-    guess = np.log(amplitude[np.argmin(np.abs(magnitude - 10 ** (-1 / 20)))] * 1.5)
-    (log_saturation, smoothness), _ = curve_fit(rapp_db, amplitude, 20 * np.log10(magnitude), p0=[guess, 2.0],
-                                                bounds=([-10, 0.3], [5, 20]))
+        guess = np.log(amplitude[np.argmin(np.abs(magnitude - 10 ** (-1 / 20)))] * 1.5)
+        (log_saturation, smoothness), _ = curve_fit(rapp_db, amplitude, 20 * np.log10(magnitude),
+                                                    p0=[np.clip(guess, -9, 4), 2.0], bounds=([-10, 0.3], [5, 20]))
+        saturation = float(np.exp(log_saturation))
+
     # a start on the bound beta = 0 leaves the solver where it began
     scale = amplitude.max()
-    (alpha, beta), _ = curve_fit(lambda level, a, b: saleh_phase(level / scale, a, b), amplitude, phase,
-                                 p0=[phase[-1] or 1e-3, 0.1], bounds=([-20, 0], [20, 50]))
-    return Distortion(float(np.exp(log_saturation)), float(smoothness), float(alpha / scale ** 2), float(beta / scale ** 2))
+    (alpha, beta, power), _ = curve_fit(lambda level, a, b, q: saleh_phase(level / scale, a, b, q), amplitude, phase,
+                                        p0=[phase[-1] or 1e-3, 0.1, 2.0], bounds=([-20, 0, 1], [20, 50, 8]))
+    return Distortion(saturation, float(smoothness), float(alpha / scale ** power), float(beta / scale ** power),
+                      float(power))
 
 
 # ---------------------------------------------------------------- linear two-ports
@@ -99,27 +118,29 @@ def cascade(*networks):
     return total
 
 
-def node_gains(first, second, frequency=None, gamma_load=None):
-    """Voltage at the input, the split and the output for a unit source EMF.
+def node_gains(networks, frequency=None, gamma_load=None):
+    """Voltage at the input and at the output of every stage for a unit source EMF.
 
     The source is 100 ohm differential, so it launches a1 = E / (2 sqrt Z0),
     and the node voltage of a port is sqrt Z0 (a + b).
     """
-    freq = first.frequency.f if frequency is None else np.asarray(frequency, float)
-    s_a, s_b = (interpolate_s(item, freq) for item in (first, second))
+    freq = networks[0].frequency.f if frequency is None else np.asarray(frequency, float)
+    matrices = [interpolate_s(item, freq) for item in networks]
     gamma_load = load_reflection(freq) if gamma_load is None else gamma_load
     root = np.sqrt(Z_DIFF)
 
-    # reflections looking into the driver and into the VGA
-    gamma_b = s_b[:, 0, 0] + s_b[:, 0, 1] * s_b[:, 1, 0] * gamma_load / (1 - s_b[:, 1, 1] * gamma_load)
-    gamma_in = s_a[:, 0, 0] + s_a[:, 0, 1] * s_a[:, 1, 0] * gamma_b / (1 - s_a[:, 1, 1] * gamma_b)
+    # reflections looking into each stage, from the load back
+    gammas = [gamma_load]
+    for s in reversed(matrices):
+        following = gammas[0]
+        gammas.insert(0, s[:, 0, 0] + s[:, 0, 1] * s[:, 1, 0] * following / (1 - s[:, 1, 1] * following))
 
-    incident = 1 / (2 * root)
-    into_driver = s_a[:, 1, 0] * incident / (1 - s_a[:, 1, 1] * gamma_b)
-    out_of_driver = s_b[:, 1, 0] * into_driver / (1 - s_b[:, 1, 1] * gamma_load)
-    return (root * incident * (1 + gamma_in),
-            root * into_driver * (1 + gamma_b),
-            root * out_of_driver * (1 + gamma_load))
+    incident = np.full(len(freq), 1 / (2 * root), complex)
+    nodes = [root * incident * (1 + gammas[0])]
+    for s, following in zip(matrices, gammas[1:]):
+        incident = s[:, 1, 0] * incident / (1 - s[:, 1, 1] * following)
+        nodes.append(root * incident * (1 + following))
+    return nodes
 
 
 def interpolate_s(item, freq):
@@ -136,38 +157,44 @@ def interpolate_s(item, freq):
 # ---------------------------------------------------------------- cascaded model
 @dataclass
 class Chain:
-    """VGA stage and driver of one code and corner."""
+    """Stages of one state and corner, from the input pins to the output pins."""
 
-    vga: Stage
-    driver: Stage
+    stages: dict
 
     def linear(self):
-        return cascade(self.vga.network, self.driver.network)
+        return cascade(*(stage.network for stage in self.stages.values()))
+
+    def nodes(self, frequencies):
+        return node_gains([stage.network for stage in self.stages.values()], np.asarray(frequencies, float))
 
     def s21(self, frequency):
         """Gain into the PA's resistor, with its 30 fF a side, as the sparam bench reads it."""
-        _, _, output = node_gains(self.vga.network, self.driver.network, [frequency])
-        return complex(2 * output[0])
+        return complex(2 * self.nodes([frequency])[-1][0])
 
     def response(self, frequencies):
-        """Voltage gains of the VGA stage and the driver, and the input node's gain from the source EMF."""
-        inputs, split, output = node_gains(self.vga.network, self.driver.network, frequencies)
-        return inputs, split / inputs, output / split
+        """The input node's gain from the source EMF, and the voltage gain of every stage."""
+        nodes = self.nodes(frequencies)
+        return nodes[0], [after / before for before, after in zip(nodes[:-1], nodes[1:])]
 
     def envelope(self, source, response):
         """Output envelope for a source EMF envelope whose FFT bins sit at the
         frequencies of the response."""
-        inputs, vga_gain, driver_gain = response
-        at_input = np.fft.ifft(np.fft.fft(source) * inputs)
-        at_split = self.vga.distortion(at_input) * np.fft.ifft(np.fft.fft(at_input) * vga_gain)
-        return self.driver.distortion(at_split) * np.fft.ifft(np.fft.fft(at_split) * driver_gain)
+        inputs, gains = response
+        signal = np.fft.ifft(np.fft.fft(source) * inputs)
+        for stage, gain in zip(self.stages.values(), gains):
+            signal = stage.distortion(signal) * np.fft.ifft(np.fft.fft(signal) * gain)
+        return signal
 
     def tone(self, source_volts, frequency):
         """Output phasor for a CW source EMF phasor (V peak, differential)."""
-        inputs, split, output = (value[0] for value in node_gains(self.vga.network, self.driver.network, [frequency]))
-        at_input = inputs * np.asarray(source_volts)
-        at_split = self.vga.distortion(at_input) * at_input * split / inputs
-        return self.driver.distortion(at_split) * at_split * output / split
+        return self.tone_through(source_volts, [value[0] for value in self.nodes([frequency])])
+
+    def tone_through(self, source_volts, nodes):
+        """Output phasor for a CW source EMF phasor, given the chain's node gains at the tone."""
+        signal = nodes[0] * np.asarray(source_volts)
+        for stage, before, after in zip(self.stages.values(), nodes[:-1], nodes[1:]):
+            signal = stage.distortion(signal) * signal * after / before
+        return signal
 
 
 def available_dbm(source_volts):
@@ -181,15 +208,20 @@ def output_dbm(output_volts):
 
 def output_p1db_dbm(chain, frequency, low_dbm=-50.0, high_dbm=20.0):
     """Output power at which the model's gain is 1 dB below its small-signal value."""
+    nodes = [value[0] for value in chain.nodes([frequency])]
+
     def emf(level_dbm):
         return np.sqrt(8 * Z_DIFF * 1e-3 * 10 ** (level_dbm / 10))
 
-    small = output_dbm(chain.tone(emf(low_dbm), frequency)) - low_dbm
+    def gain_db(level_dbm):
+        return output_dbm(chain.tone_through(emf(level_dbm), nodes)) - level_dbm
+
+    small = gain_db(low_dbm)
 
     def compression(level_dbm):
-        return small - (output_dbm(chain.tone(emf(level_dbm), frequency)) - level_dbm) - 1
+        return small - gain_db(level_dbm) - 1
 
     if compression(high_dbm) < 0:
         raise MeasureError(f"the model does not compress by 1 dB below {high_dbm:g} dBm available")
     level = brentq(compression, low_dbm, high_dbm, xtol=1e-6)
-    return float(output_dbm(chain.tone(emf(level), frequency)))
+    return float(output_dbm(chain.tone_through(emf(level), nodes)))

@@ -8,6 +8,10 @@ import sys
 from pathlib import Path
 
 
+def state_name(entry):
+    return f"code{entry['code']}_fine{entry['fine']}_att{entry['att']}"
+
+
 def corner_rows(folder, corner):
     """Rows of one corner's record, or one failure row with the run's last words."""
     run = folder / "spec" / "model" / corner
@@ -17,16 +21,17 @@ def corner_rows(folder, corner):
         reason = log.read_text(errors="replace").strip().splitlines()[-1] if log.is_file() and log.stat().st_size else "no run"
         return [], [f"| {corner} | failed | {reason} |"]
 
-    fits = {entry["code"]: entry for entry in json.loads(parameters.read_text())["codes"]}
+    fits = {state_name(entry): entry for entry in json.loads(parameters.read_text())["states"]}
     rows = []
     with open(record) as stream:
         for entry in csv.DictReader(stream):
-            code = int(entry["code"])
+            fit = fits[entry["state"]]
             evm = [value for key, value in entry.items() if key.startswith("evm_")]
-            vga, driver = fits[code]["vga"], fits[code]["driver"]
-            rows.append(f"| {corner} | {code} | {float(entry['op1db_dbm']):.2f} | " + " | ".join(evm)
+            vga, driver = fit["vga"], fit["driver"]
+            attenuator = fit.get("attenuator", {}).get("saturation", float("inf"))
+            rows.append(f"| {corner} | {entry['state']} | {float(entry['op1db_dbm']):.2f} | " + " | ".join(evm)
                         + f" | {vga['saturation']:.3f} | {vga['smoothness']:.2f} | {driver['saturation']:.3f}"
-                        + f" | {driver['smoothness']:.2f} | {driver['alpha']:.3f} |")
+                        + f" | {driver['smoothness']:.2f} | {driver['power']:.2f} | {attenuator:.3f} |")
     return rows, [f"| {corner} | passed | |"]
 
 
@@ -47,9 +52,9 @@ def main():
     backoffs = [name.removeprefix("evm_").removesuffix("db") for name in header or [] if name.startswith("evm_")]
     lines = ["# Model sweep", "", "| corner | status | reason |", "|---|---|---|", *runs, ""]
     if results:
-        lines += ["| corner | code | op1dB (dBm) | " + " | ".join(f"EVM {level} dB (dB)" for level in backoffs)
-                  + " | VGA A_sat (V) | VGA p | driver A_sat (V) | driver p | driver alpha (rad/V2) |",
-                  "|" + "---|" * (8 + len(backoffs)), *results, ""]
+        lines += ["| corner | state | op1dB (dBm) | " + " | ".join(f"EVM {level} dB (dB)" for level in backoffs)
+                  + " | VGA A_sat (V) | VGA p | driver A_sat (V) | driver p | driver AM-PM power | attenuator A_sat (V) |",
+                  "|" + "---|" * (9 + len(backoffs)), *results, ""]
     (folder / "model_sweep.md").write_text("\n".join(lines))
 
     # every corner's AM-AM and AM-PM points in one file

@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.compression import output_p1db_dbm  # noqa: E402
 from measure.post_compression import COLUMNS as COMPRESSION_COLUMNS, level_files, level_powers  # noqa: E402
+from measure.post_modes import ALL_STATES, read_states  # noqa: E402
 from measure.post_powerup import FINAL, TOLERANCE_DB, TONE, WINDOW, power_down_edges, read_run, tone_start  # noqa: E402
 from measure.post_sparam import BAND, CENTRE, CODES, COLUMNS as SPARAM_COLUMNS, code_sparams  # noqa: E402
 from measure.sparam import Z_DIFF, db20, value_at  # noqa: E402
@@ -83,6 +84,26 @@ LABELS = {
     "review_line_error_codes": ("Steering line error 2 ns after a switch", "code changes"),
     "review_spike":            ("Gain excursion at a code change", "28 GHz, whole circuit"),
     "review_reverse_vbe":      ("Reverse Vbe of the array, largest", "power-down entry"),
+    "review_compression_small": ("Compression bench's small level against AC", "28 GHz, -25 dBm"),
+    "pd_current_settled":      ("Analog supply current in power-down, settled", "iref excluded, static inputs"),
+    "fine_step_min":           ("Fine step, smallest", "26.5 to 29.5 GHz, every code and att"),
+    "fine_step_max":           ("Fine step, largest", "26.5 to 29.5 GHz, every code and att"),
+    "att_step_min":            ("Attenuator step, smallest", "26.5 to 29.5 GHz, every code and fine"),
+    "att_step_max":            ("Attenuator step, largest", "26.5 to 29.5 GHz, every code and fine"),
+    "phase_spread_all":        ("Insertion-phase spread over the 20 states", "28 GHz"),
+    "s11_all":                 ("Differential S11", "26.5 to 29.5 GHz, every state"),
+    "att_phase_diff":          ("Attenuator phase difference of its states", "26.5 to 29.5 GHz"),
+    "fine_step_min_samples":   ("Fine step, smallest", "26.5 to 29.5 GHz, code 0"),
+    "fine_step_max_samples":   ("Fine step, largest", "26.5 to 29.5 GHz, code 0"),
+    "att_step_min_samples":    ("Attenuator step, smallest", "26.5 to 29.5 GHz, code 0"),
+    "att_step_max_samples":    ("Attenuator step, largest", "26.5 to 29.5 GHz, code 0"),
+    "ron_loop_margin":         ("Replica loop phase margin", "loop broken at the replica's gates"),
+    "model_op1db_agreement":   ("Model compression against transistors", "28 GHz, code 0, held levels"),
+    "model_gain_modes":        ("Model gain error against transistors", "28 GHz, code 0, fine and att states"),
+    "att_loss":                ("Attenuator insertion loss, reference state", "28 GHz, 100 ohm terminations"),
+    "evm_att":                 ("EVM, model, attenuator in", "100 MHz 64-QAM OFDM, output of the evm row"),
+    "noise_figure_fine":       ("Noise figure, estimate from .noise", "28 GHz, code 0, fine 1, 290 K source"),
+    "noise_figure_att":        ("Noise figure, estimate from .noise", "28 GHz, code 0, att 1, 290 K source"),
 }
 
 # where a bench's figures come from, other than the extracted array in the schematic
@@ -92,6 +113,7 @@ SOURCES = {
     "sequencer":      "sequencer RTL",
     "sequencer_flow": "routed sequencer",
     "array":          "array alone",
+    "ron_loop":       "schematic",
 }
 
 
@@ -219,6 +241,54 @@ def plot_phase(context):
     finish(figure, context.output / "ds_phase.png", context.run_name)
 
 
+def state_label(state):
+    code, fine, att = state
+    return f"code {code}, fine {fine}, att {att}"
+
+
+def nominal_gain_db(state):
+    code, fine, att = state
+    return -(2 * code + fine + 8 * att)
+
+
+def plot_modes(context):
+    freq, _, s21 = read_states(run_folder(context.run, "modes", "tt"), ALL_STATES)
+    reference = s21[(0, 0, 0)]
+    figure, (gain_axes, phase_axes) = new_figure(WIDE, 2)
+    colours = plt.cm.viridis(np.linspace(0, 0.9, 18))
+    for state in ALL_STATES:
+        level = -nominal_gain_db(state)
+        style = "--" if state[2] and level in (8, 9) else "-"
+        gain_axes.plot(freq / 1e9, db20(s21[state]), style, lw=0.9, color=colours[level])
+        phase_axes.plot(freq / 1e9, np.angle(s21[state] / reference, deg=True), style, lw=0.9, color=colours[level])
+    gain_axes.set_ylabel("S21 (dB)", fontsize=9)
+    gain_axes.set_title("S21 of the 20 states at tt", fontsize=9)
+    phase_axes.set_ylabel("phase from the default state (deg)", fontsize=9)
+    phase_axes.set_title("Insertion phase of the 20 states at tt", fontsize=9)
+    for axes in (gain_axes, phase_axes):
+        axes.set_xlabel("frequency (GHz)", fontsize=9)
+        grid(axes)
+    finish(figure, context.output / "ds_modes.png", context.run_name)
+
+
+def write_modes_table(context):
+    """The 20 states at 28 GHz and tt, as a list-table for the datasheet."""
+    freq, _, s21 = read_states(run_folder(context.run, "modes", "tt"), ALL_STATES)
+    reference = value_at(freq, s21[(0, 0, 0)], CENTRE)
+    rows = []
+    for state in sorted(ALL_STATES, key=lambda state: (-nominal_gain_db(state), state[2])):
+        value = value_at(freq, s21[state], CENTRE)
+        code, fine, att = state
+        rows.append([str(-nominal_gain_db(state)), str(code), SEGMENTS[code], str(fine), str(att),
+                     f"{nominal_gain_db(state)}", f"{round(db20(value) - db20(reference), 2) + 0.0:.2f}",
+                     f"{round(np.angle(value / reference, deg=True), 2) + 0.0:.2f}"])
+    lines = [".. Generated by scripts/plot_datasheet.py (make plots) from a sign-off run, do not edit", ""]
+    lines += list_table(f"The 20 states at 28 GHz and tt, {context.run_name}", rows,
+                        ("level (dB)", "code", "seg[3:0]", "fine", "att", "nominal (dB)", "S21 from default (dB)",
+                         "phase from default (deg)"), "10 8 12 8 8 14 20 20")
+    (context.output / "modes.rst").write_text("\n".join(lines) + "\n")
+
+
 def compression_sweep(folder):
     try:
         files = level_files(folder)
@@ -299,30 +369,21 @@ def powerup_timing(context):
 
 # ---------------------------------------------------------------- model
 def model_chains(folder):
-    """The model's chain of every code, rebuilt from its stage runs and fitted parameters."""
+    """The model's chain of every code at fine 0 and att 0, and their parameter entries, from a model run."""
     parameters_path = folder / "model_parameters.json"
-    if not parameters_path.is_file():
-        raise MeasureError(f"{parameters_path}: no such file (written by the model bench)")
     try:
-        parameters = json.loads(parameters_path.read_text())
-        codes = sorted(parameters["codes"], key=lambda entry: entry["code"])
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise MeasureError(f"{parameters_path}: unreadable ({error})") from None
-    if [entry["code"] for entry in codes] != list(range(CODES)):
-        raise MeasureError(f"{parameters_path}: the codes are not 0 to {CODES - 1}")
-
-    try:
-        from model.bench import build_chains
-        from model.stage import Distortion
+        from model.bench import saved_chains
+        from model.spice import State
     except ImportError as error:
         raise MeasureError(f"the model package lacks a function the curves need ({error})") from None
-    distortions = []
-    for entry in codes:
-        try:
-            distortions.append((Distortion(**entry["vga"]), Distortion(**entry["driver"])))
-        except (KeyError, TypeError) as error:
-            raise MeasureError(f"{parameters_path}: code {entry['code']} has no stage parameters ({error})") from None
-    return build_chains(folder, distortions), codes
+    chains = saved_chains(folder)
+    try:
+        entries = {(entry["code"], entry["fine"], entry["att"]): entry
+                   for entry in json.loads(parameters_path.read_text())["states"]}
+        codes = [entries[(code, 0, 0)] for code in range(CODES)]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise MeasureError(f"{parameters_path}: unreadable ({error})") from None
+    return [chains[State(code)] for code in range(CODES)], codes
 
 
 def plot_amam(context):
@@ -354,18 +415,18 @@ def plot_amam(context):
 
 def plot_constellation(context):
     from model.bench import BACKOFF_DB
-    from model.evm import evm_db, make_frame, received_carriers
+    from model.evm import equalised_evm_db, equalised_symbols, make_frame, received_carriers
 
     chains, codes = context.model_chains()
     frame = make_frame()
-    received = received_carriers(chains[0], frame, BACKOFF_DB, codes[0]["op1db_dbm"], CENTRE).reshape(-1)
-    sent = frame.carriers.reshape(-1)
-    evm = evm_db(received, sent)
+    received = received_carriers(chains[0], frame, codes[0]["op1db_dbm"] - BACKOFF_DB, CENTRE)
+    evm = equalised_evm_db(received, frame.carriers)
     if abs(evm - codes[0]["evm_db"]) > 0.05:
         raise MeasureError(f"the constellation's EVM {evm:.2f} dB differs from the model bench's {codes[0]['evm_db']:.2f} dB")
 
-    # scaled back by the least-squares gain, as evm_db judges them
-    symbols = received * np.vdot(sent, sent) / np.vdot(sent, received)
+    # after timing alignment and the per-carrier equaliser, as the EVM judges them
+    symbols = equalised_symbols(received, frame.carriers).reshape(-1)
+    sent = frame.carriers.reshape(-1)
     figure, axes = new_figure((4.0, 4.0))
     axes.plot(symbols.real, symbols.imag, ",", color="tab:blue", alpha=0.5)
     axes.plot(sent.real, sent.imag, "+", color="k", ms=4, mew=0.6)
@@ -592,6 +653,7 @@ CURVES = {
     "powerup": ("ds_powerup.png", plot_powerup),
     "amam": ("ds_amam.png", plot_amam),
     "constellation": ("ds_constellation.png", plot_constellation),
+    "modes": ("ds_modes.png", plot_modes),
 }
 MODEL_CURVES = ("amam", "constellation")
 
@@ -641,6 +703,10 @@ def main(argv=None):
             plt.close("all")
 
     if "table" in arguments.curves:
+        try:
+            write_modes_table(context)
+        except MeasureError as error:
+            failures.append(f"modes.rst: {error}")
         substitutions = {"run": context.run_name, "model_run": context.model_run_name}
         substitutions |= timing_substitutions(context, failures) | report_substitutions(context, failures)
         try:

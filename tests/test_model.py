@@ -2,7 +2,9 @@
 # test_model.py              Stages, fits, EVM and the model bench
 # ----------------------------------------------------------------------------
 
+import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,14 +15,17 @@ import pytest
 from scipy.special import erfc
 
 from measure.table import MeasureError
-from model import bench, evm, spice
-from model.spice import Corner
-from model.stage import Chain, Distortion, Stage, cascade, fit_distortion, network, node_gains, rapp, saleh_phase
+from model import bench, evm, spice, sweep
+from model.spice import DRIVE, STEP, Circuit, Corner, Levels, State
+from model.stage import (Chain, Distortion, Stage, cascade, fit_distortion, network, node_gains, output_dbm,
+                         output_p1db_dbm, rapp, saleh_phase)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 FREQ = np.linspace(20e9, 36e9, 9)
 Z0 = 100.0
+TWO_STAGES = Circuit(fine=False, attenuator=False)
+THREE_STAGES = Circuit(fine=True, attenuator=True)
 
 
 # ---------------------------------------------------------------- known two-ports
@@ -41,6 +46,13 @@ def shunt_rc(ohms, farads, freq=FREQ):
     return np.array([[[1, 0], [yy, 1]] for yy in y])
 
 
+def known_stages(freq=FREQ):
+    """Three unequal stages: a lossy tee, a low-pass and a high-pass section."""
+    return [series_rl(30, 0.2e-9, freq) @ shunt_rc(80, 120e-15, freq) @ series_rl(25, 0.05e-9, freq),
+            shunt_rc(60, 90e-15, freq) @ series_rl(20, 0.1e-9, freq),
+            series_rl(10, 0.3e-9, freq) @ shunt_rc(150, 40e-15, freq)]
+
+
 def test_two_known_two_ports_cascade_to_their_product():
     first, second = series_rl(30, 0.2e-9), shunt_rc(80, 120e-15)
     total = cascade(network(FREQ, abcd_to_s(first), "first"), network(FREQ, abcd_to_s(second), "second"))
@@ -49,22 +61,37 @@ def test_two_known_two_ports_cascade_to_their_product():
     assert not np.allclose(total.s, abcd_to_s(second @ first), atol=1e-3)
 
 
+def test_three_known_two_ports_cascade_to_their_product():
+    stages = known_stages()
+    total = cascade(*(network(FREQ, abcd_to_s(item), f"s{index}") for index, item in enumerate(stages)))
+    assert total.s == pytest.approx(abcd_to_s(stages[0] @ stages[1] @ stages[2]), abs=1e-12)
+    assert not np.allclose(total.s, abcd_to_s(stages[1] @ stages[0] @ stages[2]), atol=1e-3)
+
+
 def test_node_voltages_follow_the_chain_matrices():
-    first, second = shunt_rc(60, 90e-15) @ series_rl(20, 0.1e-9), series_rl(10, 0.3e-9) @ shunt_rc(150, 40e-15)
+    stages = known_stages()
     load = 1 / (1 / 100 + 2j * np.pi * FREQ * 15e-15)
-    inputs, split, output = node_gains(network(FREQ, abcd_to_s(first), "a"), network(FREQ, abcd_to_s(second), "b"),
-                                       FREQ, (load - Z0) / (load + Z0))
+    nodes = node_gains([network(FREQ, abcd_to_s(item), "a") for item in stages], FREQ, (load - Z0) / (load + Z0))
 
-    # unit EMF behind 100 ohm: 1 = V1 + 100 I1, with (V1, I1) = T (V3, V3 / ZL)
-    total = first @ second
+    # unit EMF behind 100 ohm: 1 = V0 + 100 I0, with (V0, I0) = T (V3, V3 / ZL),
+    # and each node is the product of the stages behind it applied to (V3, V3 / ZL)
+    total = stages[0] @ stages[1] @ stages[2]
     v3 = 1 / (total[:, 0, 0] + total[:, 0, 1] / load + Z0 * (total[:, 1, 0] + total[:, 1, 1] / load))
-    v2 = (second[:, 0, 0] + second[:, 0, 1] / load) * v3
-    v1 = (total[:, 0, 0] + total[:, 0, 1] / load) * v3
-    assert output == pytest.approx(v3, rel=1e-9)
-    assert split == pytest.approx(v2, rel=1e-9)
-    assert inputs == pytest.approx(v1, rel=1e-9)
+    for index, behind in enumerate([total, stages[1] @ stages[2], stages[2]]):
+        assert nodes[index] == pytest.approx((behind[:, 0, 0] + behind[:, 0, 1] / load) * v3, rel=1e-9)
+    assert nodes[3] == pytest.approx(v3, rel=1e-9)
 
 
+def test_chain_s21_is_twice_the_output_node():
+    stages = {name: Stage(network(FREQ, abcd_to_s(item), name), Distortion())
+              for name, item in zip(("attenuator", "vga", "driver"), known_stages())}
+    chain = Chain(stages)
+    expected = 2 * node_gains([stage.network for stage in stages.values()], [28e9])[-1][0]
+    assert chain.s21(28e9) == pytest.approx(expected, rel=1e-12)
+    assert chain.linear().s.shape == (len(FREQ), 2, 2)
+
+
+# ---------------------------------------------------------------- stage runs
 def write_table(path, columns):
     """A wrdata file of complex columns under the bench's names."""
     names = ["frequency"] + [name for name in columns for _ in range(2)]
@@ -76,43 +103,345 @@ def write_table(path, columns):
     path.write_text(" ".join(names[:1] + names[3:]) + "\n" + rows + "\n")
 
 
-def solve_split_chain(freq, first, second, emf, split_current, load_current):
-    """Differential node voltages and currents of the split chain, from its chain matrices.
+def solve_chain(freq, stages, emf, split_currents, load_current):
+    """Differential voltages and currents of a chain of stages from their chain matrices.
 
-    Unknowns: V1, I1, V2, I2 (into the VGA's output), I3 (into the driver's
-    input), V3, I4 (into the driver's output).
+    Unknowns, in order: the node voltages V0 to VN, the currents I0 to IN-1
+    into each stage's input, and the currents J1 to JN out of each stage's
+    output. A test current enters each split node.
     """
+    count = len(stages)
+    size = 3 * count + 1
+    volts, into, out = (lambda k: k), (lambda k: count + 1 + k), (lambda k: 2 * count + k)
     load = 1 / 100 + 1j * np.pi * freq * 30e-15
     results = []
-    for index in range(len(freq)):
-        (a1, b1), (c1, d1) = first[index]
-        (a2, b2), (c2, d2) = second[index]
-        matrix = np.array([
-            [1, 0, -a1, 0, 0, 0, 0], [0, 1, -c1, 0, 0, 0, 0],
-            [0, 0, 1, 0, 0, -a2, 0], [0, 0, 0, 0, 1, -c2, 0],
-            [1, 100, 0, 0, 0, 0, 0], [0, 0, 0, 1, 1, 0, 0], [0, 0, 0, 0, 0, load[index], 1]], complex)
-        matrix[0, 3], matrix[1, 3] = b1, d1
-        matrix[2, 6], matrix[3, 6] = b2, d2
-        right = np.array([0, 0, 0, 0, emf, split_current, load_current])
+    for point in range(len(freq)):
+        matrix = np.zeros((size, size), complex)
+        right = np.zeros(size, complex)
+        row = 0
+        for k, item in enumerate(stages):
+            (a, b), (c, d) = item[point]
+            matrix[row, [volts(k), volts(k + 1), out(k + 1)]] = [1, -a, -b]
+            matrix[row + 1, [into(k), volts(k + 1), out(k + 1)]] = [1, -c, -d]
+            row += 2
+        for k in range(1, count):
+            matrix[row, [out(k), into(k)]] = [1, -1]
+            right[row] = -split_currents[k - 1]
+            row += 1
+        matrix[row, [volts(0), into(0)]] = [1, 100]
+        right[row] = emf
+        matrix[row + 1, [out(count), volts(count)]] = [1, -load[point]]
+        right[row + 1] = -load_current
         results.append(np.linalg.solve(matrix, right))
-    return np.array(results).T
+    results = np.array(results).T
+    return results[:count + 1], results[count + 1:2 * count + 1], results[2 * count + 1:]
 
 
-def test_stage_runs_give_back_the_stages(tmp_path):
+def write_stage_runs(folder, circuit, state, stages):
     freq = np.linspace(*spice.SWEEP[:2], spice.SWEEP[2])
-    first = series_rl(40, 0.15e-9, freq) @ shunt_rc(200, 300e-15, freq)
-    second = shunt_rc(90, 60e-15, freq) @ series_rl(15, 0.25e-9, freq)
     test = np.exp(1j * np.radians(spice.LOAD_PHASE_DEG))
-    for name, drive in (("forward", spice.FORWARD), ("reverse", spice.REVERSE)):
-        v1, i1, v2, i2, i3, v3, _ = solve_split_chain(freq, first, second, 2 * drive["source"], drive["split"],
-                                                      drive["load"] * test)
-        half = {"v(sp)": drive["source"] + 0 * freq, "v(sn)": -drive["source"] + 0 * freq, "v(in_p)": v1 / 2,
-                "v(in_n)": -v1 / 2, "v(jp)": v2 / 2, "v(jn)": -v2 / 2, "i(vvga_p)": -i2, "i(vvga_n)": i2,
-                "i(vdrv_p)": i3, "i(vdrv_n)": -i3, "v(out_p)": v3 / 2, "v(out_n)": -v3 / 2}
-        write_table(tmp_path / f"stages_code0_{name}.txt", {"frequency": freq + 0j, **half})
-    vga, driver = bench.read_stages(tmp_path, 0)
-    assert vga.s == pytest.approx(abcd_to_s(first), abs=1e-9)
-    assert driver.s == pytest.approx(abcd_to_s(second), abs=1e-9)
+    for drive in spice.DRIVES:
+        forward = drive == "forward"
+        currents = [0.0 if forward or split is not spice.DRIVER_SPLIT else spice.SPLIT_AMPS for split in circuit.splits]
+        volts, into, out = solve_chain(freq, stages, 2 * spice.SOURCE_VOLTS * forward, currents,
+                                       0.0 if forward else spice.LOAD_AMPS * test)
+        source = spice.SOURCE_VOLTS * forward + 0 * freq
+        half = {"v(sp)": source, "v(sn)": -source, "v(in_p)": volts[0] / 2, "v(in_n)": -volts[0] / 2}
+        for index, split in enumerate(circuit.splits):
+            half.update({f"v({split.p})": volts[index + 1] / 2, f"v({split.n})": -volts[index + 1] / 2,
+                         f"i({split.before}_p)": out[index], f"i({split.before}_n)": -out[index],
+                         f"i({split.after}_p)": into[index + 1], f"i({split.after}_n)": -into[index + 1]})
+        half.update({"v(out_p)": volts[-1] / 2, "v(out_n)": -volts[-1] / 2})
+        write_table(folder / f"stages_{state.name}_{drive}.txt", {"frequency": freq + 0j, **half})
+    return freq
+
+
+def test_stage_runs_give_back_the_three_stages(tmp_path):
+    freq = np.linspace(*spice.SWEEP[:2], spice.SWEEP[2])
+    stages = known_stages(freq)
+    write_stage_runs(tmp_path, THREE_STAGES, State(), stages)
+    found = bench.read_stages(tmp_path, THREE_STAGES, State())
+    for name, item in zip(("attenuator", "vga", "driver"), stages):
+        assert found[name].s == pytest.approx(abcd_to_s(item), abs=1e-9)
+
+
+def test_stage_runs_give_back_the_two_stages(tmp_path):
+    freq = np.linspace(*spice.SWEEP[:2], spice.SWEEP[2])
+    stages = known_stages(freq)[1:]
+    write_stage_runs(tmp_path, TWO_STAGES, State(code=2), stages)
+    found = bench.read_stages(tmp_path, TWO_STAGES, State(code=2))
+    assert found["vga"].s == pytest.approx(abcd_to_s(stages[0]), abs=1e-9)
+    assert found["driver"].s == pytest.approx(abcd_to_s(stages[1]), abs=1e-9)
+
+
+def test_forward_drive_is_the_terminated_reference(tmp_path):
+    freq = np.linspace(*spice.SWEEP[:2], spice.SWEEP[2])
+    stages = known_stages(freq)
+    write_stage_runs(tmp_path, THREE_STAGES, State(), stages)
+    total = stages[0] @ stages[1] @ stages[2]
+    point = np.argmin(np.abs(freq - 28e9))
+    # into a 100 ohm resistor alone the sparam bench's S21 is 2 V_out / E
+    load = 1 / (1 / 100 + 2j * np.pi * freq[point] * 15e-15)
+    (a, b), (c, d) = total[point]
+    v_out = 1 / (a + b / load + 100 * (c + d / load))
+    found = bench.reference_s21(tmp_path, [State()])[State()]
+    assert found == pytest.approx(2 * v_out, rel=1e-9)
+
+
+def test_one_drive_gives_s11_and_s21_with_borrowed_s12_and_s22():
+    freq = np.linspace(*spice.SWEEP[:2], spice.SWEEP[2])
+    true = abcd_to_s(known_stages(freq)[1])
+    a1, a2 = np.exp(0.3j) * np.ones(len(freq)), 0.4 * np.exp(-1.1j) * np.ones(len(freq))
+    b1 = true[:, 0, 0] * a1 + true[:, 0, 1] * a2
+    b2 = true[:, 1, 0] * a1 + true[:, 1, 1] * a2
+    borrowed = network(freq, true, "plain")
+    assert bench.forward_sparams(((a1, b1), (a2, b2)), borrowed) == pytest.approx(true, abs=1e-12)
+    # an S22 off by 0.01 moves S21 by 0.01 a2 / a1
+    off = true.copy()
+    off[:, 1, 1] += 0.01
+    found = bench.forward_sparams(((a1, b1), (a2, b2)), network(freq, off, "off"))
+    assert found[:, 1, 0] - true[:, 1, 0] == pytest.approx(-0.01 * a2 / a1, abs=1e-12)
+
+
+def test_fine_state_alone_gives_no_full_two_ports(tmp_path):
+    freq = np.linspace(*spice.SWEEP[:2], spice.SWEEP[2])
+    write_stage_runs(tmp_path, THREE_STAGES, State(fine=1), known_stages(freq))
+    with pytest.raises(MeasureError, match="forward drive alone"):
+        bench.read_stages(tmp_path, THREE_STAGES, State(fine=1))
+
+
+def test_drives_that_do_not_differ_fail():
+    waves = (np.ones(3, complex), np.ones(3, complex))
+    same = ((waves[0], waves[1]), (2 * waves[0], 2 * waves[1]))
+    with pytest.raises(MeasureError, match="hardly differ"):
+        bench.stage_sparams([same, same])
+
+
+def test_every_state_takes_the_attenuator_of_its_own_setting(tmp_path):
+    freq = np.linspace(*spice.SWEEP[:2], spice.SWEEP[2])
+    stages = known_stages(freq)
+    attenuated = series_rl(90, 0.1e-9, freq) @ shunt_rc(40, 50e-15, freq)
+    for state in THREE_STAGES.ac_states():
+        first = attenuated if state.att else stages[0]
+        write_stage_runs(tmp_path, THREE_STAGES, state, [first, stages[1] @ series_rl(state.code, 0, freq), stages[2]])
+    networks = bench.state_networks(tmp_path, THREE_STAGES)
+    assert len(networks) == 20
+    chosen = networks[State(code=3, fine=1, att=1)]
+    assert chosen["attenuator"].s == pytest.approx(abcd_to_s(attenuated), abs=1e-9)
+    assert chosen["vga"].s == pytest.approx(abcd_to_s(stages[1] @ series_rl(3, 0, freq)), abs=1e-9)
+    assert networks[State(code=3)]["attenuator"].s == pytest.approx(abcd_to_s(stages[0]), abs=1e-9)
+
+
+def test_saved_chains_come_back_from_the_run_folder(tmp_path):
+    freq = np.linspace(*spice.SWEEP[:2], spice.SWEEP[2])
+    stages = known_stages(freq)
+    for state in THREE_STAGES.ac_states():
+        write_stage_runs(tmp_path, THREE_STAGES, state, stages)
+    fit = {"saturation": 0.5, "smoothness": 1.2, "alpha": -1.0, "beta": 0.5, "power": 3.0}
+    entries = [{"code": state.code, "fine": state.fine, "att": state.att, "attenuator": {}, "vga": fit,
+                "driver": {**fit, "saturation": 0.3 + 0.01 * state.code}} for state in THREE_STAGES.states()]
+    (tmp_path / "model_parameters.json").write_text(json.dumps({"states": entries}))
+    chains = bench.saved_chains(tmp_path, THREE_STAGES)
+    assert chains[State(code=4, att=1)].stages["driver"].distortion.saturation == pytest.approx(0.34)
+    assert chains[State(code=4, att=1)].stages["attenuator"].distortion.saturation == np.inf
+    (tmp_path / "model_parameters.json").write_text(json.dumps({"states": entries[:5]}))
+    with pytest.raises(MeasureError, match="states"):
+        bench.saved_chains(tmp_path, THREE_STAGES)
+    (tmp_path / "model_parameters.json").write_text("{garbled")
+    with pytest.raises(MeasureError, match="unreadable"):
+        bench.saved_chains(tmp_path, THREE_STAGES)
+
+
+# ---------------------------------------------------------------- noise
+def write_noise(path, output, referred):
+    path.write_text("frequency onoise_spectrum inoise_spectrum\n" f"2.8e10 {output:.9e} {referred:.9e}\n")
+
+
+def test_noise_figure_of_a_noiseless_core_is_0_db_and_doubles_to_3_db(tmp_path):
+    gain = 7.0
+    # two 50 ohm legs, each with half the gain from vsp
+    source = np.sqrt(2 * 4 * 1.380649e-23 * 290 * 50 * (gain / 2) ** 2)
+    write_noise(tmp_path / "noise_code0_fine0_att0.txt", source, source / gain)
+    assert bench.noise_figure_db(tmp_path, State(), 290.0) == pytest.approx(0.0, abs=1e-9)
+    write_noise(tmp_path / "noise_code0_fine0_att0.txt", source * np.sqrt(2), source * np.sqrt(2) / gain)
+    assert bench.noise_figure_db(tmp_path, State(), 290.0) == pytest.approx(3.0103, abs=1e-4)
+
+
+def test_noise_below_the_source_fails(tmp_path):
+    write_noise(tmp_path / "noise_code0_fine0_att0.txt", 1e-10, 1e-10)
+    with pytest.raises(MeasureError, match="not above"):
+        bench.noise_figure_db(tmp_path, State(), 300.0)
+    with pytest.raises(MeasureError, match="no such file"):
+        bench.noise_figure_db(tmp_path, State(fine=1), 300.0)
+
+
+# ---------------------------------------------------------------- circuit and decks
+def test_circuit_follows_the_core_parameters(tmp_path):
+    core = tmp_path / "core.inc"
+    core.write_text("* core\n.param code=0 fine=0 att=0\nvvdd vdd 0 {vdd}\n")
+    three = Circuit.from_core(core)
+    assert three.stages == ["attenuator", "vga", "driver"]
+    assert len(three.states()) == 20 and len(set(three.states())) == 20
+    assert len(three.ac_states()) == 11
+    core.write_text("* core\n.param code=0\n")
+    two = Circuit.from_core(core)
+    assert two.stages == ["vga", "driver"] and len(two.states()) == 5
+
+
+def test_circuit_without_its_core_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        Circuit.from_core(tmp_path / "core.inc")
+    (tmp_path / "core.inc").write_text("* core\n.param fine=0\n")
+    with pytest.raises(MeasureError, match="code"):
+        Circuit.from_core(tmp_path / "core.inc")
+
+
+def test_split_core_declares_the_core_controls():
+    assert sorted(spice.core_parameters(spice.SPLIT_CORE)) == sorted(spice.core_parameters(spice.CORE))
+
+
+def test_split_core_holds_every_element_of_the_core():
+    def elements(path):
+        lines = [line.split() for line in path.read_text().splitlines() if line[:1].lower() in "xvirc"]
+        return {words[0].lower(): " ".join(words).lower() for words in lines if words}
+
+    circuit = spice.Circuit.from_core()
+    probes = {f"{name}_{side}" for split in circuit.splits for name in (split.before, split.after) for side in "pn"}
+    core, split = elements(spice.CORE), elements(spice.SPLIT_CORE)
+    assert set(split) - set(core) == probes | {"rload", "cloadp", "cloadn"}
+    assert set(core) <= set(split)
+
+    # every element but the three stages, which the probes cut apart, is the core's own line
+    stages = {"xatt", "xvga", "xdrv"}
+    assert {name: line for name, line in core.items() if name not in stages} == \
+        {name: split[name] for name in core if name not in stages}
+    for name in stages & set(core):
+        assert core[name].split()[-1] == split[name].split()[-1]
+
+
+def test_drive_sits_where_the_trapezoidal_rule_maps_28_ghz():
+    # the rule sees a tone at f as tan(pi f h) / (pi h)
+    assert np.tan(np.pi * DRIVE * STEP) / (np.pi * STEP) == pytest.approx(28e9, rel=1e-12)
+    assert DRIVE == pytest.approx(27.561e9, abs=1e6)
+
+
+def test_held_deck_keeps_one_step(tmp_path):
+    corner = Corner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 27.0, 2.0)
+    deck = spice.held_deck(corner, THREE_STAGES, State(att=1), Levels((-25.0, -10.0), (0.5e-9, 0.5e-9)))
+    assert "method=trap" in deck and "trtol=1000" in deck
+    assert re.search(r"^tran 2\.5e-12 \S+ 0 2\.5e-12$", deck, re.MULTILINE)
+    assert f"{DRIVE:.9e}" in deck
+    assert "alterparam att=1" in deck and "alterparam fine=0" in deck
+
+
+def test_held_levels_aim_at_the_outputs_and_sit_on_the_step_grid():
+    gains = {State(): 17.0, State(att=1): 8.8, **{State(code): 17.0 - 2 * code for code in range(1, 5)},
+             State(fine=1): 16.0}
+    runs = dict(bench.held_runs(THREE_STAGES, gains, long_record=True))
+    assert len(runs) == 7
+    assert runs[State()].dbm == pytest.approx(tuple(output - 17.0 for output in bench.HELD_OUTPUTS_DBM))
+    assert runs[State(code=4)].dbm[0] == pytest.approx(runs[State()].dbm[0] + 8.0)
+    assert runs[State(att=1)].periods == bench.ATTENUATED_PERIODS
+    assert set(dict(bench.held_runs(TWO_STAGES, gains))) == {State()}
+    for levels in runs.values():
+        corners = np.array([moment for moment, _ in levels.amplitude_points()])
+        assert np.round(corners / STEP) * STEP == pytest.approx(corners, rel=0, abs=1e-18)
+        bench.level_windows(levels)
+
+
+def test_level_amplitudes_are_the_available_powers():
+    levels = Levels((-25.0, -10.0), (0.5e-9, 0.5e-9))
+    volts = [value for _, value in levels.amplitude_points()]
+    # -25 dBm available into 100 ohm is 50.3 mV of EMF, half of it a side
+    assert volts[0] == pytest.approx(0.0502973 / 2, rel=1e-5)
+    assert volts[2] == pytest.approx(0.2828427 / 2, rel=1e-5)
+    assert levels.shifted(8).dbm == (-17.0, -2.0)
+
+
+def test_hold_shorter_than_two_windows_fails():
+    with pytest.raises(MeasureError, match="shorter"):
+        bench.level_windows(Levels((-25.0, -10.0), (0.5e-9, 0.2e-9)))
+
+
+def test_levels_that_do_not_rise_fail():
+    with pytest.raises(MeasureError):
+        Levels((-10.0, -12.0), (1e-9, 1e-9))
+    with pytest.raises(MeasureError):
+        Levels((-10.0,), (1e-9,))
+
+
+# ---------------------------------------------------------------- held levels
+def synthetic_held(levels, first, second, linear=(0.5 * np.exp(0.3j), 3.0 * np.exp(-1.2j)), step=STEP):
+    """Time series of a source and two memoryless stages at held levels, on a fixed step."""
+    time = np.arange(0, levels.seconds + step / 2, step)
+    corners = np.array(levels.amplitude_points())
+    amplitude = 2 * np.interp(time, corners[:, 0], corners[:, 1])
+    source = amplitude * np.exp(2j * np.pi * DRIVE * time)
+    inputs = source * 0.5
+    split = linear[0] * first(np.abs(inputs)) * inputs
+    output = linear[1] * second(np.abs(split)) * split
+    columns = {"time": time, "v(sp)": source.imag / 2, "v(sn)": -source.imag / 2}
+    for (p, n), node in zip(TWO_STAGES.nodes, (inputs, split, output)):
+        columns[f"v({p})"], columns[f"v({n})"] = node.imag / 2, -node.imag / 2
+    return columns
+
+
+def linear_chain(gains):
+    """Chain of unilateral, matched stages whose node ratios at 28 GHz are the given gains."""
+    stages = {}
+    for name, gain in zip(("vga", "driver"), gains):
+        s = np.zeros((len(FREQ), 2, 2), complex)
+        s[:, 1, 0] = gain
+        stages[name] = Stage(network(FREQ, s, name), Distortion())
+    chain = Chain(stages)
+    nodes = [value[0] for value in chain.nodes([28e9])]
+    return chain, (nodes[1] / nodes[0], nodes[2] / nodes[1])
+
+
+def test_held_levels_give_back_the_stage_curves():
+    true_vga = Distortion(saturation=0.2, smoothness=2.5, alpha=0.2, beta=0.5)
+    true_driver = Distortion(saturation=0.3, smoothness=1.6, alpha=-0.8, beta=1.5)
+    chain, ratios = linear_chain([0.9 * np.exp(0.5j), 2.5 * np.exp(-0.7j)])
+    levels = Levels((-25.0, -13.0, -10.0, -8.0, -6.0, -4.0), (0.4e-9,) * 6)
+    held = bench.held_phasors(synthetic_held(levels, true_vga, true_driver, ratios), TWO_STAGES, levels, "held")
+    assert held.available_dbm == pytest.approx(levels.dbm, abs=1e-3)
+    assert np.abs(held.drift_db).max() < 1e-6
+
+    curves = bench.stage_curves(held, chain)
+    fits = bench.fitted(curves, ["vga", "driver"])
+    for fit, true in ((fits["vga"], true_vga), (fits["driver"], true_driver)):
+        assert fit.saturation == pytest.approx(true.saturation, rel=1e-3)
+        assert fit.smoothness == pytest.approx(true.smoothness, rel=1e-3)
+        assert fit.alpha == pytest.approx(true.alpha, rel=1e-3)
+        assert fit.beta == pytest.approx(true.beta, rel=1e-3)
+
+
+def test_held_run_whose_step_moved_fails():
+    levels = Levels((-25.0, -10.0), (0.4e-9, 0.4e-9))
+    columns = synthetic_held(levels, Distortion(), Distortion(saturation=0.3))
+    time = columns["time"].copy()
+    time[-40:] += 0.4e-12 * np.arange(40) / 40
+    columns["time"] = time
+    with pytest.raises(MeasureError, match="step moved"):
+        bench.held_phasors(columns, TWO_STAGES, levels, "held")
+
+
+def test_held_run_at_another_step_fails():
+    levels = Levels((-25.0, -10.0), (0.4e-9, 0.4e-9))
+    columns = synthetic_held(levels, Distortion(), Distortion(saturation=0.3), step=2e-12)
+    with pytest.raises(MeasureError, match="not 2.5e-12"):
+        bench.held_phasors(columns, TWO_STAGES, levels, "held")
+
+
+def test_short_held_run_fails(tmp_path):
+    shutil.copy(CASES / "model_held_short.txt", tmp_path / "held_code0_fine0_att0.txt")
+    with pytest.raises(MeasureError, match="stops"):
+        bench.read_held(tmp_path, TWO_STAGES, State(), Levels((-25.0, -10.0), (0.5e-9, 0.5e-9)))
+
+
+def test_missing_held_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        bench.read_held(tmp_path, TWO_STAGES, State(), Levels((-25.0, -10.0), (0.5e-9, 0.5e-9)))
 
 
 # ---------------------------------------------------------------- AM-AM and AM-PM
@@ -126,16 +455,81 @@ def test_rapp_fit_returns_its_parameters():
     assert fit.beta == pytest.approx(0.6, rel=1e-3)
 
 
+def test_fit_of_six_held_levels_returns_its_parameters():
+    amplitude = 0.12 * 10 ** (np.array([-25.0, -13.0, -10.0, -8.0, -6.0, -4.0]) / 20) / 10 ** (-13 / 20)
+    true = Distortion(saturation=0.2, smoothness=2.2, alpha=0.7, beta=4.0)
+    fit = fit_distortion(amplitude, true(amplitude))
+    assert fit.saturation == pytest.approx(0.2, rel=1e-3)
+    assert fit.smoothness == pytest.approx(2.2, rel=1e-3)
+    assert fit.alpha == pytest.approx(0.7, rel=1e-3)
+    assert fit.beta == pytest.approx(4.0, rel=1e-3)
+
+
 def test_rapp_is_one_db_down_where_expected():
     # at A = A_sat the gain is 2^(-1/2p): p = 1 gives 3.01 dB
     assert 20 * np.log10(rapp(0.2, 0.2, 1.0)) == pytest.approx(-3.0103, abs=1e-4)
     assert saleh_phase(1.0, 0.5, 1.0) == pytest.approx(0.25)
 
 
-def test_fit_refuses_a_stage_that_never_compresses():
+def test_stage_that_never_compresses_keeps_an_infinite_saturation():
     amplitude = np.geomspace(0.01, 1, 20)
-    with pytest.raises(MeasureError):
-        fit_distortion(amplitude, np.ones(20, complex))
+    fit = fit_distortion(amplitude, np.ones(20, complex))
+    assert fit.saturation == np.inf and fit.alpha == pytest.approx(0.0, abs=1e-9)
+    # 0.1 dB at the top is fitted
+    slight = Distortion(saturation=4.0, smoothness=1.0)
+    assert fit_distortion(amplitude, slight(amplitude)).saturation == pytest.approx(4.0, rel=1e-3)
+
+
+def test_linear_attenuator_keeps_its_phase_only():
+    amplitude = np.geomspace(0.05, 2.0, 6)
+    gain = np.exp(1j * saleh_phase(amplitude, 0.02, 0.1))
+    fit = fit_distortion(amplitude, gain)
+    assert fit.saturation == np.inf
+    assert fit.alpha == pytest.approx(0.02, rel=1e-3)
+
+
+def test_fit_refuses_too_few_levels_or_a_garbled_gain():
+    with pytest.raises(MeasureError, match="at least"):
+        fit_distortion([0.1, 0.2, 0.3, 0.4], [1, 0.9, 0.8, 0.7])
+    with pytest.raises(MeasureError, match="finite"):
+        fit_distortion(np.geomspace(0.01, 1, 6), [1, 0.99, np.nan, 0.9, 0.8, 0.7])
+
+
+def test_model_compression_sits_where_rapp_is_1_db_down():
+    chain = flat_chain(2.0, 3.0, Distortion(), Distortion(saturation=0.4, smoothness=1.5))
+    nodes = [value[0] for value in chain.nodes([28e9])]
+    # the driver's input is 1 dB down at A = A_sat (10^(2p/20) - 1)^(1/2p)
+    amplitude = 0.4 * (10 ** (2 * 1.5 / 20) - 1) ** (1 / 3.0)
+    emf = amplitude / abs(nodes[1])
+    expected = output_dbm(chain.tone(emf, 28e9))
+    assert output_p1db_dbm(chain, 28e9) == pytest.approx(expected, abs=1e-4)
+    harder = flat_chain(2.0, 3.0, Distortion(), Distortion(saturation=0.2, smoothness=1.5))
+    assert output_p1db_dbm(harder, 28e9) == pytest.approx(expected - 20 * np.log10(2), abs=1e-4)
+
+
+# ---------------------------------------------------------------- transistor compression
+def rapp_sweep(saturation, smoothness, gain_db, levels):
+    emf = np.sqrt(8 * 100 * 1e-3 * 10 ** (np.asarray(levels) / 10))
+    output = 10 ** (gain_db / 20) * emf / 2 * rapp(emf, saturation, smoothness)
+    return np.asarray(levels), 10 * np.log10(output ** 2 / 200 / 1e-3)
+
+
+def test_reference_compression_of_a_rapp_curve():
+    levels = [-25.0, -13.0, -10.0, -8.0, -6.0, -4.0]
+    pin, pout = rapp_sweep(0.6, 2.0, 12.0, levels)
+    # exact: the EMF where (1 + (A/As)^2p)^(-1/2p) = 10^(-1/20)
+    emf = 0.6 * (10 ** (2 * 2.0 / 20) - 1) ** (1 / (2 * 2.0))
+    exact = 10 * np.log10((10 ** (11 / 20) * emf / 2) ** 2 / 200 / 1e-3)
+    assert bench.reference_p1db_dbm(pin, pout) == pytest.approx(exact, abs=0.03)
+
+
+def test_reference_compression_needs_1_db_and_rising_levels():
+    pin, pout = rapp_sweep(5.0, 2.0, 12.0, [-25.0, -13.0, -10.0])
+    with pytest.raises(MeasureError, match="never 1 dB"):
+        bench.reference_p1db_dbm(pin, pout)
+    pin, pout = rapp_sweep(0.6, 2.0, 12.0, [-25.0, -4.0, -13.0, -10.0])
+    with pytest.raises(MeasureError, match="rising"):
+        bench.reference_p1db_dbm(pin, pout)
 
 
 # ---------------------------------------------------------------- EVM
@@ -143,7 +537,14 @@ def flat_chain(gain_first, gain_second, first=Distortion(), second=Distortion())
     s_first = np.zeros((len(FREQ), 2, 2), complex)
     s_second = np.zeros((len(FREQ), 2, 2), complex)
     s_first[:, 1, 0], s_second[:, 1, 0] = gain_first, gain_second
-    return Chain(Stage(network(FREQ, s_first, "a"), first), Stage(network(FREQ, s_second, "b"), second))
+    return Chain({"vga": Stage(network(FREQ, s_first, "a"), first), "driver": Stage(network(FREQ, s_second, "b"), second)})
+
+
+def rippled(carriers, ripple_deg=3.0, delay=0.0):
+    """Carriers through a linear channel whose phase ripples by ripple_deg peak to peak across the channel."""
+    offsets = evm.carrier_offsets_hz()
+    phase = np.radians(ripple_deg / 2) * np.sin(2 * np.pi * 1.5 * offsets / (evm.CARRIERS * evm.SPACING))
+    return carriers * 0.7 * np.exp(1j * (phase - 2 * np.pi * offsets * delay + 0.4))
 
 
 def test_generated_frame_has_ten_db_papr():
@@ -153,15 +554,47 @@ def test_generated_frame_has_ten_db_papr():
     assert evm.demodulate(frame.envelope) == pytest.approx(frame.carriers, abs=1e-9)
 
 
-def test_evm_of_a_linear_channel_is_below_minus_60_db():
+def test_phase_ripple_counts_before_equalisation_and_not_after():
+    sent = evm.make_frame().carriers
+    received = rippled(sent)
+    # 1.5 deg peak of a sine is 1.06 deg rms, -34.6 dB
+    assert evm.evm_db(received, sent) == pytest.approx(-34.6, abs=0.3)
+    assert evm.equalised_evm_db(received, sent) < -60
+
+
+def test_delay_is_aligned_before_the_equaliser():
+    sent = evm.make_frame().carriers
+    for delay in (300e-12, -300e-12):
+        estimate = evm.delay_s(evm.channel_estimate(rippled(sent, 0.0, delay), sent))
+        assert estimate == pytest.approx(delay, rel=1e-6)
+    received = rippled(sent, delay=300e-12)
+    assert evm.evm_db(received, sent) > -30
+    assert evm.equalised_evm_db(received, sent) < -60
+
+
+def test_moving_average_keeps_a_straight_line_and_narrows_at_the_edges():
+    line = 3.0 + 0.5j * np.arange(50)
+    assert evm.smoothed(line, 19) == pytest.approx(line, abs=1e-12)
+    steps = np.zeros(50)
+    steps[25] = 19.0
+    smoothed = evm.smoothed(steps, 19)
+    assert smoothed[16:35] == pytest.approx(np.ones(19))
+    assert smoothed[15] == 0 and smoothed[35] == 0
+    edge = np.zeros(50)
+    edge[0] = 1.0
+    assert evm.smoothed(edge, 19)[0] == 1.0 and evm.smoothed(edge, 19)[1] == pytest.approx(1 / 3)
+
+
+def test_evm_of_a_linear_chain_is_below_minus_60_db():
     chain = flat_chain(0.8 * np.exp(0.4j), 3.0 * np.exp(-1.1j))
-    assert evm.model_evm_db(chain, evm.make_frame(), 6.0, 5.0, 28e9) < -60
+    equalised, single = evm.model_evm_db(chain, evm.make_frame(), 0.0, 28e9)
+    assert equalised < -60 and single < -60
 
 
 def test_larger_backoff_gives_lower_evm():
     chain = flat_chain(1.0, 4.0, Distortion(saturation=2.0), Distortion(saturation=0.5, smoothness=1.5))
     frame = evm.make_frame()
-    assert evm.model_evm_db(chain, frame, 9.0, 10.0, 28e9) < evm.model_evm_db(chain, frame, 3.0, 10.0, 28e9) - 5
+    assert evm.model_evm_db(chain, frame, 1.0, 28e9)[0] < evm.model_evm_db(chain, frame, 7.0, 28e9)[0] - 5
 
 
 def test_hard_limiter_matches_bussgang():
@@ -169,7 +602,8 @@ def test_hard_limiter_matches_bussgang():
     # least-squares gain is alpha = 1 - exp(-g^2) + sqrt(pi)/2 g erfc(g), and
     # EVM^2 = (1 - exp(-g^2)) / alpha^2 - 1
     rng = np.random.default_rng(5)
-    sent = (rng.standard_normal(400_000) + 1j * rng.standard_normal(400_000)) / np.sqrt(2)
+    count = 505 * evm.CARRIERS
+    sent = ((rng.standard_normal(count) + 1j * rng.standard_normal(count)) / np.sqrt(2)).reshape(505, evm.CARRIERS)
     gamma = 1.0
     limiter = Distortion(saturation=gamma, smoothness=1000)
     received = limiter(sent) * sent
@@ -177,11 +611,23 @@ def test_hard_limiter_matches_bussgang():
     analytic = 10 * np.log10((1 - np.exp(-gamma ** 2)) / alpha ** 2 - 1)
     assert analytic == pytest.approx(-12.08, abs=0.01)
     assert evm.evm_db(received, sent) == pytest.approx(analytic, abs=0.1)
+    assert evm.equalised_evm_db(received, sent) == pytest.approx(analytic, abs=0.1)
 
 
 def test_evm_ignores_a_complex_gain():
     sent = evm.make_frame().carriers
     assert evm.evm_db(sent * (0.1 - 2j), sent) < -250
+    assert evm.equalised_evm_db(sent * (0.1 - 2j), sent) < -250
+
+
+def test_garbled_symbols_fail():
+    sent = evm.make_frame().carriers
+    received = sent.copy()
+    received[3, 7] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        evm.equalised_evm_db(received, sent)
+    with pytest.raises(MeasureError):
+        evm.equalised_evm_db(sent[:, :100], sent[:, :100])
 
 
 # ---------------------------------------------------------------- figures
@@ -190,33 +636,67 @@ def test_worst_figures_in_both_orders():
     early = transistors * 10 ** (np.array([0.2, 0.0, 0.05, 0.0, 0.0]) / 20)
     late = transistors * 10 ** (np.array([0.0, 0.0, 0.05, 0.0, -0.2]) / 20)
     for model in (early, late):
-        figures = bench.summarise(model, transistors, [-31, -35, -35, -35, -29], [6.4, 6, 5, 4, 3])
-        assert figures["gain_error_db"] == pytest.approx(0.2)
-        assert figures["evm_db"] == -29
-        assert figures["op1db_dbm"] == 6.4
-    figures = bench.summarise(early, transistors, [-29, -35, -35, -35, -31], [6.4, 6, 5, 4, 3])
-    assert figures["evm_db"] == -29
+        assert bench.summarise(model, transistors)["gain_error_db"] == pytest.approx(0.2)
+    figures = bench.summarise(early, transistors)
+    assert figures["model_step_max_db"] == pytest.approx(2.2)
+    assert figures["model_step_min_db"] == pytest.approx(1.95)
+    figures = bench.summarise(late, transistors)
     assert figures["model_step_max_db"] == pytest.approx(2.2)
     assert figures["model_step_min_db"] == pytest.approx(1.95)
 
 
+def test_largest_drift_counts_only_the_fitted_stages():
+    def run(drift):
+        return bench.Held(np.ones(2), np.ones((2, 4)), np.array(drift))
+
+    default = run([[0.01, -0.03, 0.002], [0.0, 0.01, -0.02]])
+    # the VGA stage and the driver drift while the attenuated run starts, and only its attenuator counts
+    attenuated = run([[0.005, 1.4, 0.3], [-0.001, 0.5, -0.2]])
+    assert bench.largest_drift_db({State(): default, State(att=1): attenuated}, THREE_STAGES) == pytest.approx(0.03)
+    bigger = run([[-0.04, 1.4, 0.3], [0.0, 0.5, -0.2]])
+    assert bench.largest_drift_db({State(att=1): bigger, State(): default}, THREE_STAGES) == pytest.approx(0.04)
+
+
+def test_summary_needs_five_codes():
+    with pytest.raises(MeasureError, match="5 codes"):
+        bench.summarise(np.ones(4), np.ones(4))
+
+
+# ---------------------------------------------------------------- long record table
+def test_sweep_table_lists_each_state_and_a_failed_corner(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    fit = {"saturation": 0.5, "smoothness": 1.2, "alpha": -1.0, "beta": 0.0, "power": 3.5}
+    states = [{"code": 0, "fine": 0, "att": att, "vga": fit, "driver": fit,
+               "attenuator": {**fit, "saturation": float("inf") if att else 2.0}} for att in (0, 1)]
+    (run / "model_parameters.json").write_text(json.dumps({"corner": "tt", "states": states}))
+    (run / "model_record.csv").write_text("corner,state,op1db_dbm,evm_3db,evm_4db\n"
+                                          "tt,code0_fine0_att0,5.9,-25.1,-27.0\ntt,code0_fine0_att1,5.8,-25.0,-26.9\n")
+    rows, status = sweep.corner_rows(tmp_path, "tt")
+    assert len(rows) == 2 and status == ["| tt | passed | |"]
+    assert rows[1].startswith("| tt | code0_fine0_att1 | 5.80 | -25.0 | -26.9 |") and rows[1].endswith("| inf |")
+    rows, status = sweep.corner_rows(tmp_path, "ss_hot")
+    assert rows == [] and "failed" in status[0]
+
+
 # ---------------------------------------------------------------- missing and garbled runs
 def test_garbled_stage_table_fails(tmp_path):
-    shutil.copy(CASES / "model_stages_garbled.txt", tmp_path / "stages_code0_forward.txt")
-    shutil.copy(CASES / "model_stages_garbled.txt", tmp_path / "stages_code0_reverse.txt")
+    for drive in spice.DRIVES:
+        shutil.copy(CASES / "model_stages_garbled.txt", tmp_path / f"stages_code0_fine0_att0_{drive}.txt")
     with pytest.raises(MeasureError, match="unparsed"):
-        bench.read_stages(tmp_path, 0)
+        bench.read_stages(tmp_path, TWO_STAGES, State())
 
 
 def test_missing_stage_table_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
-        bench.read_stages(tmp_path, 0)
+        bench.read_stages(tmp_path, THREE_STAGES, State())
 
 
-def test_short_ramp_fails(tmp_path):
-    shutil.copy(CASES / "model_ramp_short.txt", tmp_path / "ramp_code0.txt")
-    with pytest.raises(MeasureError, match="stops"):
-        bench.ramp_curves(tmp_path, 0)
+def test_stage_table_without_the_attenuator_probes_fails(tmp_path):
+    freq = np.linspace(*spice.SWEEP[:2], spice.SWEEP[2])
+    write_stage_runs(tmp_path, TWO_STAGES, State(), known_stages(freq)[1:])
+    with pytest.raises(MeasureError, match="no column"):
+        bench.read_stages(tmp_path, THREE_STAGES, State())
 
 
 def test_failing_deck_fails(tmp_path):
@@ -233,3 +713,15 @@ def test_bench_exits_non_zero_without_its_run_folder(tmp_path):
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
     assert " = " not in done.stdout
+
+
+# ---------------------------------------------------------------- attenuator loss
+def test_attenuator_loss_of_a_series_resistor():
+    # 50 ohm in series between 100 ohm terminations: S21 = 2 Z0 / (2 Z0 + R) = 0.8
+    loss = bench.attenuator_loss_db(network(FREQ, abcd_to_s(series_rl(50, 0.0)), "series"), 28e9)
+    assert loss == pytest.approx(-20 * np.log10(0.8), abs=1e-9)
+
+
+def test_attenuator_loss_outside_the_sweep_fails():
+    with pytest.raises(MeasureError):
+        bench.attenuator_loss_db(network(FREQ, abcd_to_s(series_rl(50, 0.0)), "series"), 40e9)
