@@ -79,7 +79,10 @@ def mode_figures(folder):
 
 def steps_figures(folder):
     freq, _, s21 = read_states(folder, STEP_STATES)
-    return step_figures(freq, s21)
+    inside = band(freq, *BAND)
+    return step_figures(freq, s21) | {
+        "att_phase_diff_deg": control_phase_deg({state: gain[inside] for state, gain in s21.items()}, ATT),
+    }
 
 
 def main():

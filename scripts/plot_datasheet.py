@@ -93,6 +93,7 @@ LABELS = {
     "phase_spread_all":        ("Insertion-phase spread over the 20 states", "28 GHz"),
     "s11_all":                 ("Differential S11", "26.5 to 29.5 GHz, every state"),
     "att_phase_diff":          ("Attenuator phase difference of its states", "26.5 to 29.5 GHz"),
+    "att_phase_diff_code0":    ("Attenuator phase difference of its states", "26.5 to 29.5 GHz, code 0"),
     "fine_step_min_samples":   ("Fine step, smallest", "26.5 to 29.5 GHz, code 0"),
     "fine_step_max_samples":   ("Fine step, largest", "26.5 to 29.5 GHz, code 0"),
     "att_step_min_samples":    ("Attenuator step, smallest", "26.5 to 29.5 GHz, code 0"),

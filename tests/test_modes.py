@@ -74,7 +74,8 @@ def test_step_figures(tmp_path):
     code, figures = run_post(tmp_path, "steps")
     assert code == 0
     assert figures == pytest.approx({"fine_step_min_db": 1.0, "fine_step_max_db": 1.0,
-                                     "att_step_min_db": 8.0, "att_step_max_db": 8.0}, abs=1e-4)
+                                     "att_step_min_db": 8.0, "att_step_max_db": 8.0,
+                                     "att_phase_diff_deg": 2.0}, abs=1e-4)
 
 
 def test_missing_state_fails(tmp_path):
