@@ -539,6 +539,172 @@ routing, 3.8 CPU minutes for the flow). At 0.50 the router converges in 6
 iterations (61 s), and the flow takes 2.7 minutes with a setup slack of
 0.890 ns and a hold slack of 0.094 ns.
 
+1.39 Steering pair stacked under cp
+-----------------------------------
+
+A steering pair between a section's collector and cp cannot work, because
+cp sits a Vbe below vdd (the array's bases are at vdd), and a pair whose
+bases are at vdd has its emitter at cp's level. A deck of one second at tt
+put cp at 1.01 V and the pair's emitter at 0.97 V, so the device into cp
+had 44 mV of Vce and 0.99 V of forward Vbc. Each section is therefore a
+pair of identical npn13G2 at the input's own level, one collector on cp and
+one on vdd over a common degeneration, steered by base level between vb_in
+and vb_off (0.29 V lower). The step stays a ratio of identical sections.
+
+1.40 Both devices of every section coupled to the input
+-------------------------------------------------------
+
+With both devices of each section taking the signal through a MIM, twenty
+MIMs a side put about 90 fF on the input's base node and S11 fell to
+-7.8 dB. The vdd-side base now sits directly on its decoupled line, and
+only the cp-side device takes the signal, which gave -10.5 dB with every
+section still identical.
+
+1.41 Input sections too hot at the old trim
+-------------------------------------------
+
+Ten sections at the old trim of the input pair's reference drew 4.87 mA a
+side. The reference's emitter resistor went from 210 to 150 ohm, for
+0.45 mA a section.
+
+1.42 Attenuator's loss and match set by the VGA's input
+-------------------------------------------------------
+
+The attenuator into the VGA's input capacitance (58 fF a side) gave 3.4 to
+3.8 dB of reference-state loss and -8.0 dB of S11 in a nodal model and in
+real sweeps. The capacitance is tuned out with 300 pH from the input node
+to vb_in and a 70 ohm termination, and the phase of the two states was
+centred over the corners with the shunt capacitance (150 to 140 fF) and the
+step with the loop's reference resistor. The attenuator's two-port still
+loses 3.0 dB at tt and 3.2 dB at ss_hot between 100 ohm terminations
+(``att_loss_db`` of the model bench), against 2 dB, and the row
+``att_loss`` is listed in ``signoff/pending``.
+
+1.43 DC level of the switches
+-----------------------------
+
+At a switch DC level of 0.2 V the switches needed 2 kohm um, which cost
+more loss, so the level was dropped to about 85 mV. An off switch then
+conducts on the negative peaks of a 0.5 V swing in the attenuated state,
+and the model takes the attenuator's AM-AM and AM-PM from held levels in
+that state.
+
+1.44 Replica loop amplifier
+---------------------------
+
+The loop's first stages had different device densities, which gave a 26%
+error in the switches' on-resistance, and W/L per uA is now the same in
+both. At 1.08 V of logic supply the output PMOS sat in triode with von
+near 0.95 V and the loop gain at 12 dB, which a low-density mirror fixed.
+The amplifier's offset against a 30 mV replica drop gave a step sigma of
+0.13 dB; a larger input pair, an eight-finger replica with 70 mV across it
+and a trimmed reference brought it to 0.057 dB, and a 500 fF Miller
+capacitance with a 1.5 kohm zero resistor restored the phase margin that
+the larger devices cost.
+
+1.45 Slow start of the replica loop
+-----------------------------------
+
+von took 66 to 99 ns after its enable to settle within 1% and overshot to
+about 1.18 V, because the loop's bandwidth is 12 to 24 MHz and its output
+carries 1 pF. Holding von at vdd_logic in power-down made it slower, four
+times the reference current saved about 5 ns, and halving the output
+current made it slower. In the whole circuit at tt the gain after unmute
+followed von, and settle_ns rose from 31.7 to 40.7 ns.
+
+1.46 Model's small level already compressed
+-------------------------------------------
+
+The model bench's held run read its smallest level at -25 dBm 0.027 dB
+below the AC gain at tt, because the driver already compresses there. The
+smallest level now sits 18 dB below the aimed output (-35 dBm in at tt)
+and reads within 0.007 dB of AC at every corner.
+
+1.47 Bias that settles over several nanoseconds
+-----------------------------------------------
+
+Held levels of 1 ns read the transistors' compression 0.31 dB high against
+levels of 4 ns at tt, because the driver's base bias and vb_drv keep
+settling for several ns, more slowly than their 1 kohm and 1 pF suggest.
+At -10 dBm the core's gain fell 0.070 dB between 1 and 4 ns of a level and
+was still falling 0.008 dB/ns at 4 ns. An extrapolation of each level from
+three windows gave decay ratios from 0.04 to 1.03 and was dropped. The
+levels are aimed at output powers from each state's small-signal gain, so
+three of them bracket the 1 dB point at every corner, and those three are
+held 1.3 ns. Their last windows still drift by up to 0.013 dB
+(``hold_drift_db``), and the reference at tt reads about 0.1 dB above a
+fully settled CW figure. The model and the reference come from the same
+levels, so the agreement row does not see it.
+
+1.48 Saleh AM-PM too flat for the driver
+----------------------------------------
+
+The Saleh law with a square of the amplitude missed the driver's phase by
+about 1.5 deg at both ends of the range, because the phase grows as about
+the 3.6th power of the amplitude. The power is now fitted.
+
+1.49 Model stage runs ruled by operating points
+-----------------------------------------------
+
+Every AC run of the model's stages recomputes the operating point (1.6 to
+2.8 s at tt), so each reverse drive cost 2.1 s. The fine states take the
+forward drive only and borrow S12 and S22 of the same code (9e-5 and 0.24%
+from a run with both drives), the sweep has 201 points (S21 moved by 5e-6
+across the channel), and the forward drive serves as the transistor
+reference.
+
+1.50 Operating point that failed with the model's probes
+--------------------------------------------------------
+
+At ff_hot code 2 with the fine step failed every stepping method in the
+model's split core, while the core without probes converged. A 1e12 ohm
+shunt at each probe lets it converge, and moved the AC node voltages by
+1e-6.
+
+1.51 Step cut by the source's corners
+-------------------------------------
+
+ngspice puts a time point on every PWL corner, which shortened the step
+before it and broke the uniform step in the reading windows. The corners
+now sit on the 2.5 ps grid and every window ends 10 ps before the next
+corner.
+
+1.52 Stage that compresses too little to fit
+--------------------------------------------
+
+At ff_cold the VGA stage compressed only 0.24 dB over the held levels, and
+the fit's floor of 0.25 dB refused it. The floor is gone, a stage within
+0.02 dB keeps an infinite saturation, and the core's own 1 dB compression
+is checked instead.
+
+1.53 Noise gain from one leg
+----------------------------
+
+The n leg of the noise source needed an extra AC run per state. The n
+source now follows the p source inverted, so one run gives the gain. The
+legs' gains (3.44 and 3.61 at tt) move the noise figure by 0.009 dB.
+
+1.54 Transient step held down by the input's tuning inductor
+------------------------------------------------------------
+
+With the gain modes, ``codes`` at tt took 1228 CPU s for 62471 time points,
+over the 15 minute limit of one run, and ``powerup`` took 809 s for 35221
+points against 486 s for 21974 before. The tone ran at about 980 points a
+nanosecond against 630. A 2 ns tone through the input pair alone took 1741
+points with its 300 pH tuning inductors and 277 without them. ngspice
+bounds a reactive element's truncation error by reltol times the larger of
+its charge or flux and chgtol, and the tuning inductor carries no DC, so
+its bound is reltol times chgtol (1e-18 at the project's reltol of 1e-4),
+where every other reactive element in the signal path carries a DC charge
+or flux far above chgtol. Against a 0.5 ps fixed step, a 2 ns tone through
+the analog core at tt read +0.10 dB and -4.3 deg at the default chgtol and
++0.20 dB and -8.6 deg at chgtol 1e-13, where the circuit before the gain
+modes read +0.19 dB and -7.3 deg at the default. The transient decks with
+a tone now set chgtol 1e-13. ``codes`` at tt then took 743 s for 37286
+points, and its figures moved by at most 0.006 dB in the steps and
+0.003 dB in step_error_db, with gain_max_db 0.09 dB higher, as the tone
+error predicts (``doc/run_times.rst``, section 2).
+
 2. Floorplan and estimated wire loads
 =====================================
 

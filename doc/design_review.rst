@@ -441,3 +441,137 @@ kept as the row ``s21_cold_high_supply`` of the project's configuration
 (ss_cold with vdd 2.1 V). The level shifter's slowest case, 85 C against
 1.9 V, is now held by the rows ``level_shift_rise`` and ``level_shift_fall``
 at ss_hot as well as ss_cold, each at 1.9 and 2.1 V.
+
+6. Fourth review
+================
+
+The built specification and revision 4 of the plan (the gain modes, the
+model's large-signal fit and the CPU budget that carries them) were reviewed
+for faults in the new states, at their changes and against the budgets. The
+table lists each finding, its fix and the test or run that covers it. The
+figures are those of the CI run named in ``doc/run_times.rst`` unless a row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or status
+     - covered by
+   * - G1
+     - The model's compression came from a 2.2 ns ramp that the driver's
+       base bias could not follow, and ranked the corners against the
+       transistors.
+     - serious
+     - Every stage's AM-AM and AM-PM is fitted from held levels aimed at
+       output powers, the three around 1 dB held 1.3 ns, and the model
+       bench reads its own transistor compression from the same levels.
+       The levels still drift by up to 0.013 dB over their last windows,
+       so the reference sits about 0.1 dB above a fully settled CW reading
+       at tt (design notes, section 1.47).
+     - The row ``model_op1db_agreement`` (at most 0.5 dB, goal 0.2 dB) at
+       every corner, and ``hold_drift_db`` printed beside it.
+   * - G2
+     - ``model_gain`` holds by construction and checks the cascade, not the
+       model.
+     - minor
+     - Kept as the specification's row. The README says what it checks, and
+       the model's own test is G1's row.
+     - G1's row.
+   * - G3
+     - The EVM counted the channel's linear response as distortion.
+     - serious
+     - EVM after timing alignment and a per-carrier equaliser estimated
+       from the frame, with the single-gain figure printed beside it
+       (``evm_single_gain_db``).
+     - The model's tests (a channel with 3 deg of phase ripple reads below
+       -60 dB after equalisation and above it before), and the stretch rows
+       ``evm`` and ``evm_att``.
+   * - G4
+     - One die in 300 puts the largest step above 2.35 dB.
+     - serious
+     - Not taken here; it belongs with the margins of the specification's
+       rows.
+     - ``step_max_samples`` in ``signoff/pending``.
+   * - G5
+     - S21 at ss_hot falls by the attenuator's loss.
+     - serious
+     - Not taken here beyond the attenuator's own loss, which stands as the
+       row ``att_loss``; the rest belongs with the margins.
+     - ``s21`` at ss_hot in CI.
+   * - G6
+     - The compression bench read its levels at different steps, each at
+       its own point of the tank's slope.
+     - serious
+     - Every level at exactly 2.5 ps, driven at the frequency that the
+       trapezoidal rule maps onto 28 GHz, each window checked for a uniform
+       step, and an AC point in the same run (design notes, section 1.33).
+     - The stretch row ``review_compression_small`` with its goal of
+       0.1 dB at every corner, and the before and after figures in the
+       design notes.
+   * - R4-1
+     - A fine step made by steering a fixed fraction of the pair's
+       reference gives 0.70 to 1.28 dB over the corners.
+     - serious
+     - Nine identical signal sections and a bias section a side, each a
+       pair of npn13G2 with its own degeneration, steered by base level,
+       because a pair stacked under cp saturates (design notes,
+       section 1.39).
+     - The rows ``fine_step_min`` and ``fine_step_max`` at every corner and
+       the same rows on ``modes_steps`` with 20 samples.
+   * - R4-2
+     - A bleeder leaves the array short of current in the fine state and
+       moves the phase.
+     - serious
+     - The bias section takes the fine section's place at cp.
+     - ``phase_spread_all`` at every corner.
+   * - R4-3
+     - A switch's on-resistance moves the attenuator's step by more than
+       1 dB over the corners.
+     - serious
+     - rppd resistors like the termination, every switch held at
+       1.5 kohm um by a replica loop, 8 dB, a capacitance across each shunt
+       resistor.
+     - The rows ``att_step_min``, ``att_step_max``, ``att_phase_diff``,
+       ``s11_all`` and ``ron_loop_margin`` at every corner, and the planted
+       fault ``attenuator_without_compensation``.
+   * - R4-4
+     - Every control on one edge passes through 0 dB at the 7 to 8 dB
+       crossing.
+     - serious
+     - The sequencer applies gain-lowering controls two cycles before
+       raising ones, and a change inside the window restarts it.
+     - The sequencer's bench (every ordered pair of the 20 states, changes
+       inside the window) and ``make modes-tran``.
+   * - R4-5
+     - The CPU budget's lines did not hold.
+     - minor
+     - powerup holds power-down for 59 ns with the tone from 2 ns before
+       the earliest unmute, and the power-down current moved to the
+       powerdown bench.
+     - CPU of every bench in ``doc/run_times.rst``, and the comparison of
+       the short and long powerup decks there.
+   * - r4-m1
+     - An off switch conducts on negative peaks of the attenuated state's
+       swing.
+     - minor
+     - The switches sit at about 85 mV, which does not keep an off switch
+       off on a 0.5 V peak, and the model takes the attenuator's own AM-AM
+       and AM-PM from held levels in the attenuated state.
+     - The stretch row ``evm_att``.
+   * - r4-m2
+     - A powerdown bench that starts powered down stalls at -40 C and
+       leaves the level shifters metastable.
+     - minor
+     - powerdown enters power-down from a powered transient and holds it
+       with static inputs and clock.
+     - ``powerdown`` at ss_hot and ff_hot (row ``pd_current_settled``).
+   * - r4-m3
+     - In the fine state the bias section's noise enters cp.
+     - minor
+     - The noise figure is given for each mode.
+     - The stretch rows ``noise_figure``, ``noise_figure_fine`` and
+       ``noise_figure_att`` at tt.

@@ -163,6 +163,94 @@ The powerup figures of the fixed step come from the first circuit's deck
 step through 400 ns of power-down would take hours. Settling is timed from
 pd falling in both, and bias_en_h returned 16.43 ns after it in both.
 
+2.1 Short power-down hold
+-------------------------
+
+powerup now holds power-down for 59 ns in place of 600 ns and starts its
+tone 28 ns after pd falls, 2 ns before the earliest unmute, because the
+power-down current moved to the powerdown bench. Both decks were run with
+``signoff sim signoff/honvga.toml powerup --corner tt`` on one netlist, the
+circuit of commit b417d05 (before the gain modes), on 2026-12-21, while
+other simulations shared the machine. The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 600 ns hold
+     - 59 ns hold
+     - difference
+   * - ``settle_ns``
+     - 31.7298
+     - 31.7271
+     - 0.003 ns
+   * - ``gain_db``
+     - 17.5801
+     - 17.5806
+     - 0.0005 dB
+   * - ``power_mw``
+     - 50.8757
+     - 50.8742
+     - 0.0015 mW
+   * - time points
+     - 26030
+     - 21974
+     -
+   * - CPU
+     - 497 s
+     - 486 s
+     -
+
+Every figure moved by less than the 0.05 ns, 0.01 dB and 0.01 mW set for
+the change. The CPU fell by much less than the points, because the two runs
+shared a loaded machine at different times, so the CPU of the CI run in
+section 1 is the one to compare.
+
+2.2 Charge tolerance of the tone decks
+--------------------------------------
+
+The input pair's tuning inductor carries no DC, so its truncation error is
+bounded by reltol times chgtol, and at the default chgtol the tone decks
+took 68% more points (design notes, section 1.54). codes was run at tt with
+the default chgtol and with chgtol 1e-13 on one netlist (the circuit of
+commit c126685 with the attenuator and the fine step, on 2026-12-21, two
+runs started together). The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - default chgtol
+     - chgtol 1e-13
+     - difference
+   * - ``step_error_db``
+     - 0.14401
+     - 0.14141
+     - 0.003 dB
+   * - ``step_min_db``, ``step_max_db``
+     - 1.9222, 2.1440
+     - 1.9163, 2.1414
+     - 0.006, 0.003 dB
+   * - ``gain_max_db``
+     - 16.432
+     - 16.520
+     - 0.09 dB
+   * - ``spike_db``
+     - 0.1373
+     - 0.1349
+     - 0.002 dB
+   * - ``line_error_mv``
+     - 0.6892
+     - 0.6890
+     - 0.0002 mV
+   * - time points, CPU
+     - 62471, 1228 s
+     - 37286, 743 s
+     -
+
+The steps moved by at most 0.006 dB and the absolute gain by 0.09 dB, which
+is the tone error of section 1.54 of the design notes.
+
 3. CI
 =====
 

@@ -2,28 +2,68 @@
 
 Honvga is a 28 GHz variable-gain driver for one transmit element of a 5G
 phased-array radio chip in IHP SG13G2. A current-steering VGA of fifty
-identical HBT cells sets the gain in four 2 dB steps, and a cascode driver
+identical HBT cells sets the gain in four 2 dB steps, a 1 dB fine step in
+its input pair and an 8 dB phase-compensated attenuator ahead of it extend
+that to 18 levels from 0 to 17 dB below maximum gain, and a cascode driver
 with an LC load delivers the signal into the power amplifier's input. Every
-steering device carries the same current in every code, so the input
-impedance, the load capacitance and the insertion phase hold still as the
-gain changes and the array's beam weights need no per-element calibration.
-HBT mirrors fed from a 100 uA bench current bias every stage, and a
-SystemVerilog sequencer on the 1.2 V supply releases power-down through level
-shifters and hv MOS switches.
+steering device carries the same current in every code, and the fine step
+and the attenuator are ratios of identical devices and of one resistor kind,
+so the input impedance, the load capacitance and the insertion phase hold
+still as the gain changes and the array's beam weights need no per-element
+calibration. HBT mirrors fed from a 100 uA bench current bias every stage,
+and a SystemVerilog sequencer on the 1.2 V supply releases power-down
+through level shifters and hv MOS switches and applies every gain change
+with the gain-lowering controls first.
 
 ```
- clk rst_n pd seg[3:0]           vdd_logic 1.2 V | vdd 2.0 V
+ clk rst_n pd seg[3:0] fine att       vdd_logic 1.2 V | vdd 2.0 V
         |
   +-----------+ bias_en  +---------------+ bias_en_h +-------------+
   | sequencer |--------->| level_shifter |---------->| pd_switches |--> iref, bias, lines to vss
-  |  (SV)     | en[4:0]  |     x6        | en_h[4:0] +-------------+
-  +-----------+--------->|               |---------->| steering_   |--> so[4:0], sd[4:0]
-                         +---------------+           | switch x5   |
-                                                     +-------------+
- rf_in --> vga_input --(cp,cn)--> steering_array --(op,on)--> vga_load --> driver --> rf_out
-              ^ vb_in             ^ so/sd, vdd (dump)                        ^ vb_drv, vdd (cascode)
-              +------------------------------- bias <-- iref 100 uA (bench)
+  |  (SV)     | en[4:0]  |     x7        | en_h[4:0] +-------------+
+  |           |--------->|               |---------->| steering_   |--> so[4:0], sd[4:0]
+  |           | fine_en  |               | fine_h    | switch x5   |
+  |           |--------->|               |------+    +-------------+
+  +-----------+          +---------------+      +--->| fine_switch |--> fine_on, fine_dump
+        | att_en                                     +-------------+
+        v                      ron_loop --> von (switch gate level, from pgate)
+ rf_in --> attenuator --> vga_input --(cp,cn)--> steering_array --(op,on)--> vga_load --> driver --> rf_out
+                           ^ vb_in, vb_off       ^ so/sd, vdd (dump)                        ^ vb_drv, vdd (cascode)
+                           +------------------------------- bias <-- iref 100 uA (bench)
 ```
+
+The top cell `honvga` (`spice/honvga.spice`) has the ports below.
+
+| port | direction | level | use |
+|---|---|---|---|
+| rf_in_p, rf_in_n | input | RF | 100 ohm differential, AC-coupled inside |
+| rf_out_p, rf_out_n | output | RF, DC at vdd | into the PA input, 100 ohm differential with 30 fF a side |
+| vdd | supply | 1.9 to 2.1 V | analog |
+| vdd_logic | supply | 1.08 to 1.32 V | sequencer, level-shifter inputs, attenuator gates and replica loop |
+| vss | ground | | |
+| iref | input | 100 uA into the pin | from the bench |
+| clk | input | vdd_logic | 200 MHz |
+| rst_n | input | vdd_logic | asynchronous reset, active low |
+| pd | input | vdd_logic | power-down request, asynchronous, 1 = down |
+| seg0 to seg3 | input | vdd_logic | segment enables seg[3:0] |
+| fine | input | vdd_logic | 1 = fine step, 1 dB less gain |
+| att | input | vdd_logic | 1 = attenuator in, 8 dB less gain |
+
+The three controls set the gain as the table shows, nominally
+-(2 code + fine + 8 att) dB from maximum gain, where code 0 to 4 is seg[3:0]
+of 1111, 0111, 0011, 0001 and 0000 (50, 40, 32, 25 and 20 cells). Levels 8
+and 9 dB are reached two ways, and the state with the attenuator in keeps
+the VGA at its larger signal current. The sequencer takes {att, fine,
+seg[3:0]} as one bus once two successive synchronised samples agree, applies
+every control whose change lowers the gain first and those that raise it
+two clock cycles later, and keeps fine_en and att_en on the accepted bus in
+power-down and while muted.
+
+| control | states | gain | how |
+|---|---|---|---|
+| seg[3:0] | five codes | 0, -1.94, -3.88, -6.02, -7.96 dB | cells of the steering array routed to the load |
+| fine | 0, 1 | 0, -1.02 dB | nine identical signal sections a side, one steered to vdd and a tenth, signal-free bias section steered into cp in its place |
+| att | 0, 1 | 0, -8 dB | differential bridged-T of rppd with sg13_lv_nmos switches held at 1.5 kohm um by a replica loop, with a capacitance across each shunt resistor for equal insertion phase |
 
 ## 1 Results
 
@@ -131,31 +171,41 @@ transistor level. Their CPU times are recorded in `doc/run_times.rst`.
 
 | bench | circuit | figures |
 |---|---|---|
-| `sparam` | VGA, driver, bias and switches, AC, five codes in one run | `s21_db`, `step_min_db`, `step_max_db`, `phase_spread_deg`, `s11_db`, `peak_ghz`, `vce_min_v`, `vbc_max_v` |
+| `sparam` | attenuator, VGA, driver, bias and switches, AC, five codes in one run, default state | `s21_db`, `step_min_db`, `step_max_db`, `phase_spread_deg`, `s11_db`, `peak_ghz`, `vce_min_v`, `vbc_max_v` |
 | `stability` | the same, forward and reverse drive, 0.1 to 100 GHz | `mu_min` |
-| `compression` | the same, 28 GHz tone in 3 dB steps at maximum gain | `op1db_dbm` |
-| `powerup` | whole circuit through 600 ns of power-down and back | `settle_ns`, `gain_db`, `power_mw`, `pd_current_ua`, `line_error_mv`, `line_release_mv`, `reverse_vbe_max_v` |
+| `compression` | the same, 28 GHz tone in 3 dB steps at maximum gain, each level at exactly 2.5 ps and driven at the frequency that the trapezoidal rule maps onto 28 GHz, and an AC point | `op1db_dbm`, `small_gain_error_db` |
+| `modes` | the same, AC of the 20 states in one run, 26.5 to 29.5 GHz | `fine_step_min_db`, `fine_step_max_db`, `att_step_min_db`, `att_step_max_db`, `phase_spread_all_deg`, `s11_all_db`, `att_phase_diff_deg` |
+| `modes_steps` | the same, the three states that bound the fine and attenuator steps at maximum gain, for the 20 mismatch samples | the step figures of `modes` |
+| `ron_loop` | the attenuator's replica loop, loop gain broken at the replica's gates, and its start from power-down | `phase_margin_deg`, `unity_mhz`, `start_ns` |
+| `powerup` | whole circuit through 59 ns of power-down and back, the tone from 2 ns before the earliest unmute | `settle_ns`, `gain_db`, `power_mw`, `line_error_mv`, `line_release_mv`, `reverse_vbe_max_v` |
+| `powerdown` | whole circuit entering power-down from a powered transient, then held for 600 ns with static inputs and clock | `pd_current_ua` |
 | `codes` | whole circuit through the five codes, a change every 10 ns | `step_error_db`, `spike_db`, `line_error_mv` |
 | `level_shifter` | one level shifter behind a kit buffer | `ls_rise_ps`, `ls_fall_ps`, `ls_static_ua` |
 | `array` (array configuration) | the extracted array alone, five codes, 26.5 to 29.5 GHz | `step_error_db` |
 | `caps` (array configuration) | capacitances of the extracted array | `wiring_op_ff` and the other nets, `cp_imbalance_ff`, `cn_imbalance_ff`, `line_ff_per_cell_max` |
-| `model` (command) | the Python model: AC of both stages in place for every code, one 28 GHz amplitude ramp, the transistor reference at 28 GHz, `.noise` at tt, fits, cascade and EVM | `gain_error_db`, `evm_db`, `op1db_dbm`, `model_step_min_db`, `model_step_max_db`, `nf_db` (tt) |
+| `model` (command) | the Python model: AC of the three stages in place for every state, held 28 GHz levels through the core at the fixed-step warped drive, `.noise` at tt, fits, cascade and EVM | `gain_error_db`, `gain_error_modes_db`, `op1db_dbm`, `op1db_ref_dbm`, `op1db_error_db`, `evm_db`, `evm_single_gain_db`, `evm_att_db`, `att_loss_db`, `model_step_min_db`, `model_step_max_db`, `nf_db`, `nf_fine_db`, `nf_att_db` (tt) |
 | `sequencer` (command) | self-checking RTL testbench around a reference model, and the reset test, in Icarus | `failures`, `unknown_outputs` |
 | `sequencer_flow` (command) | the OpenROAD flow scripts on ihp-sg13g2 to a routed layout, timed at the slow and fast Liberty corners with a 5% derate | `setup_slack_ns`, `hold_slack_ns`, `violations` |
 
-The model describes the circuit as two stages split at op and on, the VGA
-stage and the driver, each a differential two-port at 100 ohm with a
-memoryless AM-AM (Rapp) and AM-PM fitted to a 28 GHz amplitude ramp. Both
-two-ports are measured in place, each between its real neighbours, from two
-independent AC drives of the analog core at the corner. Because the core is
-an exact cascade of the two at op and on, the model's small-signal gain
-agrees with the transistor reference to far better than the specification's
-0.3 dB, and `gain_error_db` checks the extraction and the cascade, not the
-large-signal fit. The model's own compression point is held to the
-specification's 0 dBm by the project's row `model_op1db`, and the noise
-figure is an estimate from `.noise`. The system designer's view is one
-Touchstone file a code and corner (`make touchstone`), described in the
-datasheet.
+The model describes the circuit as three stages split at att_p and att_n
+and at op and on: the attenuator, the VGA stage and the driver, each a
+differential two-port at 100 ohm with a memoryless AM-AM (Rapp) and AM-PM
+(Saleh with a fitted power). The two-ports are measured in place, each
+between its real neighbours, from two independent AC drives of the analog
+core at the corner, and the fine state is a parameter set of its own, so
+the model and its Touchstone files cover all 20 states. Because the core is
+an exact cascade of its stages, the model's small-signal gain agrees with
+the transistor reference to far better than the specification's 0.3 dB,
+and `gain_error_db` checks the extraction and the cascade, not the
+large-signal fit. The large-signal fit comes from 28 GHz levels held long
+enough for the bias to settle, as a CW power sweep reads them, and the
+model bench reads the transistors' own compression from the same levels,
+which the project's row `model_op1db_agreement` holds to 0.5 dB. EVM is
+computed as the standard's EVM measurement does, after timing alignment and
+a per-carrier equaliser estimated from the frame, with the single-gain
+figure beside it. The noise figures are estimates from `.noise`. The system
+designer's view is one Touchstone file a state and corner (`make
+touchstone`), described in the datasheet.
 
 The block benches `vga_stage`, `driver_stage`, `cell` and `sequencer_tran`
 serve the design and no row uses them. The make targets below run records
@@ -169,8 +219,9 @@ that CI does not.
 | `make crossed` | every block's shortest bench at the crossed corners of `bench/crossed/crossed.toml` |
 | `make stability-wide` | stability to 500 GHz at ff_cold |
 | `make sparam-samples` | 300 mismatch samples of `sparam` at tt |
+| `make modes-tran` | the whole circuit at tt through three gain-mode changes (`modes_tran`): the 7 to 8 dB crossing, a fine change at a code boundary and an attenuator change |
 | `make touchstone` | collects the model's Touchstone files of every corner of a run into `build/touchstone/CORNER/` |
-| `make model-sweep` | the model's long record, AM-AM and AM-PM of every code and EVM against back-off at every corner (`doc/model_sweep.rst`) |
+| `make model-sweep` | the model's long record, AM-AM and AM-PM of every state and EVM against back-off at every corner (`doc/model_sweep.rst`) |
 | `make plots RUN_NAME="..."` | the datasheet's curves and characteristics table from a sign-off run |
 | `make sequencer-png` | the sequencer's flow and the picture of its routed layout in `doc/` |
 
