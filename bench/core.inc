@@ -38,7 +38,7 @@ xsw2  so2 sd2 en_h2 en_hb2 bias_en_h vdd vl 0  steering_switch cells=7
 xsw3  so3 sd3 en_h3 en_hb3 bias_en_h vdd vl 0  steering_switch cells=8
 xsw4  so4 sd4 en_h4 en_hb4 bias_en_h vdd vl 0  steering_switch cells=10
 xfsw  fine_on fine_dump en_hf en_hbf vb_in vb_off vdd 0                          fine_switch
-xloop von von vsw pgate bias_en_hb vdd vdd_logic 0                               ron_loop
+xloop von von vsw mirror bias_en_hb vdd vdd_logic 0                              ron_loop
 
 * signal path
 xatt  in_p in_n att_p att_n att_en von vsw 0                                                         attenuator

@@ -19,7 +19,7 @@ vbiasb_a bias_en_hb_a 0 0
 xbias_a  iref_a vb_in_a vb_drv_a vl_a mirror_a pgate_a vdd 0  bias
 xpd_a    bias_en_h_a bias_en_hb_a iref_a mirror_a pgate_a vb_in_a vb_drv_a
 +        0 0 0 0 0 0 0 0 0 0 vdd 0  pd_switches
-xloop_a  von_a replica_a vsw_a pgate_a bias_en_hb_a vdd vdd_logic 0  ron_loop
+xloop_a  von_a replica_a vsw_a mirror_a bias_en_hb_a vdd vdd_logic 0  ron_loop
 lbreak   von_a replica_a 1k
 cinject  inject replica_a 1
 vinject  inject 0 dc 0 ac 1
@@ -40,7 +40,7 @@ xls      enable bias_en_h_s bias_en_hb_s vdd_logic vdd 0  level_shifter route=30
 xbias_s  iref_s vb_in_s vb_drv_s vl_s mirror_s pgate_s vdd 0  bias
 xpd_s    bias_en_h_s bias_en_hb_s iref_s mirror_s pgate_s vb_in_s vb_drv_s
 +        0 0 0 0 0 0 0 0 0 0 vdd 0  pd_switches
-xloop_s  von_s von_s vsw_s pgate_s bias_en_hb_s vdd vdd_logic 0  ron_loop
+xloop_s  von_s von_s vsw_s mirror_s bias_en_hb_s vdd vdd_logic 0  ron_loop
 vatt_s   att_en_s 0 0
 xatt_s   in_p_s in_n_s out_p_s out_n_s att_en_s von_s vsw_s 0  attenuator
 rin_p_s  in_p_s  0 50

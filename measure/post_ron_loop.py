@@ -47,16 +47,30 @@ def release_time(time, enable, level):
     return time[above[0]]
 
 
-def settle_time(time, value, start, tolerance=SETTLE):
-    """Time from start until value stays within tolerance of its final level (the last tenth's mean)."""
+def final_level(time, value, start, tolerance=SETTLE):
+    """Mean of value over the last tenth of the run after start, which must be flat within tolerance."""
     tail = time >= time[-1] - FINAL_SHARE * (time[-1] - start)
     final = value[tail].mean()
     if final <= 0 or np.ptp(value[tail]) > tolerance * final:
         raise MeasureError("the level has not settled by the end of the run")
+    return final
+
+
+def settle_time(time, value, start, tolerance=SETTLE):
+    """Time from start until value stays within tolerance of its final level, and that level."""
+    final = final_level(time, value, start, tolerance)
     outside = np.nonzero((np.abs(value - final) > tolerance * final) & (time >= start))[0]
     if outside.size == 0:
         return 0.0, final
     return time[min(outside[-1] + 1, time.size - 1)] - start, final
+
+
+def overshoot_pct(time, value, start, final):
+    """Largest excursion of value above final after start, in percent of final."""
+    after = value[time >= start]
+    if after.size == 0:
+        raise MeasureError("the run ends before the release")
+    return max(after.max() - final, 0.0) / final * 100
 
 
 def figures(folder):
@@ -67,12 +81,14 @@ def figures(folder):
     time = tran["time"].real
     enable = tran["v(enable)"].real
     start = release_time(time, enable, ENABLE_LEVEL * enable.max())
-    settle, level = settle_time(time, tran["v(von_s)"].real, start)
+    von = tran["v(von_s)"].real
+    settle, level = settle_time(time, von, start)
     return {
         "phase_margin_deg": margin,
         "unity_mhz": unity / 1e6,
         "loop_gain_db": 20 * np.log10(np.abs(loop_gain(ac, "v(von_a)", "v(replica_a)")[0])),
         "start_ns": settle * 1e9,
+        "overshoot_pct": overshoot_pct(time, von, start, level),
         "von_v": level,
     }
 

@@ -26,7 +26,7 @@ xsw4  so4 sd4 en_h4 en_hb4 bias_en_h vdd vl vss  steering_switch cells=10
 
 * fine and bias sections' lines, replica loop of the attenuator's gates
 xfsw  fine_on fine_dump fine_h fine_hb vb_in vb_off vdd vss                         fine_switch
-xloop von von vsw pgate bias_en_hb vdd vdd_logic vss                               ron_loop
+xloop von von vsw mirror bias_en_hb vdd vdd_logic vss                              ron_loop
 
 * signal path
 xatt  rf_in_p rf_in_n att_p att_n att_en von vsw vss                                                  attenuator

@@ -1,59 +1,68 @@
 * ----------------------------------------------------------------------------
 * ron_loop.spice             Replica loop of the attenuator's switch gates
 * ----------------------------------------------------------------------------
-.subckt ron_loop von von_replica vsw pgate bias_en_hb vdd vdd_logic vss
+.subckt ron_loop von von_replica vsw mirror bias_en_hb vdd vdd_logic vss
 
 * ------------------------------ reference current into the logic supply
-* The bias block's PMOS mirror runs from vdd, so its 80 uA is turned into
-* an NMOS sink and then into a PMOS mirror on vdd_logic, where every device
-* of the loop stays within vdd_logic.
-xpfeed   nref   pgate  vdd       vdd       sg13_hv_pmos w=10u  l=1u    as=1.9p  ad=1.9p  ps=10.76u pd=10.76u m=4 ; 80 uA, which charges the mirror gates below in tens of ns
-xnref    nref   nref   vss       vss       sg13_hv_nmos w=16u  l=1u    ng=2 as=3.04p ad=3.04p ps=17.5u pd=17.5u
-xnsink   pbias  nref   vss       vss       sg13_hv_nmos w=16u  l=1u    ng=2 as=3.04p ad=3.04p ps=17.5u pd=17.5u
-xpbias   pbias  pbias  vdd_logic vdd_logic sg13_lv_pmos w=128u l=1u    ng=16 as=24.3p ad=24.3p ps=140u pd=140u  ; low density, so von reaches 1 V from 1.08 V
+* The sink is a copy of the bias block's reference on its HBT mirror line,
+* which is up within a nanosecond of bias_en_h. The PMOS mirror on pgate
+* takes about 5 ns longer, which held the loop's start-up back.
+xqsink   pbias  mirror esink vss   npn13G2  Nx=2                                                      ; 100 uA
+xresink  esink  vss    vss       rppd      w=1u   l=3.6u                                              ; 1 kohm, as the reference's
+xpbias   pbias  pbias  vdd_logic vdd_logic sg13_lv_pmos w=32u  l=0.5u  ng=4 as=6.08p ad=6.08p ps=35u   pd=35u   ; short, so pbias follows the sink within 2 ns
 
-* ------------------------------ replica and reference, 20 uA each
+* ------------------------------ replica and reference, 100 uA each
 * The replica's gates have their own port, tied to von at every use, so a
 * stability bench can open the loop there.
-* Eight 2 um fingers of the attenuator's switches, four in series of two,
-* against 1.5 kohm of rppd, so every switch is held at 1.5 kohm um. The replica carries about
-* 30 mV, near its Vds = 0 resistance and well above the amplifier's offset.
-xprep    drain  pbias  vdd_logic vdd_logic sg13_lv_pmos w=64u  l=1u    ng=8 as=12.2p ad=12.2p ps=70u   pd=70u   ; large, so the two currents match
-xpref    ref    pbias  vdd_logic vdd_logic sg13_lv_pmos w=64u  l=1u    ng=8 as=12.2p ad=12.2p ps=70u   pd=70u
-xrepl_1  drain  von_replica stack_1   vss       sg13_lv_nmos w=4u   l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u  pd=5.52u
-xrepl_2  stack_1 von_replica stack_2  vss       sg13_lv_nmos w=4u   l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u  pd=5.52u
-xrepl_3  stack_2 von_replica stack_3  vss       sg13_lv_nmos w=4u   l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u  pd=5.52u
-xrepl_4  stack_3 von_replica vsw      vss       sg13_lv_nmos w=4u   l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u  pd=5.52u
-xrref    ref    vsw    vss       rppd      w=2u   l=12.65u                                            ; 1.68 kohm, 1.5 kohm um at Vds = 0
+* Sixteen 2 um fingers of the attenuator's switches, four in series of four,
+* against 840 ohm of rppd, so every switch is held at 1.5 kohm um. The
+* replica carries about 85 mV, near its Vds = 0 resistance and well above
+* the amplifier's offset.
+xprep    drain  pbias  vdd_logic vdd_logic sg13_lv_pmos w=32u  l=0.5u  ng=4 as=6.08p ad=6.08p ps=35u   pd=35u
+xpref    ref    pbias  vdd_logic vdd_logic sg13_lv_pmos w=32u  l=0.5u  ng=4 as=6.08p ad=6.08p ps=35u   pd=35u
+xrepl_1  drain  von_replica stack_1   vss       sg13_lv_nmos w=8u   l=0.13u ng=4 as=1.52p ad=1.52p ps=11.04u pd=11.04u
+xrepl_2  stack_1 von_replica stack_2  vss       sg13_lv_nmos w=8u   l=0.13u ng=4 as=1.52p ad=1.52p ps=11.04u pd=11.04u
+xrepl_3  stack_2 von_replica stack_3  vss       sg13_lv_nmos w=8u   l=0.13u ng=4 as=1.52p ad=1.52p ps=11.04u pd=11.04u
+xrepl_4  stack_3 von_replica vsw      vss       sg13_lv_nmos w=8u   l=0.13u ng=4 as=1.52p ad=1.52p ps=11.04u pd=11.04u
+xrref    ref    vsw    vss       rppd      w=4u   l=12.65u                                            ; 840 ohm, 1.5 kohm um at Vds = 0
+
+* While von is far below its level, the replica cannot take the mirror's
+* current and drain would rise to vdd_logic. The clamp holds drain within
+* about 0.5 V of vsw, so drain has less to fall when von arrives and the
+* loop brakes in time. It is off at the loop's 85 mV.
+xclamp   drain  drain  vsw       vss       sg13_lv_nmos w=2u   l=0.5u  as=0.38p ad=0.38p ps=2.76u  pd=2.76u
 
 * ------------------------------ switches' DC level
-* Both branches return through 2 kohm, so vsw sits near 85 mV and falls to
+* Both branches return through 440 ohm, so vsw sits near 0.1 V and falls to
 * vss in power-down with the mirror. Its level is a compromise: higher keeps
 * an off switch off on the attenuated state's negative peaks, lower leaves
 * the loop more gate drive at 1.08 V of vdd_logic.
-xrsw     vsw    vss    vss       rppd      w=1u   l=3.6u                                              ; 1 kohm
+xrsw     vsw    vss    vss       rppd      w=2u   l=3.45u                                             ; 440 ohm
 xcsw     vsw    vss              cap_cmim  w=26u  l=26u                                               ; 1 pF
 
 * ------------------------------ first stage, PMOS pair
-xptail   tail   pbias  vdd_logic vdd_logic sg13_lv_pmos w=64u  l=1u    ng=8 as=12.2p ad=12.2p ps=70u   pd=70u   ; 40 uA
-xpin_ref mirror ref    tail      vdd_logic sg13_lv_pmos w=20u  l=2u    ng=4 as=3.8p  ad=3.8p  ps=23u    pd=23u    ; offset well below the replica's 30 mV
-xpin_rep stage  drain  tail      vdd_logic sg13_lv_pmos w=20u  l=2u    ng=4 as=3.8p  ad=3.8p  ps=23u    pd=23u
-xnmir    mirror mirror vss       vss       sg13_lv_nmos w=16u  l=2u    ng=4 as=3.04p ad=3.04p ps=19u    pd=19u    ; low Vgs, so the pair stays saturated
-xnstage  stage  mirror vss       vss       sg13_lv_nmos w=16u  l=2u    ng=4 as=3.04p ad=3.04p ps=19u    pd=19u
+xptail   tail   pbias  vdd_logic vdd_logic sg13_lv_pmos w=32u  l=0.5u  ng=4 as=6.08p ad=6.08p ps=35u   pd=35u   ; 100 uA
+xpin_ref fold   ref    tail      vdd_logic sg13_lv_pmos w=20u  l=0.5u  ng=4 as=3.8p  ad=3.8p  ps=23u    pd=23u    ; small, so the pole at drain stays far above the unity gain
+xpin_rep stage  drain  tail      vdd_logic sg13_lv_pmos w=20u  l=0.5u  ng=4 as=3.8p  ad=3.8p  ps=23u    pd=23u
+xnmir    fold   fold   vss       vss       sg13_lv_nmos w=16u  l=0.5u  ng=4 as=3.04p ad=3.04p ps=19u    pd=19u    ; low Vgs, so the pair stays saturated
+xnstage  stage  fold   vss       vss       sg13_lv_nmos w=16u  l=0.5u  ng=4 as=3.04p ad=3.04p ps=19u    pd=19u
 
 * ------------------------------ second stage
-xpout    von    pbias  vdd_logic vdd_logic sg13_lv_pmos w=128u l=1u    ng=16 as=24.3p ad=24.3p ps=140u pd=140u  ; 80 uA
-xnout    von    stage  vss       vss       sg13_lv_nmos w=32u  l=1u    ng=4 as=6.08p ad=6.08p ps=35u   pd=35u   ; the mirror's W/L a uA
-xcmiller von    zero             cap_cmim  w=18u  l=18u                                               ; 500 fF
-xrzero   zero   stage  vss       rppd      w=1u   l=5.5u                                              ; 1.5 kohm, moves the Miller zero out of the right half-plane
-xcout    von    vss              cap_cmim  w=26u  l=26u                                               ; 1 pF, charge for the gate inverters
+* von slews at the tail current over the Miller capacitor, 0.2 V/ns, while
+* the output stage could do twice that, so stage never collapses and the
+* loop comes out of slewing without an overshoot.
+xpout    von    pbias  vdd_logic vdd_logic sg13_lv_pmos w=96u  l=0.5u  ng=12 as=18.2p ad=18.2p ps=105u  pd=105u  ; 300 uA, low density, so von reaches 1 V from 1.08 V
+xnout    von    stage  vss       vss       sg13_lv_nmos w=60u  l=0.5u  ng=6 as=11.4p ad=11.4p ps=64.6u pd=64.6u  ; below the mirror's density, which makes up for DIBL at von
+xcmiller von    zero             cap_cmim  w=17.4u l=17.4u                                            ; 450 fF
+xrzero   zero   stage  vss       rppd      w=2u   l=3.8u                                              ; 560 ohm, moves the Miller zero out of the right half-plane
+xcout    von    vss              cap_cmim  w=8.2u  l=8.2u                                             ; 100 fF, with the loop's 60 MHz enough for the gate inverters' charge
 
 * ------------------------------ power-down
 xnpd     von    bias_en_hb vss   vss       sg13_hv_nmos w=2u   l=0.45u as=0.38p ad=0.38p ps=2.76u  pd=2.76u
 
 * ------------------------------ estimated wire loads
-xw_pgate pgate  vss cparasitic c=10f          ; 100 um on Metal2 from the bias block
-xw_drain drain  vss cparasitic c=2f
-xw_ref   ref    vss cparasitic c=2f
+xw_mirror mirror vss cparasitic c=10f                                                                  ; 100 um on Metal2 from the bias block
+xw_drain  drain  vss cparasitic c=2f
+xw_ref    ref    vss cparasitic c=2f
 
 .ends ron_loop

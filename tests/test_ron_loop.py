@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.post_ron_loop import phase_margin_deg, settle_time
+from measure.post_ron_loop import overshoot_pct, phase_margin_deg, settle_time
 from measure.table import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,6 +44,14 @@ def start_wave(time, tau=10e-9, level=0.9, release=5e-9):
     return enable, von
 
 
+def second_order_wave(time, damping=0.5, natural=2 * np.pi * 50e6, level=0.9, release=5e-9):
+    """Step response of a second-order loop, released at release."""
+    since = np.clip(time - release, 0, None)
+    damped = natural * np.sqrt(1 - damping**2)
+    decay = np.exp(-damping * natural * since) / np.sqrt(1 - damping**2)
+    return level * (1 - decay * np.sin(damped * since + np.arccos(damping)))
+
+
 def write_start(path, time, enable, von):
     rows = [f"{t:.12e} {e:.12e} {v:.12e}" for t, e, v in zip(time, enable, von)]
     path.write_text("time v(enable) v(von_s)\n" + "\n".join(rows) + "\n")
@@ -75,6 +83,19 @@ def test_ron_loop_figures(tmp_path):
     # 1 % of a 10 ns exponential: 10 ns ln 100
     assert figures["start_ns"] == pytest.approx(10 * np.log(100), abs=0.05)
     assert figures["von_v"] == pytest.approx(0.9, abs=1e-4)
+    # an exponential approach never passes its final level
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_second_order_overshoot(tmp_path):
+    good_run(tmp_path)
+    time = np.linspace(0, 300e-9, 30001)
+    enable, _ = start_wave(time)
+    write_start(tmp_path / "ron_loop_start.txt", time, enable, second_order_wave(time))
+    code, figures = run_post(tmp_path)
+    assert code == 0
+    # exp(-pi zeta / sqrt(1 - zeta^2)) at zeta = 0.5
+    assert figures["overshoot_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.5 / np.sqrt(0.75)), abs=0.01)
 
 
 def test_positive_feedback_fails():
@@ -102,6 +123,13 @@ def test_overshoot_counts():
     settle, level = settle_time(time, von, 5e-9)
     assert level == pytest.approx(0.9)
     assert settle == pytest.approx(55e-9, abs=0.02e-9)
+    assert overshoot_pct(time, von, 5e-9, level) == pytest.approx(100 * 0.2 / 0.9)
+
+
+def test_overshoot_after_the_run_fails():
+    time = np.linspace(0, 300e-9, 3001)
+    with pytest.raises(MeasureError):
+        overshoot_pct(time, np.full(time.shape, 0.9), 301e-9, 0.9)
 
 
 def test_missing_start_fails(tmp_path):
