@@ -11,8 +11,10 @@ Honvga 28 GHz variable-gain transmit driver in SG13G2
 
 Honvga drives the power amplifier of one transmit element of a 5G
 phased-array radio chip at 28 GHz. It is built in IHP SG13G2. A
-current-steering VGA sets the gain in four 2 dB steps, and a cascode driver
-with an LC load delivers the signal into the power amplifier's input.
+current-steering VGA sets the gain in four 2 dB steps, a 1 dB fine step in
+its input pair and an 8 dB attenuator ahead of it extend that to 18 levels
+in 1 dB steps, and a cascode driver with an LC load delivers the signal into
+the power amplifier's input.
 
 The 100 ohm differential input is AC-coupled, terminated and applied to an
 npn13G2 input pair. Its collector currents enter an array of 50 identical
@@ -32,17 +34,20 @@ signal path and the control path.
 
 ::
 
-    clk rst_n pd seg[3:0]           vdd_logic 1.2 V | vdd 2.0 V
+    clk rst_n pd seg[3:0] fine att       vdd_logic 1.2 V | vdd 2.0 V
            |
      +-----------+ bias_en  +---------------+ bias_en_h +-------------+
      | sequencer |--------->| level_shifter |---------->| pd_switches |--> iref, bias, lines to vss
-     |  (SV)     | en[4:0]  |     x6        | en_h[4:0] +-------------+
-     +-----------+--------->|               |---------->| steering_   |--> so[4:0], sd[4:0]
-                            +---------------+           | switch x5   |
-                                                        +-------------+
-    rf_in --> vga_input --(cp,cn)--> steering_array --(op,on)--> vga_load --> driver --> rf_out
-                 ^ vb_in             ^ so/sd, vdd (dump)                        ^ vb_drv, vdd (cascode)
-                 +------------------------------- bias <-- iref 100 uA (bench)
+     |  (SV)     | en[4:0]  |     x7        | en_h[4:0] +-------------+
+     |           |--------->|               |---------->| steering_   |--> so[4:0], sd[4:0]
+     |           | fine_en  |               | fine_h    | switch x5   |
+     |           |--------->|               |------+    +-------------+
+     +-----------+          +---------------+      +--->| fine_switch |--> fine_on, fine_dump
+           | att_en                                     +-------------+
+           v                      ron_loop --> von (switch gate level, from pgate)
+    rf_in --> attenuator --> vga_input --(cp,cn)--> steering_array --(op,on)--> vga_load --> driver --> rf_out
+                              ^ vb_in, vb_off       ^ so/sd, vdd (dump)                        ^ vb_drv, vdd (cascode)
+                              +------------------------------- bias <-- iref 100 uA (bench)
 
 The segment inputs seg[3:0] route the cells as the table below shows. Any
 other pattern is legal and routes the sum of its segments.
@@ -76,14 +81,16 @@ other pattern is legal and routes the sum of its segments.
      - -7.96 dB
 
 The nominal gains are the ratios of the cell counts. The steps that the
-circuit reaches are given in section 4.
+circuit reaches are given in section 4, and the fine step and the
+attenuator in section 6.
 
 2. Features
 ===========
 
 - 28 GHz band (26.5 to 29.5 GHz), 100 ohm differential input and output.
-- Gain range of 8 dB in four 2 dB steps, selected by four segment pins.
-- Insertion phase and input match that hold still over the gain codes,
+- Gain range of 17 dB in 1 dB steps: four 2 dB steps of the segment pins, a
+  1 dB fine step and an 8 dB attenuator, 20 states in all.
+- Insertion phase and input match that hold still over the 20 states,
   without calibration.
 - Output into the power amplifier's input, modelled as 100 ohm differential
   with 30 fF a side.
@@ -92,8 +99,8 @@ circuit reaches are given in section 4.
 - Power-down input with a sequenced release by an on-chip SystemVerilog
   sequencer clocked at 200 MHz.
 - Bias from one 100 uA reference current.
-- Python model of every code with Touchstone files, AM-AM, AM-PM, an EVM
-  estimate and a noise-figure estimate.
+- Python model of every state with Touchstone files, AM-AM, AM-PM, an EVM
+  estimate after equalisation and a noise-figure estimate for each mode.
 
 3. Pins
 =======
@@ -150,6 +157,14 @@ order of its subcircuit.
      - input
      - vdd_logic
      - segment enables seg[3:0], see section 1
+   * - fine
+     - input
+     - vdd_logic
+     - 1 = fine step, 1 dB less gain, see section 6
+   * - att
+     - input
+     - vdd_logic
+     - 1 = attenuator in, 8 dB less gain, see section 6
 
 4. Electrical characteristics
 =============================
@@ -233,7 +248,8 @@ in every curve of the transistor circuit.
 
    Output power and large-signal gain at 28 GHz against the available input
    power at the five corners, code 0 (``compression`` bench, 3 dB steps
-   read 1.1 to 1.6 ns after each level starts). From the |run|.
+   read 1.1 to 1.6 ns after each level starts, at exactly 2.5 ps and a drive
+   frequency that the trapezoidal rule maps onto 28 GHz). From the |run|.
 
 .. figure:: ds_powerup.png
 
@@ -264,7 +280,85 @@ layouts, not by a sign-off run.
 
    Routed sequencer in the ihp-sg13g2 standard cells (``make sequencer-png``).
 
-6. Power-down and sequencing
+6. Gain modes
+=============
+
+Two controls extend the five codes to 20 states and 18 gain levels, 0 to
+17 dB below maximum gain in 1 dB steps. Each step is a ratio of identical
+devices or of one resistor kind, and no device that the signal passes
+changes its current, so the insertion phase and the input match hold as the
+codes do. The nominal gain of a state is -(2 code + fine + 8 att) dB.
+Levels 8 and 9 dB are reached two ways, and the state with the attenuator
+in keeps the VGA at its larger signal current.
+
+Each side of the input pair is nine identical signal sections and a tenth,
+identical bias section with no signal, each a pair of npn13G2 over its own
+rppd degeneration, one collector on cp and one on vdd, steered by base
+level. With fine = 0 the nine signal sections feed cp and the bias section
+feeds vdd. With fine = 1 one signal section and its signal go to vdd and
+the bias section feeds cp in its place, so the gain falls by 20 log 8/9 and
+the array carries nine sections' current in both states. The attenuator is a
+differential bridged-T of rppd, the termination's own kind, with
+sg13_lv_nmos switches whose on-resistance a replica loop holds at
+1.5 kohm um, and a capacitance across each shunt resistor gives both states
+the same insertion phase. The reference state (att = 0) is in every other
+section's figures.
+
+The curves below show S21 and insertion phase of the 20 states, and the
+table gives each state at 28 GHz and tt. The step and phase rows of section
+4 hold the fine step to 1.0 +- 0.15 dB and the attenuator step to
+8.0 +- 0.35 dB over the band at every corner, and the phase spread over all
+20 states to 6 deg at 28 GHz.
+
+.. figure:: ds_modes.png
+
+   S21 of the 20 states and their insertion phase taken against the default
+   state at tt (``modes`` bench, nominal die). The dashed curves are the
+   two states with the attenuator in that share a level with a state
+   without it. From the |run|.
+
+.. include:: modes.rst
+
+The sequencer takes {att, fine, seg[3:0]} as one bus, accepted once two
+successive synchronised samples agree, and applies a change in two steps:
+first every control whose change lowers the gain (a segment off, fine on,
+att in), and two clock cycles later every control whose change raises it.
+The gain therefore never rises above the higher of the two states, and it
+may dip below the lower for up to 10 ns. A change inside those two cycles
+applies its own lowering controls at once and starts the two cycles again.
+fine_en and att_en follow the accepted bus in every state, also in
+power-down and while muted, so their paths have settled before the output
+is unmuted. att_en reaches the attenuator's gates through inverters on the
+loop's level, and fine_en reaches the sections through a level shifter and
+the fine switch. The table gives the timing of a change at the sequencer's
+outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - event
+     - time
+     - note
+   * - bus accepted
+     - three rising clock edges after the pins change
+     - two synchronising flip-flops and two equal samples
+   * - gain-lowering controls applied
+     - one clock edge after acceptance
+     -
+   * - gain-raising controls applied
+     - two clock cycles after the lowering ones
+     - restarted by a change inside the window
+   * - steering lines of a segment or of the fine step settled
+     - level shifter (0.9 to 1.9 ns) and steering switch after the edge
+     -
+   * - attenuator gates switched
+     - tens of ps after the edge
+     - kit inverters on the loop's level
+
+|modes_tran|
+
+7. Power-down and sequencing
 ============================
 
 The sequencer synchronises pd in two flip-flops and takes seg[3:0] as a bus
@@ -314,51 +408,65 @@ In power-down the clamps hold iref, the mirror nodes and the steering lines
 at vss, and the supply current is the row "Analog supply current in
 power-down" of section 4, with the reference current excluded.
 
-7. Model
+8. Model
 ========
 
-The Python model in ``model/`` describes the driver as two stages, the VGA
-and the driver, each a differential two-port with a memoryless compression
-of its voltage gain (Rapp for AM-AM, Saleh for AM-PM). The ``model`` bench
-takes every parameter from block simulations of the transistor circuit at
-the corner, with the extracted array, and checks the model's gain of every
-code against the transistors at 28 GHz (row "Model gain error against
-transistors" of section 4).
+The Python model in ``model/`` describes the driver as three stages, the
+attenuator, the VGA and the driver, each a differential two-port with a
+memoryless compression of its voltage gain (Rapp for AM-AM, Saleh with a
+fitted power for AM-PM). The ``model`` bench takes every parameter from
+block simulations of the transistor circuit at the corner, with the
+extracted array: the two-ports in place from two AC drives of the core, and
+the compression of every stage from 28 GHz levels held long enough for the
+bias to settle, as a CW power sweep reads them. The fine state is a
+parameter set of its own, and the attenuator's compression is taken in its
+attenuated state at the larger swing that state sees. The bench checks the
+model's gain of every code against the transistors at 28 GHz (row "Model
+gain error against transistors" of section 4), and the model's output 1 dB
+compression against the transistors' own compression read from the same
+held levels (row "Model compression against transistors").
 
-The bench writes one Touchstone file a code (``honvga_code0.s2p`` for code 0
-to ``honvga_code4.s2p`` for code 4) into its run folder, and ``make
-touchstone`` collects them into ``build/touchstone/CORNER/``. Each file is
-the small-signal two-port from the input pins to the output pins, referred
-to 100 ohm differential at both ports (``# Hz S RI R 100``). The power
-amplifier's 30 fF a side is not part of the two-port, so a system simulation
-must place it with its own load. A file loads in scikit-rf as follows.
+The bench writes one Touchstone file a state into its run folder, named
+``honvga_code0_fine0_att0.s2p`` for code 0 with fine = 0 and att = 0, and
+likewise for the 20 states, and ``make touchstone`` collects them into
+``build/touchstone/CORNER/``. Each file is the small-signal two-port from
+the input pins to the output pins, referred to 100 ohm differential at both
+ports (``# Hz S RI R 100``). The power amplifier's 30 fF a side is not part
+of the two-port, so a system simulation must place it with its own load. A
+file loads in scikit-rf as follows.
 
 .. code-block:: python
 
    import skrf
 
-   code0 = skrf.Network("build/touchstone/tt/honvga_code0.s2p")
-   gain_db = code0.s_db[:, 1, 0]
+   state = skrf.Network("build/touchstone/tt/honvga_code0_fine0_att0.s2p")
+   gain_db = state.s_db[:, 1, 0]
 
 The reference impedance is 100 ohm at both ports, and a simulator must keep
 it rather than renormalise the file to 50 ohm, because every figure of this
 datasheet assumes a 100 ohm differential source and load.
 
 The AM-AM and AM-PM curves of section 5 are those of the model. Its EVM
-estimate sends a 100 MHz 64-QAM OFDM frame with 10 dB PAPR through the two
+estimate sends a 100 MHz 64-QAM OFDM frame with 10 dB PAPR through the
 stages with the average output 6 dB below the model's output 1 dB
-compression point, and reports the EVM after a least-squares gain and phase
-correction against the sent symbols (stretch row "EVM, model" of section
-4). The frame has 792 occupied carriers of 120 kHz (66 resource blocks),
-14 symbols from a fixed seed, and its PAPR is held to 10 dB by repeated
-clipping and filtering. No receiver equalisation or time alignment is
-applied, so the group delay across the channel counts as error.
+compression point, and reports the EVM as the standard's EVM measurement
+does, after timing alignment and a per-carrier equaliser estimated from the
+frame (stretch row "EVM, model" of section 4). The EVM after one complex
+gain correction alone, which counts the channel's linear response as error,
+is printed beside it as ``evm_single_gain_db``. With the attenuator in, the
+EVM is taken at the same average output, so the attenuator carries 8 dB
+more signal (stretch row "EVM, model, attenuator in"). The frame has 792
+occupied carriers of 120 kHz (66 resource blocks), 14 symbols from a fixed
+seed, and its PAPR is held to 10 dB by repeated clipping and filtering.
 
-The model's noise figure at tt is an estimate from the ngspice .noise
+The model's noise figures at tt are estimates from the ngspice .noise
 analysis of the transistor circuit at its operating point, because ngspice
-has no periodic noise analysis. It is |nf_db| dB in the |model_run|.
+has no periodic noise analysis. At maximum gain it is |nf_db| dB in the
+|model_run|, and the rows "Noise figure" of section 4 give it for the fine
+and attenuated states, where the bias section's noise enters cp and the
+attenuator's loss adds to the noise figure.
 
-8. Verification
+9. Verification
 ===============
 
 Every figure of section 4 comes from ``signoff run`` on the configurations
@@ -377,8 +485,10 @@ in the array generator and rebuilds the netlist, the GDS and the extraction,
 column to the other trunk in the layout script,
 ``tests/faults/driver_ballast_narrow.patch`` draws one of the driver's
 emitter ballast resistors at a tenth of its width, which moves the model's
-compression point, and ``tests/faults/sequencer_bias_with_en.patch`` clears
-bias_en together with en[4:0] in the sequencer. In the |run| the result
+compression point, ``tests/faults/attenuator_without_compensation.patch``
+leaves out the capacitances across the attenuator's shunt resistors, and
+``tests/faults/sequencer_bias_with_en.patch`` clears bias_en together with
+en[4:0] in the sequencer. In the |run| the result
 was: |faults|.
 
 Two records are made outside CI, by make targets, and kept in the design
@@ -389,7 +499,9 @@ process at -40 C with vdd at 2.1 V failed to converge at first and is now
 held by the project's row "Gain S21" at ss_cold with vdd 2.1 V.
 ``make sparam-samples`` runs 300 mismatch samples of ``sparam`` at tt. In
 its run at commit 6c66f89 one largest step of the 300 reached 2.358 dB,
-above the specification's 2.35 dB, and that sample is listed as open.
+above the specification's 2.35 dB, and that sample is listed as open. Both
+records were made before the gain modes were added and have not been run
+again since.
 
 The open items of ``signoff/pending`` at the time this datasheet was
 generated are listed below. Each is printed by CI, and no release is made

@@ -610,7 +610,8 @@ about 1.18 V, because the loop's bandwidth is 12 to 24 MHz and its output
 carries 1 pF. Holding von at vdd_logic in power-down made it slower, four
 times the reference current saved about 5 ns, and halving the output
 current made it slower. In the whole circuit at tt the gain after unmute
-followed von, and settle_ns rose from 31.7 to 40.7 ns.
+followed von, and settle_ns rose from 31.7 to 40.7 ns. Section 1.54 gives
+the fix.
 
 1.46 Model's small level already compressed
 -------------------------------------------
@@ -684,7 +685,51 @@ The n leg of the noise source needed an extra AC run per state. The n
 source now follows the p source inverted, so one run gives the gain. The
 legs' gains (3.44 and 3.61 at tt) move the noise figure by 0.009 dB.
 
-1.54 Transient step held down by the input's tuning inductor
+1.54 Replica loop waiting on the bias block
+-------------------------------------------
+
+The loop's current came from the PMOS mirror on pgate, which conducts only
+about 4.5 ns after bias_en_h rises, and a 3 pF gate node of its logic-supply
+mirror added several ns more. Its reference is now an npn13G2 (Nx=2, 1 kohm
+emitter, 100 uA) on the HBT mirror line, which comes up within about 0.5 ns
+of bias_en_h, and every device of the logic-supply mirror is 0.5 um long,
+about 100 um2 of gate in place of 448, so pbias settles within about 2 ns.
+
+1.55 Slewing set by the output stage
+------------------------------------
+
+At start-up the output stage slewed first and the first stage's output
+collapsed, so the loop overshot by 13 to 28% and then recovered slowly. The
+output stage now runs at 300 uA with 100 fF at von in place of 1 pF, and the
+tail current over the 450 fF Miller capacitance (about 0.22 V/ns) sets the
+slew, which lets the loop leave slewing without overshoot. The output NMOS
+runs below the mirror's current density to make up for DIBL at von, which
+took the static Ron error from 4 to 6% to 1 to 3.4%. von now dips 14 mV and
+24 mV when att toggles at tt, against 22 and 28 mV before.
+
+1.56 Replica's drain late at low von
+------------------------------------
+
+While von is low the replica cannot take the mirror's current, so its
+drain rose to vdd_logic and fell only once von was already near its final
+value. A diode-connected lv NMOS from the drain to vsw now holds the drain
+within about 0.5 V, and the replica runs at 100 uA against 840 ohm (four in
+series of 8 um), which keeps 1.5 kohm um and halves the lag at the drain.
+The loop's phase margin is 81 to 90 deg at the five corners, and von
+settles within 2% 7.2 to 10.1 ns after bias_en_h rises (``ron_loop``, runs
+of 2026-12-21 at the five corners). The whole circuit at tt then settled in
+34.2 ns.
+
+1.57 Loop's current differs at the operating point
+--------------------------------------------------
+
+In the operating point of the AC benches the loop's current was about 5%
+higher than at the end of the bench's 300 ns transient, probably from HBT
+self-heating, which was not confirmed. The resistor that sets vsw (440 ohm)
+is matched to the operating point, where the attenuator's step and phase
+rows are read.
+
+1.58 Transient step held down by the input's tuning inductor
 ------------------------------------------------------------
 
 With the gain modes, ``codes`` at tt took 1228 CPU s for 62471 time points,

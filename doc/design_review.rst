@@ -536,8 +536,9 @@ names another run.
        1.5 kohm um by a replica loop, 8 dB, a capacitance across each shunt
        resistor.
      - The rows ``att_step_min``, ``att_step_max``, ``att_phase_diff``,
-       ``s11_all`` and ``ron_loop_margin`` at every corner, and the planted
-       fault ``attenuator_without_compensation``.
+       ``att_phase_diff_code0``, ``s11_all``, ``ron_loop_margin`` and
+       ``ron_loop_start`` at every corner, the row ``att_loss``, and the
+       planted fault ``attenuator_without_compensation``.
    * - R4-4
      - Every control on one edge passes through 0 dB at the 7 to 8 dB
        crossing.

@@ -211,7 +211,7 @@ section 1 is the one to compare.
 
 The input pair's tuning inductor carries no DC, so its truncation error is
 bounded by reltol times chgtol, and at the default chgtol the tone decks
-took 68% more points (design notes, section 1.54). codes was run at tt with
+took 68% more points (design notes, section 1.58). codes was run at tt with
 the default chgtol and with chgtol 1e-13 on one netlist (the circuit of
 commit c126685 with the attenuator and the fine step, on 2026-12-21, two
 runs started together). The table gives the figures.
@@ -249,7 +249,7 @@ runs started together). The table gives the figures.
      -
 
 The steps moved by at most 0.006 dB and the absolute gain by 0.09 dB, which
-is the tone error of section 1.54 of the design notes.
+is the tone error of section 1.58 of the design notes.
 
 3. CI
 =====

@@ -99,6 +99,7 @@ LABELS = {
     "att_step_min_samples":    ("Attenuator step, smallest", "26.5 to 29.5 GHz, code 0"),
     "att_step_max_samples":    ("Attenuator step, largest", "26.5 to 29.5 GHz, code 0"),
     "ron_loop_margin":         ("Replica loop phase margin", "loop broken at the replica's gates"),
+    "ron_loop_start":          ("Replica loop start-up", "enable to von within 1% of final"),
     "model_op1db_agreement":   ("Model compression against transistors", "28 GHz, code 0, held levels"),
     "model_gain_modes":        ("Model gain error against transistors", "28 GHz, code 0, fine and att states"),
     "att_loss":                ("Attenuator insertion loss, reference state", "28 GHz, 100 ohm terminations"),
