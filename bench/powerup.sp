@@ -8,7 +8,11 @@ Honvga powerup: power-down entry and settling after release
 * tone benches integrate by the trapezoidal rule. At trtol=2 the truncation
 * error holds the step to the tone while it runs and frees it elsewhere. KLU
 * is set here and not for the whole project, because it breaks .noise.
-.options method=trap trtol=2 klu
+* The input's tuning inductor carries no DC, so its flux tolerance is set by
+* chgtol, and at the default it held the step near 1 ps and took 72% more
+* points. chgtol=1e-13 gives the step and the tone error that the circuit
+* had before that inductor.
+.options method=trap trtol=2 klu chgtol=1e-13
 
 * reset released at 2 ns, power-down from 38 to 97 ns, maximum gain
 * pd falls 1 ns after a rising clock edge, as it did in the first circuit's

@@ -249,7 +249,44 @@ runs started together). The table gives the figures.
      -
 
 The steps moved by at most 0.006 dB and the absolute gain by 0.09 dB, which
-is the tone error of section 1.58 of the design notes.
+is the tone error of section 1.58 of the design notes. powerup was compared
+the same way at tt on the circuit of commit 1e82a4c (the replica loop's
+fast start), two runs started together on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - default chgtol
+     - chgtol 1e-13
+     - difference
+   * - ``settle_ns``
+     - 34.225
+     - 34.225
+     - 0 ns
+   * - ``gain_db``
+     - 16.274
+     - 16.364
+     - 0.09 dB
+   * - ``power_mw``
+     - 53.338
+     - 53.337
+     - 0.001 mW
+   * - ``line_error_mv``, ``line_release_mv``
+     - 0.742, 1.138
+     - 0.748, 1.115
+     - 0.006, 0.023 mV
+   * - ``reverse_vbe_max_v``
+     - 0.0902
+     - 0.0901
+     - 0.0001 V
+   * - time points, CPU
+     - 35522, 821 s
+     - 20681, 501 s
+     -
+
+The decks with a tone (powerup, codes and modes_tran) set chgtol 1e-13.
+powerdown, which runs no tone, keeps the default.
 
 3. CI
 =====
