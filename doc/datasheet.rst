@@ -356,7 +356,41 @@ outputs.
      - tens of ps after the edge
      - kit inverters on the loop's level
 
-|modes_tran|
+The whole circuit was run at tt through three changes with every control
+moved on one edge at the pins (``make modes-tran``, run on commit 1e82a4c
+on 2026-12-21, outside CI): a fine change at a code boundary (7 to 8 dB the
+other way, seg 0000 to 0001 with fine 0 to 1), the 7 to 8 dB crossing of
+every control (seg 0001, fine 1, att 0 to seg 1111, fine 0, att 1) and an
+attenuator change alone (8 to 0 dB). Settling is timed from the change's
+first edge at the sequencer's outputs to the end of the last four-period
+window whose gain lies more than 0.1 dB from the new state's. The table
+gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - change
+     - settling (ns)
+     - above the higher state (dB)
+     - below the lower state (dB)
+   * - fine change at a code boundary
+     - 11.6
+     - 0.010
+     - 1.77
+   * - crossing of every control, 7 to 8 dB
+     - 18.7
+     - 0.002
+     - 7.42
+   * - attenuator alone, 8 to 0 dB
+     - 4.3
+     - 0.004
+     - 0.004
+
+Every change settles within the 20 ns goal and rises less than the 0.1 dB
+goal above the higher of its two states. At the crossing the gain dips to
+the 15 dB state (seg 0001, fine 1, att 1) for the two clock cycles between
+the lowering and the raising controls, as the two-step order intends.
 
 7. Power-down and sequencing
 ============================
