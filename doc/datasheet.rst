@@ -358,8 +358,8 @@ outputs.
 
 The whole circuit was run at tt through three changes with every control
 moved on one edge at the pins (``make modes-tran``, run on commit 1e82a4c
-on 2026-12-21, outside CI): a fine change at a code boundary (7 to 8 dB the
-other way, seg 0000 to 0001 with fine 0 to 1), the 7 to 8 dB crossing of
+on 2026-12-21, outside CI): a fine change at a code boundary (8 to 7 dB,
+seg 0000 to 0001 with fine 0 to 1), the 7 to 8 dB crossing of
 every control (seg 0001, fine 1, att 0 to seg 1111, fine 0, att 1) and an
 attenuator change alone (8 to 0 dB). Settling is timed from the change's
 first edge at the sequencer's outputs to the end of the last four-period
