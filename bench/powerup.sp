@@ -20,7 +20,9 @@ Honvga powerup: power-down entry and settling after release
 * power-down current is the powerdown bench's, so power-down is held only
 * as long as entry takes. The tone starts 28 ns after pd falls, 2 ns before
 * the earliest unmute (30.2 ns at the five corners), because the tone is
-* what costs time. The post fails if the first window already carries the
+* what costs time. The run ends 47 ns after pd falls, 11 ns after the
+* slowest settling seen (36 ns at ss_cold), and the final gain is read over
+* its last 5 ns. The post fails if the first window already carries the
 * final gain. The corner of vpd at 125 ns is a breakpoint, so the step
 * starts short with the tone.
 vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd_logic})
@@ -42,7 +44,7 @@ save v(sp) v(sn) v(rf_out_p) v(rf_out_n) v(pd) v(vdd) v(vdd_src) v(logic_src)
 + v(xdut.so0) v(xdut.so1) v(xdut.so2) v(xdut.so3) v(xdut.so4)
 + v(xdut.sd0) v(xdut.sd1) v(xdut.sd2) v(xdut.sd3) v(xdut.sd4)
 + v(xdut.vl) v(xdut.xvga.cp) v(xdut.xvga.cn)
-tran 10p 149n 0 1n
+tran 10p 144n 0 1n
 wrdata powerup.txt v(sp) v(sn) v(rf_out_p) v(rf_out_n) v(pd) v(vdd) v(vdd_src) v(logic_src)
 + i(vvdd) i(vvdd_logic) i(vref)
 + v(xdut.bias_en_h) v(xdut.en_h0) v(xdut.en_h1) v(xdut.en_h2) v(xdut.en_h3) v(xdut.en_h4)

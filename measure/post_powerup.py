@@ -10,7 +10,7 @@ from .tone import average, crossing, envelope_db, settle_time
 
 TONE = 28e9
 WINDOW = 0.5e-9
-FINAL = 10e-9
+FINAL = 5e-9
 TOLERANCE_DB = 0.5
 
 SIGNALS = {"time": "time", "sp": "v(sp)", "sn": "v(sn)", "out_p": "v(rf_out_p)", "out_n": "v(rf_out_n)", "pd": "v(pd)",

@@ -284,12 +284,14 @@ def stages_deck(corner, circuit):
                      f"{split.after}_p#branch {split.after}_n#branch")
     return corner.preamble("Honvga model: two-ports of the stages in place", SPLIT_CORE) + f"""
 * The collector dummies of an idle segment sit at zero bias and need a
-* conductance floor at -40 C, as in the sparam bench. KLU and noopiter take
-* the operating point's time to less than half. At ff_hot the operating
+* conductance floor at -40 C, as in the sparam bench. With the replica
+* loop's fast reference the operating point of the attenuated state at
+* ss_hot failed every stepping method under KLU and noopiter, and converged
+* with the default solver, so neither is set here. At ff_hot the operating
 * point of code 2 with the fine step failed every stepping method with the
 * probes in place, where the core alone converged; a 1 Tohm shunt at every
 * node lets gmin stepping finish and moved the AC node voltages by 1e-6.
-.options gmin=1e-10 klu noopiter rshunt=1e12
+.options gmin=1e-10 rshunt=1e12
 
 * 100 ohm differential source
 vsp sp 0 dc 0 ac 0.5 0
@@ -370,7 +372,7 @@ def held_deck(corner, circuit, state, levels):
 * error shorten it), and the tone is driven at the frequency that the
 * trapezoidal rule maps onto 28 GHz. The operating point takes the stage
 * runs' options.
-.options gmin=1e-10 klu noopiter rshunt=1e12 method=trap trtol=1000
+.options gmin=1e-10 klu rshunt=1e12 method=trap trtol=1000
 
 * source EMF, 100 ohm differential, amplitude a side from vamp
 vamp amp 0 pwl({corners})

@@ -6,9 +6,16 @@
 * ------------------------------ reference current into the logic supply
 * The sink is a copy of the bias block's reference on its HBT mirror line,
 * which is up within a nanosecond of bias_en_h. The PMOS mirror on pgate
-* takes about 5 ns longer, which held the loop's start-up back.
-xqsink   pbias  mirror esink vss   npn13G2  Nx=2                                                      ; 100 uA
+* takes about 5 ns longer, which held the loop's start-up back. The HBT's
+* collector sits on a small hv PMOS diode from vdd and the current is folded
+* down to pbias, because on pbias itself (about 0.45 V at 1.08 V of logic
+* supply) the HBT saturated with 0.49 V of forward Vbc at ss_cold.
+xqsink   pfold  mirror esink vss   npn13G2  Nx=2                                                      ; 100 uA
 xresink  esink  vss    vss       rppd      w=1u   l=3.6u                                              ; 1 kohm, as the reference's
+xpfold   pfold  pfold  vdd       vdd       sg13_hv_pmos w=20u  l=0.45u ng=4 as=3.8p  ad=3.8p  ps=23.04u pd=23.04u ; wide, so pfold sits near vdd - Vth
+xpcopy   nfold  pfold  vdd       vdd       sg13_hv_pmos w=20u  l=0.45u ng=4 as=3.8p  ad=3.8p  ps=23.04u pd=23.04u
+xnfold   nfold  nfold  vss       vss       sg13_hv_nmos w=10u  l=0.45u ng=2 as=1.9p  ad=1.9p  ps=11.52u pd=11.52u
+xnsink   pbias  nfold  vss       vss       sg13_hv_nmos w=10u  l=0.45u ng=2 as=1.9p  ad=1.9p  ps=11.52u pd=11.52u
 xpbias   pbias  pbias  vdd_logic vdd_logic sg13_lv_pmos w=32u  l=0.5u  ng=4 as=6.08p ad=6.08p ps=35u   pd=35u   ; short, so pbias follows the sink within 2 ns
 
 * ------------------------------ replica and reference, 100 uA each
@@ -64,5 +71,6 @@ xnpd     von    bias_en_hb vss   vss       sg13_hv_nmos w=2u   l=0.45u as=0.38p 
 xw_mirror mirror vss cparasitic c=10f                                                                  ; 100 um on Metal2 from the bias block
 xw_drain  drain  vss cparasitic c=2f
 xw_ref    ref    vss cparasitic c=2f
+xw_pfold  pfold  vss cparasitic c=2f
 
 .ends ron_loop
