@@ -750,6 +750,43 @@ points, and its figures moved by at most 0.006 dB in the steps and
 0.003 dB in step_error_db, with gain_max_db 0.09 dB higher, as the tone
 error predicts (``doc/run_times.rst``, section 2).
 
+1.59 Replica loop's reference saturated at ss_cold
+--------------------------------------------------
+
+The first CI run with the gain modes (``.ci/run`` on a clean clone of
+commit 743ace4, 2026-12-21) missed the design-review goals on the HBTs
+outside the array at ss_cold: a smallest Vce of 0.354 V against 0.5 V and a
+forward Vbc of 0.488 V against 0.3 V. The loop's new HBT reference had its
+collector on pbias, the gate of the logic-supply mirror, which sits about
+0.45 V above vss at 1.08 V of vdd_logic, while its base sits a Vbe above
+the emitter resistor's drop. Its collector now sits on a small hv PMOS
+diode from vdd, and an hv PMOS copy and an hv NMOS mirror fold the current
+down to pbias. ``sparam`` at ss_cold then read a smallest Vce of 0.659 V and
+a forward Vbc of 0.220 V, and ``ron_loop`` read start_ns of 11.4 to 14.3 ns
+at the five corners, against 8.3 to 13.2 ns before the fold.
+
+1.60 Model's operating point at ss_hot
+--------------------------------------
+
+In the same CI run the model bench failed at ss_hot: the operating point of
+the attenuated state in the model's split core failed every stepping method
+once the loop's reference came from the HBT mirror line, with KLU and
+noopiter set in the stage runs. The core without probes converged in
+``modes``. Without noopiter it still failed, and without KLU it converged,
+so the stage runs now use the default solver, and the model runs at all
+five corners (``signoff sim signoff/honvga.toml model``, 2026-12-21).
+
+1.61 Benches over the CPU budget
+--------------------------------
+
+The same CI run read about 146 CPU minutes of benches and faults while
+other simulations shared the machine for part of it, over the budget of
+120, with the planted attenuator fault already aimed at a row of the
+three-state deck ``modes_steps`` (1.2 CPU minutes at the five corners) in
+place of the 20-state ``modes`` (about 11). powerup now ends 5 ns sooner
+and reads its final gain over its last 5 ns. ``doc/run_times.rst`` gives
+the CPU of the final CI run.
+
 2. Floorplan and estimated wire loads
 =====================================
 

@@ -6,6 +6,14 @@
 Honvga behavioural model
 =========================
 
+This record describes the model and circuit before the gain modes: two
+stages, five codes and AM-AM and AM-PM fitted to a ramp. The model now has
+three stages, the attenuator's included, a parameter set for every one of
+the 20 states and fits from held levels (README, section 3). The long
+record of the three-stage model was run at tt only, and its record at every
+corner has not been made again, so the tables below are of the earlier
+model.
+
 1. Model
 ========
 

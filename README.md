@@ -68,79 +68,90 @@ power-down and while muted.
 ## 1 Results
 
 The table below gives every row of the specification with its worst figure
-from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 1db66a4,
-`signoff run` on both configurations). Every figure of the whole circuit
-comes from the extracted steering array (less its shorted dummy ring) inside
-the schematic of every other block with estimated wire loads, the model's
-figures from the model bench on the same netlist, and `array_steps` from the
-extracted array alone. signoff runs a row's mismatch samples at tt only, and
-the project's own rows hold the nominal die to the same limits at every
-corner (second table). The margin is the distance from the limit at the
-worst corner or sample. Rows marked listed stand in `signoff/pending`. The
-datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum of every
-row from the same run.
+from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit
+15bac3e, `signoff run` on both configurations). The rows hold in the
+default state (fine = 0, att = 0) with the attenuator's reference state in
+the signal path. Every figure of the whole circuit comes from the extracted
+steering array (less its shorted dummy ring) inside the schematic of every
+other block with estimated wire loads (attenuator, input pair, driver, bias,
+switches, replica loop), the model's figures from the model bench on the
+same netlist, and `array_steps` from the extracted array alone. signoff runs
+a row's mismatch samples at tt only, and the project's own rows hold the
+nominal die to the same limits at every corner (second table). The margin is
+the distance from the limit at the worst corner or sample. Rows marked
+listed stand in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives
+minimum, typical and maximum of every row from the same run.
 
-| row | limit | worst figure | where | margin | status |
+| row | limit | worst figure | where | margin | source | status |
+|---|---|---|---|---|---|---|
+| S21 at 28 GHz, maximum gain | at least 10 dB | 12.86 dB | ss_hot | 2.86 dB | extracted array | met |
+| smallest gain step, 26.5 to 29.5 GHz | at least 1.65 dB | 1.860 dB | tt sample 4 | 0.210 dB | extracted array | met |
+| largest gain step, 26.5 to 29.5 GHz | at most 2.35 dB | 2.277 dB | tt sample 5 | 0.073 dB | extracted array | met; one of 300 samples of the circuit before the gain modes reached 2.358 dB, listed |
+| insertion-phase spread at 28 GHz | at most 6 deg | 0.60 deg | tt sample 5 | 5.40 deg | extracted array | met |
+| differential S11, every code | at most -8 dB | -10.03 dB | ss_hot | 2.03 dB | extracted array | met |
+| output 1 dB compression, maximum gain | at least 0 dBm | 4.70 dBm | ss_hot | 4.70 dB | extracted array | met |
+| settling after power-down is released | at most 50 ns | 35.73 ns | ss_cold | 14.27 ns | extracted array | met |
+| supply power, maximum gain | at most 60 mW | 53.63 mW | tt | 6.37 mW | extracted array | met |
+| whole-circuit gain after power-up | at least 10 dB | 11.66 dB | ss_hot | 1.66 dB | extracted array | met |
+| whole-circuit step error through the five codes | at most 0.35 dB | 0.136 dB | tt | 0.214 dB | extracted array | met |
+| differential mu, 0.1 to 100 GHz | at least 1 | 1.0125 | ff_cold | 0.0125 | extracted array | met |
+| array current steps, array alone | at most 0.35 dB from 2 dB | see the array's run | | | extracted array alone | met |
+| model against transistors, gain at 28 GHz | at most 0.3 dB | 2.5e-8 dB | ff_hot | 0.3 dB | model | met (an exact cascade, section 3) |
+| sequencer self-checking bench | 0 failures | 0 | 100,003 cycles of RTL | | sequencer RTL | met |
+| sequencer reset test in Icarus | 0 unknown outputs | 0 | resets | | sequencer RTL | met |
+| sequencer setup slack, 200 MHz, 5% derate | at least 0 ns | 0.890 ns | slow Liberty | 0.890 ns | routed sequencer | met |
+| sequencer hold slack, 5% derate | at least 0 ns | 0.094 ns | fast Liberty | 0.094 ns | routed sequencer | met |
+| sequencer routing and antenna violations | 0 | 0 | routed layout | | routed sequencer | met |
+| power-down current at 85 C (stretch) | at most 5 uA | not measured by its locked figure; 0.056 uA in the powerdown bench | ff_hot | 4.94 uA | extracted array | listed (the locked figure names powerup) |
+| model EVM at 6 dB back-off (stretch) | at most -30 dB | -30.18 dB | ff_hot | 0.18 dB | model | met |
+
+The project's rows of the gain modes, the model, the nominal die at every
+corner, the design reviews and the crossed corners come from the same run.
+
+| row | bound | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| S21 at 28 GHz, maximum gain | at least 10 dB | 13.58 dB | ss_hot | 3.58 dB | met |
-| smallest gain step, 26.5 to 29.5 GHz | at least 1.65 dB | 1.854 dB | tt sample 11 | 0.204 dB | met |
-| largest gain step, 26.5 to 29.5 GHz | at most 2.35 dB | 2.307 dB | tt sample 2 | 0.043 dB | met; one of 300 samples outside CI reached 2.358 dB, listed |
-| insertion-phase spread at 28 GHz | at most 6 deg | 0.71 deg | tt sample 14 | 5.29 deg | met |
-| differential S11, every code | at most -8 dB | -14.47 dB | ss_hot | 6.47 dB | met |
-| output 1 dB compression, maximum gain | at least 0 dBm | 4.21 dBm | ff_hot | 4.21 dB | met |
-| settling after power-down is released | at most 50 ns | 33.73 ns | ss_hot | 16.27 ns | met |
-| supply power, maximum gain | at most 60 mW | 50.88 mW | tt | 9.12 mW | met |
-| whole-circuit gain after power-up | at least 10 dB | 13.15 dB | ss_hot | 3.15 dB | met |
-| whole-circuit step error through the five codes | at most 0.35 dB | 0.205 dB | tt | 0.145 dB | met |
-| differential mu, 0.1 to 100 GHz | at least 1 | 1.0125 | ff_cold | 0.0125 | met |
-| array current steps, array alone | at most 0.35 dB from 2 dB | 0.210 dB | tt sample 7 | 0.140 dB | met |
-| model against transistors, gain at 28 GHz | at most 0.3 dB | 4.0e-8 dB | ss_cold | 0.3 dB | met (an exact cascade, section 3) |
-| sequencer self-checking bench | 0 failures | 0 | 100,000 cycles of RTL | | met |
-| sequencer reset test in Icarus | 0 unknown outputs | 0 | 500 resets | | met |
-| sequencer setup slack, 200 MHz, 5% derate | at least 0 ns | 0.922 ns | slow Liberty | 0.922 ns | met |
-| sequencer hold slack, 5% derate | at least 0 ns | 0.092 ns | fast Liberty | 0.092 ns | met |
-| sequencer routing and antenna violations | 0 | 0 | routed layout | | met |
-| power-down current at 85 C (stretch) | at most 5 uA | 0.048 uA | ff_hot | 4.95 uA | met |
-| model EVM at 6 dB back-off (stretch) | at most -30 dB | -28.26 dB | ff_cold | -1.74 dB | missed, listed |
+| fine step, 26.5 to 29.5 GHz, every code and att | 1.0 +- 0.15 dB (goal +- 0.1 dB) | 0.987 to 1.018 dB | ss_hot, ff_cold | extracted array | met |
+| attenuator step, 26.5 to 29.5 GHz, every code and fine | 8.0 +- 0.35 dB (goal +- 0.2 dB) | 7.785 to 8.131 dB | ff_hot, ss_cold | extracted array | met; the goal's 7.8 dB missed at ff_hot, listed |
+| fine step, code 0, 20 samples | 1.0 +- 0.15 dB | 0.956 to 1.065 dB | tt samples 1 and 5 | extracted array | met |
+| attenuator step, code 0, 20 samples | 8.0 +- 0.35 dB | 7.791 to 8.169 dB | tt samples 16 and 19 | extracted array | met |
+| insertion-phase spread over the 20 states at 28 GHz | at most 6 deg (goal 3 deg) | 2.68 deg | ss_hot | extracted array | met |
+| differential S11, every state | at most -8 dB (goal -10 dB) | -10.02 dB | ss_hot | extracted array | met |
+| attenuator's phase difference of its states | at most 3 deg (goal 2 deg) | 1.99 deg | ff_hot | extracted array | met |
+| attenuator's insertion loss, reference state | at most 2 dB | 3.20 dB | ss_hot | model | missed, listed |
+| replica loop phase margin | at least 45 deg | 81.1 deg | ff_cold | schematic | met |
+| replica loop start-up, enable to von within 1% | at most 15 ns | 14.28 ns | ss_hot | schematic | met |
+| model's compression against the transistors' | at most 0.5 dB (goal 0.2 dB) | 0.026 dB | ff_hot | model | met |
+| model's gain in the fine and attenuated states | at most 0.3 dB | 1.4e-5 dB | ss_cold | model | met |
+| model's output 1 dB compression | at least 0 dBm | 4.71 dBm | ss_hot | model | met |
+| model EVM with the attenuator in (stretch) | at most -30 dB | -30.18 dB | ff_hot | model | met |
+| noise figure at 28 GHz, default, fine, attenuated | none | 12.21, 12.97, 20.02 dB | tt | model, from `.noise` | printed |
+| power-down current, held with static inputs (stretch) | at most 5 uA | 0.056 uA | ff_hot | extracted array | met |
+| compression bench's small level against its AC point | within 0.1 dB | -0.034 dB | ff_cold | extracted array | met |
+| smallest gain step, nominal die | at least 1.65 dB | 1.936 dB | ss_hot | extracted array | met |
+| largest gain step, nominal die | at most 2.35 dB | 2.217 dB | ss_hot | extracted array | met |
+| insertion-phase spread, nominal die | at most 6 deg | 1.66 deg | ss_hot | extracted array | met |
+| level shifter delay, rising | at most 2000 ps | 1891 ps | ss_hot, vdd 1.9 V | schematic | met |
+| level shifter delay, falling | at most 2000 ps | 1038 ps | ss_hot, vdd 1.9 V | schematic | met |
+| S21, slow and cold at the highest supply | at least 10 dB | 16.73 dB | ss_cold, vdd 2.1 V | extracted array | met |
+| smallest Vce outside the array | at least 0.5 V | 0.584 V | ss_hot | extracted array | met |
+| largest forward Vbc outside the array | at most 0.3 V | 0.232 V | ss_hot | extracted array | met |
+| steering line 2 ns after a switch, power-up | at most 10 mV | 9.06 mV | ss_hot | extracted array | met |
+| steering line 2 ns after a switch, code changes | at most 10 mV | 0.69 mV | tt | extracted array | met |
+| gain spike at a code change | at most 0.5 dB | 0.136 dB | tt | extracted array | met |
+| reverse Vbe of the array at power-down entry | at most 1 V | 0.259 V | ff_hot | extracted array | met |
 
-The project's own rows and goals hold the nominal die at every corner, the
-model's own compression point and the figures of the design reviews and the
-crossed corners, from the same run.
+The whole circuit through three gain-mode changes (`make modes-tran`, run at
+tt on commit 1e82a4c on 2026-12-21, outside CI because it takes 14.4 CPU
+minutes) settled within 18.7 ns of each change's first control edge
+(goal 20 ns) and rose at most 0.010 dB above the higher of its two states
+(goal 0.1 dB); the datasheet, section 6, gives each change.
 
-| row | bound | worst figure | where | status |
-|---|---|---|---|---|
-| smallest gain step, nominal die | at least 1.65 dB | 1.936 dB | ff_cold | met |
-| largest gain step, nominal die | at most 2.35 dB | 2.215 dB | ss_hot | met |
-| insertion-phase spread, nominal die | at most 6 deg | 1.46 deg | ss_hot | met |
-| array current steps, nominal array | at most 0.35 dB from 2 dB | 0.150 dB | ss_hot | met |
-| model's output 1 dB compression | at least 0 dBm | 5.55 dBm | ss_hot | met |
-| noise figure at 28 GHz, estimate from `.noise` | none | 11.20 dB | tt | printed |
-| level shifter delay, rising | at most 2000 ps | 1891 ps | ss_hot, vdd 1.9 V | met |
-| level shifter delay, falling | at most 2000 ps | 1038 ps | ss_hot, vdd 1.9 V | met |
-| S21, slow and cold at the highest supply | at least 10 dB | 17.00 dB | ss_cold, vdd 2.1 V | met |
-| smallest Vce outside the array | at least 0.5 V | 0.583 V | ss_hot | met |
-| largest forward Vbc outside the array | at most 0.3 V | 0.232 V | ss_hot | met |
-| steering line 2 ns after a switch, power-up | at most 10 mV | 9.27 mV | ss_hot | met |
-| steering line 2 ns after a switch, code changes | at most 10 mV | 0.69 mV | tt | met |
-| gain spike at a code change | at most 0.5 dB | 0.092 dB | tt | met |
-| reverse Vbe of the array at power-down entry | at most 1 V | 0.217 V | ff_hot | met |
-| C(op,cp) - C(on,cp), C(on,cn) - C(op,cn), extracted | at most 2 fF | 0.05 fF, 0.16 fF | layout | met |
-| line wiring a cell of its segment, extracted | at most 30 fF | 24.3 fF | sd1 | met |
-| wiring of op, on, cp, cn, extracted | at most 60 fF | 141, 143, 191, 182 fF | layout | missed, listed |
+|FAULTS|
 
-All four planted faults are caught in that run: two segments' cell counts
-swapped in the array generator (`tests/faults/swapped_segment_cells.patch`,
-which rebuilds the netlist, the GDS and the extraction) by the row
-gain_step_min_corners, an output collector column wired to the other trunk
-in the layout script (`tests/faults/collector_on_wrong_trunk.patch`) by LVS,
-one of the driver's emitter ballast resistors drawn at a tenth of its width
-(`tests/faults/driver_ballast_narrow.patch`) by the model's compression row
-model_op1db, and bias_en cleared together with en[4:0] in the sequencer
-(`tests/faults/sequencer_bias_with_en.patch`) by the sequencer's bench.
-The drawn array passes DRC and LVS. Records outside CI (the crossed corners,
-the wide stability sweep and 300 mismatch samples) are in
-`doc/design_review.rst`, and the model's long record in
-`doc/model_sweep.rst`.
+Records outside CI (the crossed corners, the wide stability sweep and 300
+mismatch samples) are in `doc/design_review.rst`; they were made before the
+gain modes and are listed as not run again. The model's long record is in
+`doc/model_sweep.rst`, of the model before the gain modes.
 
 ## 2 Sign-off
 
