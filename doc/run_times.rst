@@ -12,11 +12,9 @@ Honvga run times
 Every ngspice run is single-threaded, so its wall time is its CPU time
 while no more runs than cores share the machine. The table gives each
 bench's time in the CI run of 2026-12-21 (``.ci/run`` on a clean clone of
-commit 1db66a4 with shared files beside it, eight cores, nothing else
+commit b4d6878 with shared files beside it, eight cores, nothing else
 running), read from the start and end times of each run's files under
-``build/signoff``. Two CI runs of the same decks that shared the machine
-with other simulations read 115 and 121 minutes in all, so the figures
-below hold only for a machine that runs CI alone.
+``build/signoff``.
 
 .. list-table::
    :header-rows: 1
@@ -27,76 +25,87 @@ below hold only for a machine that runs CI alone.
      - CPU minutes
    * - sparam
      - 5 corners, ss_cold at 2.1 V and 20 mismatch samples
-     - 0.4 to 0.6
-     - 11.8
+     - 0.4 to 1.1
+     - 15.0
    * - stability
      - 5 corners
-     - 0.6 to 0.8
-     - 3.7
+     - 0.7 to 1.3
+     - 4.7
    * - compression
      - 5 corners
-     - 2.4 to 3.5
-     - 14.8
+     - 1.9 to 2.3
+     - 10.5
+   * - modes
+     - 5 corners
+     - 1.4 to 3.1
+     - 9.8
+   * - modes_steps
+     - 5 corners and 20 mismatch samples
+     - 0.2 to 0.5
+     - 6.3
+   * - ron_loop
+     - 5 corners
+     - 0.4
+     - 2.0
    * - powerup
      - 5 corners
-     - 8.1 to 9.1
-     - 44.0
+     - 5.7 to 7.1
+     - 32.5
+   * - powerdown
+     - ss_hot and ff_hot
+     - 1.0 to 1.1
+     - 2.1
    * - codes
      - tt
-     - 13.0
-     - 13.0
+     - 13.3
+     - 13.3
    * - level_shifter
      - ss_cold and ss_hot at 1.9 and 2.1 V
      - 0.2
      - 0.7
    * - model
      - 5 corners
-     - 0.9 to 1.4
-     - 5.7
+     - 2.7 to 4.2
+     - 15.4
    * - sequencer (RTL bench and reset test)
      - one
-     - 0.06
-     - 0.1
+     - 0.2
+     - 0.2
    * - sequencer_flow (OpenROAD flow and timing)
      - one
-     - 2.5
-     - 2.5
+     - 3.3
+     - 3.3
    * - planted fault in the generator (sparam, 5 corners)
      - 5
-     - 0.3 to 0.6
-     - 2.4
+     - 0.6 to 1.2
+     - 3.7
    * - planted fault in the driver (model, 5 corners)
      - 5
-     - 1.0 to 1.3
-     - 5.7
+     - 2.4 to 3.9
+     - 15.5
+   * - planted fault in the attenuator (modes_steps, 5 corners)
+     - 5
+     - 0.2 to 0.6
+     - 1.7
    * - planted fault in the sequencer (sequencer)
      - one
-     - 0.05
      - 0.1
-   * - array (array configuration, 5 corners and 20 samples)
-     - 25
-     - 0.03 to 0.2
-     - 3.2
-   * - DRC, LVS, extraction, caps and the layout fault
-     - one each
-     - 0.2 to 0.3
-     - 1.0
+     - 0.1
+   * - array configuration (array, caps, DRC, LVS, extraction, layout fault)
+     - 30
+     - up to 0.2
+     - 2.4
 
-The benches took about 109 CPU minutes against the budget of 120, and the
-longest run, codes, took 13.0 minutes against the limit of 15. The
-extraction of ``make extract`` took 13 s more. powerup costs the most, and
-most of its time goes to the last 22 ns, in which the output carries the
-tone at about 620 points a nanosecond.
-
-The planted fault in the generator is caught by the project's row
-gain_step_min_corners, which runs the nominal die at the five corners, in
-place of gain_step_min and its 20 samples (8.9 CPU minutes in the CI run of
-commit 02eedb3). The powerup tone now starts 23 ns after pd falls in place
-of 12 ns, which took the run at tt from 31569 to 26030 time points and its
-analysis from 685 s to 543 s, with settle_ns 31.730 against 31.725 and
-gain_db 17.580 in both (the CI run's tt deck of commit 02eedb3, changed by
-hand and run on 2026-12-21). Stepping seg every 8 ns in place of 10 ns to
-shorten codes failed (design notes, section 1.26).
+The benches took about 139 CPU minutes against the budget of 120, which is
+missed and stands in ``signoff/pending``. The longest run, codes, took
+13.3 minutes against the limit of 15. The model bench and its planted fault
+take 31 minutes, twice the 15 they took before the gain modes, because the
+model's stage runs now use the default solver (design notes, section 1.60)
+and the faulty driver's runs are slower. The changes that cut the time
+before this run were the charge tolerance of the tone decks (section 2.2),
+the short power-down hold and the shorter powerup (section 2.1 and design
+notes, section 1.61), and the attenuator fault on the three-state deck.
+modes_tran (14.4 CPU minutes at tt) runs outside CI as ``make modes-tran``.
 
 2. Step control
 ===============
@@ -291,7 +300,7 @@ powerdown, which runs no tone, keeps the default.
 3. CI
 =====
 
-CI took 1524 s (25 minutes) in that run, against the 30 minute aim and the
-120 minute limit. honvga ended SIGNOFF PASS and steering_array SIGNOFF OPEN,
-every failure there being one of the four wiring goals in
-``signoff/pending``, and the tests printed 104 passed.
+CI took 1795 s (30 minutes) in that run, against the 30 minute aim and the
+120 minute limit. honvga and steering_array both ended SIGNOFF OPEN, every
+failure being an item of ``signoff/pending``, and the tests printed 188
+passed.

@@ -69,7 +69,7 @@ power-down and while muted.
 
 The table below gives every row of the specification with its worst figure
 from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit
-15bac3e, `signoff run` on both configurations). The rows hold in the
+b4d6878, `signoff run` on both configurations). The rows hold in the
 default state (fine = 0, att = 0) with the attenuator's reference state in
 the signal path. Every figure of the whole circuit comes from the extracted
 steering array (less its shorted dummy ring) inside the schematic of every
@@ -95,7 +95,7 @@ minimum, typical and maximum of every row from the same run.
 | whole-circuit gain after power-up | at least 10 dB | 11.66 dB | ss_hot | 1.66 dB | extracted array | met |
 | whole-circuit step error through the five codes | at most 0.35 dB | 0.136 dB | tt | 0.214 dB | extracted array | met |
 | differential mu, 0.1 to 100 GHz | at least 1 | 1.0125 | ff_cold | 0.0125 | extracted array | met |
-| array current steps, array alone | at most 0.35 dB from 2 dB | see the array's run | | | extracted array alone | met |
+| array current steps, array alone | at most 0.35 dB from 2 dB | 0.210 dB | tt sample 7 | 0.140 dB | extracted array alone | met |
 | model against transistors, gain at 28 GHz | at most 0.3 dB | 2.5e-8 dB | ff_hot | 0.3 dB | model | met (an exact cascade, section 3) |
 | sequencer self-checking bench | 0 failures | 0 | 100,003 cycles of RTL | | sequencer RTL | met |
 | sequencer reset test in Icarus | 0 unknown outputs | 0 | resets | | sequencer RTL | met |
@@ -144,9 +144,24 @@ The whole circuit through three gain-mode changes (`make modes-tran`, run at
 tt on commit 1e82a4c on 2026-12-21, outside CI because it takes 14.4 CPU
 minutes) settled within 18.7 ns of each change's first control edge
 (goal 20 ns) and rose at most 0.010 dB above the higher of its two states
-(goal 0.1 dB); the datasheet, section 6, gives each change.
+(goal 0.1 dB). The datasheet, section 6, gives each change.
 
-|FAULTS|
+Four of the five planted faults are caught in that run: two segments' cell
+counts swapped in the array generator
+(`tests/faults/swapped_segment_cells.patch`, which rebuilds the netlist, the
+GDS and the extraction) by the row gain_step_min_corners, an output
+collector column wired to the other trunk in the layout script
+(`tests/faults/collector_on_wrong_trunk.patch`) by LVS, the capacitances
+across the attenuator's shunt resistors left out
+(`tests/faults/attenuator_without_compensation.patch`) by the row
+att_phase_diff_code0, and bias_en cleared together with en[4:0] in the
+sequencer (`tests/faults/sequencer_bias_with_en.patch`) by the sequencer's
+bench. One of the driver's emitter ballast resistors drawn at a tenth of
+its width (`tests/faults/driver_ballast_narrow.patch`) takes the model's
+compression point to -10 dBm at tt, but the model bench's runs failed at
+ff_hot and ff_cold with the fault in, so its row model_op1db gave no value
+there and the fault is not counted as caught; it stands in
+`signoff/pending`. The drawn array passes DRC and LVS.
 
 Records outside CI (the crossed corners, the wide stability sweep and 300
 mismatch samples) are in `doc/design_review.rst`; they were made before the
