@@ -371,7 +371,8 @@ def held_deck(corner, circuit, state, levels):
 * The step is held at exactly {STEP * 1e12:g} ps (trtol=1000 lets no truncation
 * error shorten it), and the tone is driven at the frequency that the
 * trapezoidal rule maps onto 28 GHz. The operating point takes the stage
-* runs' options.
+* runs' conductance floor and shunt, with KLU, which converged here at every
+* corner.
 .options gmin=1e-10 klu rshunt=1e12 method=trap trtol=1000
 
 * source EMF, 100 ohm differential, amplitude a side from vamp
