@@ -4,7 +4,8 @@
 
 import numpy as np
 
-from .table import MeasureError, post_main, read_table
+from .post_powerup import read_run
+from .table import MeasureError, post_main
 from .tone import crossing, envelope_db
 
 TONE = 28e9
@@ -21,11 +22,6 @@ OUTPUTS = ("en0", "en1", "en2", "en3", "en4", "fine_en", "att_en")
 SIGNALS = {"time": "time", "sp": "v(sp)", "sn": "v(sn)", "out_p": "v(rf_out_p)", "out_n": "v(rf_out_n)"}
 SIGNALS |= {pin: f"v({pin})" for pin in PINS}
 SIGNALS |= {output: f"v(xdut.{output})" for output in OUTPUTS}
-
-
-def read_run(path):
-    table = read_table(path, list(SIGNALS.values()))
-    return {name: table[column].real for name, column in SIGNALS.items()}
 
 
 def first_edge(time, vectors, names, level, after):
@@ -105,7 +101,7 @@ def modes_tran_figures(run):
 
 
 def figures(folder):
-    return modes_tran_figures(read_run(folder / "modes_tran.txt"))
+    return modes_tran_figures(read_run(folder / "modes_tran.txt", SIGNALS))
 
 
 def main():

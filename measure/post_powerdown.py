@@ -4,7 +4,8 @@
 
 import numpy as np
 
-from .table import MeasureError, post_main, read_table
+from .post_powerup import read_run
+from .table import MeasureError, post_main
 from .tone import average, crossing
 
 PD_FLAT = 80e-9
@@ -12,11 +13,6 @@ PD_FLATNESS = 0.1
 
 SIGNALS = {"time": "time", "pd": "v(pd)", "vdd": "v(vdd)", "logic_src": "v(logic_src)",
            "i_vdd": "i(vvdd)", "bias_en_h": "v(xdut.bias_en_h)"}
-
-
-def read_run(path, signals=SIGNALS):
-    table = read_table(path, list(signals.values()))
-    return {name: table[column].real for name, column in signals.items()}
 
 
 def settled_current(time, current, bias_off, end):
@@ -54,7 +50,7 @@ def powerdown_figures(run):
 
 
 def figures(folder):
-    return powerdown_figures(read_run(folder / "powerdown.txt"))
+    return powerdown_figures(read_run(folder / "powerdown.txt", SIGNALS))
 
 
 def main():

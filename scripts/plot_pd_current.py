@@ -14,7 +14,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure.post_powerdown import PD_FLAT, entry_edges, read_run  # noqa: E402
+from measure.post_powerdown import PD_FLAT, SIGNALS, entry_edges  # noqa: E402
+from measure.post_powerup import read_run  # noqa: E402
 
 
 def main():
@@ -24,7 +25,7 @@ def main():
     parser.add_argument("--label", default="", help="corner named in the title")
     arguments = parser.parse_args()
 
-    run = read_run(arguments.folder / "powerdown.txt")
+    run = read_run(arguments.folder / "powerdown.txt", SIGNALS)
     _, bias_off = entry_edges(run)
     time, current = run["time"], -run["i_vdd"]
     shown = time > bias_off - 5e-9
