@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff array layout extract layout-png sequencer-png cell stability-wide sparam-samples modes-tran crossed clean
+.PHONY: all venv test signoff array layout extract layout-png sequencer-png cell stability-wide sparam-samples modes-samples powerup-att modes-tran crossed clean
 
 all: sequencer array layout extract
 
@@ -70,6 +70,15 @@ stability-wide: venv all
 
 sparam-samples: venv all
 	$(SIGNOFF) sim signoff/honvga.toml sparam --corner tt --samples 300 --out build/records/sparam_samples
+
+# the three states of the fine and attenuator steps with 20 mismatch samples at
+# the two corners of the attenuator's extreme steps, which CI samples at tt only
+modes-samples: venv all
+	$(SIGNOFF) sim signoff/honvga.toml modes_steps --corner ff_hot,ss_cold --samples 20 -j 2 --out build/records/modes_samples
+
+# power-up with the attenuator in at the corner of the slowest switch gates
+powerup-att: venv all
+	$(SIGNOFF) sim signoff/honvga.toml powerup --corner ss_hot --at att=1 --out build/records/powerup_att
 
 # the whole circuit at tt through three gain-mode changes, outside CI
 modes-tran: venv all

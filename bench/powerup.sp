@@ -32,10 +32,15 @@ vs1  seg1_src 0 {vdd_logic}
 vs2  seg2_src 0 {vdd_logic}
 vs3  seg3_src 0 {vdd_logic}
 vfn  fine_src 0 0
-vat  att_src  0 0
+vat  att_src  0 {att ? vdd_logic : 0}
 .param tone_ns=125
+* att = 1 powers up with the attenuator in (make powerup-att)
+.param att=0
 
 .control
+* ngspice lowers trtol to 1 in any deck with XSPICE devices (the
+* sequencer's d_cosim and its bridges) unless xtrtol is set.
+set xtrtol=2
 set wr_singlescale
 set wr_vecnames
 save v(sp) v(sn) v(rf_out_p) v(rf_out_n) v(pd) v(vdd) v(vdd_src) v(logic_src)

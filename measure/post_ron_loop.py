@@ -10,6 +10,10 @@ SETTLE = 0.01
 ENABLE_LEVEL = 0.5
 FINAL_SHARE = 0.1
 
+# start-up columns: the loop's level in the reference state, and the gate of
+# the switch that conducts in each state
+START_COLUMNS = ["time", "v(enable)", "v(von_s)", "v(xatt_s.gate_b_p)", "v(von_t)", "v(xatt_t.gate_s)"]
+
 
 def loop_gain(table, output, injected):
     """Loop gain of a loop opened at injected: the returned signal, inverted, over the injected one."""
@@ -73,16 +77,24 @@ def overshoot_pct(time, value, start, final):
     return max(after.max() - final, 0.0) / final * 100
 
 
+def later_gate(bridge, shunt):
+    """Later of the two gates' start-up times, and the state it belongs to (0 reference, 1 attenuated)."""
+    return (bridge, 0) if bridge >= shunt else (shunt, 1)
+
+
 def figures(folder):
     ac = read_table(folder / "ron_loop_ac.txt", ["frequency", "v(von_a)", "v(replica_a)"])
     freq = ac["frequency"].real
     margin, unity = phase_margin_deg(freq, loop_gain(ac, "v(von_a)", "v(replica_a)"))
-    tran = read_table(folder / "ron_loop_start.txt", ["time", "v(enable)", "v(von_s)"])
+    tran = read_table(folder / "ron_loop_start.txt", START_COLUMNS)
     time = tran["time"].real
     enable = tran["v(enable)"].real
     start = release_time(time, enable, ENABLE_LEVEL * enable.max())
     von = tran["v(von_s)"].real
     settle, level = settle_time(time, von, start)
+    bridge, bridge_level = settle_time(time, tran["v(xatt_s.gate_b_p)"].real, start)
+    shunt, shunt_level = settle_time(time, tran["v(xatt_t.gate_s)"].real, start)
+    gate, state = later_gate(bridge, shunt)
     return {
         "phase_margin_deg": margin,
         "unity_mhz": unity / 1e6,
@@ -90,6 +102,12 @@ def figures(folder):
         "start_ns": settle * 1e9,
         "overshoot_pct": overshoot_pct(time, von, start, level),
         "von_v": level,
+        "gate_bridge_ns": bridge * 1e9,
+        "gate_shunt_ns": shunt * 1e9,
+        "gate_start_ns": gate * 1e9,
+        "gate_later_state": state,
+        "gate_bridge_v": bridge_level,
+        "gate_shunt_v": shunt_level,
     }
 
 

@@ -9,38 +9,45 @@ xcin_p   in_p   a_p            cap_cmim w=36u   l=36u    ; 2 pF, 2.8 ohm at 28 G
 xcin_n   in_n   a_n            cap_cmim w=36u   l=36u
 
 * ------------------------------ T arms
-xra_p    a_p    mid_p  vss     rppd     w=7.7u  l=0.5u   ; 26 ohm
-xrb_p    mid_p  out_p  vss     rppd     w=7.4u  l=0.5u   ; 27 ohm
-xra_n    a_n    mid_n  vss     rppd     w=7.7u  l=0.5u
-xrb_n    mid_n  out_n  vss     rppd     w=7.4u  l=0.5u
+* Every resistor of the network is 1 um long, as are the VGA's termination
+* and the replica loop's reference, so all have the same share of contact
+* resistance and keep their ratios over the resistor corner and temperature.
+xra_p    a_p    mid_p  vss     rppd     w=15.14u l=1u     ; 21.8 ohm
+xrb_p    mid_p  out_p  vss     rppd     w=10.51u l=1u     ; 31.4 ohm
+xra_n    a_n    mid_n  vss     rppd     w=15.14u l=1u
+xrb_n    mid_n  out_n  vss     rppd     w=10.51u l=1u
 
 * ------------------------------ bridge switch, on in the reference state
-xsb_p    a_p    gate_b_p out_p vss sg13_lv_nmos w=30u l=0.13u ng=15 as=5.7p ad=5.7p ps=41.4u pd=41.4u ; 50 ohm at 1.5 kohm um
-xsb_n    a_n    gate_b_n out_n vss sg13_lv_nmos w=30u l=0.13u ng=15 as=5.7p ad=5.7p ps=41.4u pd=41.4u
+xsb_p    a_p    gate_b_p out_p vss sg13_lv_nmos w=56u l=0.13u ng=28 as=10.64p ad=10.64p ps=77.28u pd=77.28u ; 20 ohm at tt, wide because it sets the reference state's loss
+xsb_n    a_n    gate_b_n out_n vss sg13_lv_nmos w=56u l=0.13u ng=28 as=10.64p ad=10.64p ps=77.28u pd=77.28u
 
 * ------------------------------ shunt, switched between the two sides
 * The capacitance across each shunt resistor matches the attenuated state's
-* insertion phase to the reference state's.
-xr2_p    mid_p  shunt_p vss    rppd     w=7.2u  l=0.5u   ; 28 ohm
-xr2_n    mid_n  shunt_n vss    rppd     w=7.2u  l=0.5u
-xcc_p    mid_p  shunt_p        cap_cmim w=9.7u  l=9.7u   ; 140 fF
-xcc_n    mid_n  shunt_n        cap_cmim w=9.7u  l=9.7u
-xss      shunt_p gate_s shunt_n vss sg13_lv_nmos w=80u l=0.13u ng=40 as=15.2p ad=15.2p ps=110.4u pd=110.4u ; 19 ohm across, at 1.5 kohm um
+* insertion phase to the reference state's. The shunt switch is kept narrow
+* because its junction capacitance, off in the reference state, loads mid.
+xr2_p    mid_p  shunt_p vss    rppd     w=15.38u l=1u     ; 21.45 ohm, centres the step over the corners
+xr2_n    mid_n  shunt_n vss    rppd     w=15.38u l=1u
+xcc_p    mid_p  shunt_p        cap_cmim w=9.13u l=9.13u ; 125 fF, the step's corner spread against the phase
+xcc_n    mid_n  shunt_n        cap_cmim w=9.13u l=9.13u
+xss      shunt_p gate_s shunt_n vss sg13_lv_nmos w=24u l=0.13u ng=12 as=4.56p ad=4.56p ps=33.12u pd=33.12u ; 49 ohm across
 
 * ------------------------------ DC level of the switches
 xrdc_p   mid_p  vsw    vss     rppd     w=0.5u  l=38u    ; 20 kohm
 xrdc_n   mid_n  vsw    vss     rppd     w=0.5u  l=38u
 
 * ------------------------------ gate drive
-* Inverters on the loop's level von, and a high resistance into each gate
-* so the off switch floats with its terminals at RF.
+* Inverters on the loop's level von, and a resistance into each gate that
+* is high against the gate's reactance at 28 GHz (80 ohm for a bridge
+* switch), so the off switch floats with its terminals. With 20 kohm the
+* shunt switch's gate settled 21 ns after the loop's enable at ss_hot; with
+* 1 kohm both gates follow von within the sequencer's 15 ns before unmute.
 xinv1_n  drive_b att_en  vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u
-xinv1_p  drive_b att_en  von von sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u pd=2.92u
+xinv1_p  drive_b att_en  von von sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=6.76u pd=6.76u ; wide, as its Vgs is von while von rises
 xinv2_n  drive_s drive_b vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u
-xinv2_p  drive_s drive_b von von sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u pd=2.92u
-xrg_b_p  drive_b gate_b_p vss  rppd     w=0.5u  l=38u    ; 20 kohm
-xrg_b_n  drive_b gate_b_n vss  rppd     w=0.5u  l=38u
-xrg_s    drive_s gate_s   vss  rppd     w=0.5u  l=38u
+xinv2_p  drive_s drive_b von von sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=6.76u pd=6.76u
+xrg_b_p  drive_b gate_b_p vss  rppd     w=0.5u  l=1.67u  ; 1 kohm
+xrg_b_n  drive_b gate_b_n vss  rppd     w=0.5u  l=1.67u
+xrg_s    drive_s gate_s   vss  rppd     w=0.5u  l=1.67u
 
 * ------------------------------ estimated wire loads
 xw_a_p   a_p    vss cparasitic c=3f      ; 30 um on TopMetal2 across the bridge

@@ -15,8 +15,8 @@ xcoff     vb_off vss             cap_cmim w=26u    l=26u     ; 1 pF
 
 * ------------------------------ p side, coupling and termination
 xcin_p    in_p  base_p          cap_cmim w=26u    l=26u     ; 1.0 pF, 5.7 ohm at 28 GHz
-xrterm_p  base_p vb_in  vss      rppd     w=8u     l=1.9u    ; 70 ohm, 50 ohm beside the base resistors and the inductor's loss
-xlin_p    base_p vb_in           inductor_q10 l=300p        ; tunes out the ten sections' base capacitance
+xrterm_p  base_p vb_in  vss      rppd     w=5.08u  l=1u      ; 65 ohm, 1 um long as the attenuator's rppd
+xlin_p    base_p vb_in           inductor_q10 l=230p        ; tunes out the base capacitance, above the band's centre for S11 at 33 GHz
 
 * ------------------------------ p side, signal section 1
 xqa_p1   cp       ba_p1    e_p1   vss npn13G2 Nx=1
@@ -90,8 +90,8 @@ xra_p10   ba_p10   fine_dump vss  rppd     w=0.5u   l=19u
 
 * ------------------------------ n side, coupling and termination
 xcin_n    in_n  base_n          cap_cmim w=26u    l=26u     ; 1.0 pF, 5.7 ohm at 28 GHz
-xrterm_n  base_n vb_in  vss      rppd     w=8u     l=1.9u    ; 70 ohm, 50 ohm beside the base resistors and the inductor's loss
-xlin_n    base_n vb_in           inductor_q10 l=300p        ; tunes out the ten sections' base capacitance
+xrterm_n  base_n vb_in  vss      rppd     w=5.08u  l=1u      ; 65 ohm, 1 um long as the attenuator's rppd
+xlin_n    base_n vb_in           inductor_q10 l=230p        ; tunes out the base capacitance, above the band's centre for S11 at 33 GHz
 
 * ------------------------------ n side, signal section 1
 xqa_n1   cn       ba_n1    e_n1   vss npn13G2 Nx=1

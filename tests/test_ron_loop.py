@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.post_ron_loop import overshoot_pct, phase_margin_deg, settle_time
+from measure.post_ron_loop import later_gate, overshoot_pct, phase_margin_deg, settle_time
 from measure.table import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,9 +52,13 @@ def second_order_wave(time, damping=0.5, natural=2 * np.pi * 50e6, level=0.9, re
     return level * (1 - decay * np.sin(damped * since + np.arccos(damping)))
 
 
-def write_start(path, time, enable, von):
-    rows = [f"{t:.12e} {e:.12e} {v:.12e}" for t, e, v in zip(time, enable, von)]
-    path.write_text("time v(enable) v(von_s)\n" + "\n".join(rows) + "\n")
+def write_start(path, time, enable, von, bridge=None, shunt=None):
+    """Start-up table; each gate follows von unless its own wave is given."""
+    bridge = von if bridge is None else bridge
+    shunt = von if shunt is None else shunt
+    rows = [f"{t:.12e} {e:.12e} {v:.12e} {b:.12e} {v:.12e} {s:.12e}" for t, e, v, b, s in zip(time, enable, von, bridge, shunt)]
+    header = "time v(enable) v(von_s) v(xatt_s.gate_b_p) v(von_t) v(xatt_t.gate_s)"
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
 
 
 def run_post(folder):
@@ -85,6 +89,49 @@ def test_ron_loop_figures(tmp_path):
     assert figures["von_v"] == pytest.approx(0.9, abs=1e-4)
     # an exponential approach never passes its final level
     assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("bridge_tau, shunt_tau", [(4e-9, 7e-9), (7e-9, 4e-9)])
+def test_gate_start_takes_the_later_gate(tmp_path, bridge_tau, shunt_tau):
+    good_run(tmp_path)
+    time = np.linspace(0, 300e-9, 30001)
+    enable, von = start_wave(time)
+    _, bridge = start_wave(time, tau=bridge_tau, level=0.95)
+    _, shunt = start_wave(time, tau=shunt_tau, level=0.85)
+    write_start(tmp_path / "ron_loop_start.txt", time, enable, von, bridge, shunt)
+    code, figures = run_post(tmp_path)
+    assert code == 0
+    assert figures["gate_bridge_ns"] == pytest.approx(bridge_tau * 1e9 * np.log(100), abs=0.05)
+    assert figures["gate_shunt_ns"] == pytest.approx(shunt_tau * 1e9 * np.log(100), abs=0.05)
+    assert figures["gate_start_ns"] == pytest.approx(max(bridge_tau, shunt_tau) * 1e9 * np.log(100), abs=0.05)
+    assert figures["gate_later_state"] == (0 if bridge_tau > shunt_tau else 1)
+    assert figures["gate_bridge_v"] == pytest.approx(0.95, abs=1e-4)
+    assert figures["gate_shunt_v"] == pytest.approx(0.85, abs=1e-4)
+    # the loop's own start is still read on von
+    assert figures["start_ns"] == pytest.approx(10 * np.log(100), abs=0.05)
+
+
+def test_later_gate_both_orders():
+    assert later_gate(12e-9, 9e-9) == (12e-9, 0)
+    assert later_gate(9e-9, 12e-9) == (12e-9, 1)
+
+
+def test_unsettled_gate_fails(tmp_path):
+    good_run(tmp_path)
+    time = np.linspace(0, 300e-9, 30001)
+    enable, von = start_wave(time)
+    write_start(tmp_path / "ron_loop_start.txt", time, enable, von, shunt=0.9 * time / time[-1])
+    code, figures = run_post(tmp_path)
+    assert code != 0 and not figures
+
+
+def test_missing_gate_column_fails(tmp_path):
+    good_run(tmp_path)
+    path = tmp_path / "ron_loop_start.txt"
+    lines = [" ".join(line.split()[:3]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    code, figures = run_post(tmp_path)
+    assert code != 0 and not figures
 
 
 def test_second_order_overshoot(tmp_path):
