@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
+from scipy.interpolate import CubicSpline, PchipInterpolator
 from scipy.optimize import brentq
 
 from measure.compression import dbm, uniform_step_s
@@ -30,28 +30,40 @@ BOLTZMANN          = 1.380649e-23
 T0                 = 290.0
 REFERENCE_COLUMNS  = ["frequency", "v(sp)", "v(sn)", "v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)"]
 
+# ---------------------------------------------------------------- compression probe
+# Output powers (dBm into the PA's 100 ohm) between which the probe's tone
+# rises, less the small-signal gain, its rate (dB/s) and the lead at its
+# first level that lets the tanks start (s). The deck stops the tone
+# PROBE_STOP_DB into compression, so a compressed or faulty stage is never
+# driven far past its own 1 dB point.
+PROBE_OUTPUTS_DBM = (-20.0, 15.0)
+PROBE_RATE        = 20e9
+PROBE_LEAD        = 0.3e-9
+
 # ---------------------------------------------------------------- held levels
-# Output power (dBm into the PA's 100 ohm) that each held level aims at,
-# less the state's small-signal gain from the stage runs, and its hold (s).
-# Aimed at the output, the levels bracket the 1 dB point at every corner
-# (input -12 to -7 dBm over the corners), and the last compresses the core
-# by 1.3 dB at ff_cold and 2.6 dB at ss_hot. The first level gives the
-# small-signal gain and lets both tanks start (0.7 ns); -25 dBm in was
+# Available powers of the held levels in dB from the input 1 dB point that
+# the probe finds at maximum gain, and their holds (s). Every other state
+# takes the same points shifted by its gain below maximum gain, so its VGA
+# stage and driver carry the outputs of maximum gain. The first level gives
+# the small-signal gain and lets both tanks start (0.7 ns); -25 dBm in was
 # already 0.027 dB compressed at tt. The driver's base bias (1 kohm, 1 pF)
 # and vb_drv settle for several ns: at tt, -10 dBm in and a 4 ns hold, the
 # core's gain fell by 0.070 dB after 1 ns, 0.029 dB after 2 ns and 0.008 dB
 # after 3 ns, and still by 0.008 dB/ns at the end. The three levels about
-# the 1 dB point are therefore held longest.
-HELD_OUTPUTS_DBM = (-18.0, 3.0, 5.0, 6.5, 8.5)
-HELD_HOLDS       = (0.8e-9, 0.9e-9, 1.3e-9, 1.3e-9, 1.3e-9)
+# the 1 dB point are therefore held longest. The probe's fast ramp read the
+# 1 dB point -0.1 to +0.8 dB from the held levels' own at the five corners,
+# with and without the planted driver fault, and the last level compressed
+# the core by 1.5 to 1.8 dB.
+HELD_OFFSETS_DB = (-25.0, -4.0, -2.0, -0.5, 1.5)
+HELD_HOLDS      = (0.8e-9, 0.9e-9, 1.3e-9, 1.3e-9, 1.3e-9)
 
-# The attenuated state's levels put the same outputs on the VGA stage and
-# the driver. Only the attenuator is fitted from them, normalised to its
-# linear gain, and its own nodes settle within 0.3 ns of the start (its
-# input MIMs charge through the source) and within 0.15 ns of a step.
-ATTENUATED_OUTPUTS_DBM = (0.0, 3.0, 5.0, 6.5, 8.5)
-ATTENUATED_HOLDS       = (0.35e-9, 0.22e-9, 0.22e-9, 0.22e-9, 0.22e-9)
-ATTENUATED_PERIODS     = 2
+# The attenuated state's levels put the outputs of these points on the VGA
+# stage and the driver. Only the attenuator is fitted from them, normalised
+# to its linear gain, and its own nodes settle within 0.3 ns of the start
+# (its input MIMs charge through the source) and within 0.15 ns of a step.
+ATTENUATED_OFFSETS_DB = (-6.0, -3.0, -1.0, 0.5, 2.5)
+ATTENUATED_HOLDS      = (0.35e-9, 0.22e-9, 0.22e-9, 0.22e-9, 0.22e-9)
+ATTENUATED_PERIODS    = 2
 
 # Each level is read over whole periods of the drive that end 10 ps before
 # its hold does, clear of the step that the source's corner cuts short. The
@@ -238,6 +250,133 @@ def fitted(curves, names):
     return {name: fit_distortion(*curves[name]) for name in names}
 
 
+# ---------------------------------------------------------------- compression probe
+def linear_transfer(folder, state):
+    """Frequencies, and the core's differential output per differential source EMF, from a state's forward drive."""
+    table = read_table(folder / f"stages_{state.name}_forward.txt", REFERENCE_COLUMNS)
+    source = table["v(sp)"] - table["v(sn)"]
+    if np.any(np.abs(source) == 0):
+        raise MeasureError(f"stages_{state.name}_forward: the source is zero")
+    return table["frequency"].real, (table["v(out_p)"] - table["v(out_n)"]) / source
+
+
+def transfer_at(freq, transfer, frequency):
+    point = np.nonzero(np.isclose(freq, frequency, rtol=0, atol=1.0))[0]
+    if len(point) != 1:
+        raise MeasureError(f"the stage runs have no point at {frequency:g} Hz")
+    return complex(transfer[point[0]])
+
+
+def group_delay_s(freq, transfer, frequency):
+    """Group delay of a transfer at one of its frequencies, from its phase slope."""
+    phase = np.unwrap(np.angle(transfer))
+    slope = np.gradient(phase, 2 * np.pi * np.asarray(freq, float))
+    point = np.nonzero(np.isclose(freq, frequency, rtol=0, atol=1.0))[0]
+    if len(point) != 1:
+        raise MeasureError(f"the stage runs have no point at {frequency:g} Hz")
+    return float(-slope[point[0]])
+
+
+def probe_ramp(gain_db):
+    """The probe's ramp for a state of the given small-signal gain (dB)."""
+    start, stop = PROBE_OUTPUTS_DBM
+    return spice.Ramp(start - gain_db, stop - gain_db, PROBE_RATE, PROBE_LEAD)
+
+
+def linear_output(time, source, freq, transfer, step=spice.STEP):
+    """Times at the run's step, and the linear chain's output there for the run's own source.
+
+    The trapezoidal rule at a fixed step sees a sampled frequency f at
+    tan(pi f h) / (pi h), so the chain's AC response is taken at that
+    frequency, and nothing outside the stage runs' sweep passes. The grid is
+    the run's own where its step is uniform, and runs back to time zero. It
+    ends one point short of the run, whose last step may land on its stop time.
+    """
+    time, source = np.asarray(time, float), np.asarray(source, float)
+    count = int(np.floor(time[-2] / step + 1e-6)) + 1
+    grid = time[-2] - step * np.arange(count)[::-1]
+    sampled = np.interp(grid, time, source, left=0.0)
+    size = 1 << int(np.ceil(np.log2(2 * count)))
+    frequency = np.fft.rfftfreq(size, step)
+    seen = np.tan(np.pi * frequency * step) / (np.pi * step)
+    inside = (seen >= freq[0]) & (seen <= freq[-1])
+    response = np.zeros(len(frequency), complex)
+    response[inside] = CubicSpline(freq, transfer)(seen[inside])
+    return grid, np.fft.irfft(np.fft.rfft(sampled, size) * response, size)[:count]
+
+
+def probe_compression(table, freq, transfer, ramp, name):
+    """Available source power that the linear output stands for, and the compression (dB), a period at a time.
+
+    Each period's output is read against the linear chain's response to the
+    same source, so the tanks' lag behind the rising tone is no compression.
+    """
+    time = table["time"].real
+    period = 1 / DRIVE
+    if time[-1] < ramp.lead + 2 * period:
+        raise MeasureError(f"{name}: the run stops at {time[-1]:g} s, within its lead")
+    step = uniform_step_s(time, ramp.lead, time[-1])
+    if abs(step - spice.STEP) > 1e-3 * spice.STEP:
+        raise MeasureError(f"{name}: the step is {step:g} s, not {spice.STEP:g} s")
+    output = (table["v(out_p)"] - table["v(out_n)"]).real
+    grid, linear = linear_output(time, (table["v(sp)"] - table["v(sn)"]).real, freq, transfer)
+    gain = abs(transfer_at(freq, transfer, CENTRE))
+
+    levels, compression = [], []
+    for start in np.arange(ramp.lead, grid[-1] - period * (1 + 1e-6), period):
+        measured = tone_phasor_on_points(time, output, DRIVE, start, start + period)
+        expected = tone_phasor_on_points(grid, linear, DRIVE, start, start + period)
+        if abs(measured) == 0:
+            raise MeasureError(f"{name}: the output tone is zero")
+        levels.append(float(dbm(abs(expected) / gain / 2, 100.0)))
+        compression.append(float(db20(abs(expected) / abs(measured))))
+    return np.array(levels), np.array(compression)
+
+
+def one_db_level_dbm(levels_dbm, compression_db):
+    """Level at which a rising sweep first reaches 1 dB of compression, interpolated between its neighbours."""
+    levels, compression = np.asarray(levels_dbm, float), np.asarray(compression_db, float)
+    if len(levels) < 2 or levels.shape != compression.shape:
+        raise MeasureError("the probe needs at least two readings with one compression each")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(compression))):
+        raise MeasureError("the probe's readings are not finite")
+    if compression[0] >= 1:
+        raise MeasureError(f"the probe starts {compression[0]:.2f} dB into compression")
+    beyond = np.nonzero(compression >= 1)[0]
+    if len(beyond) == 0:
+        raise MeasureError(f"the probe compresses the core by {compression.max():.2f} dB, never 1 dB")
+    index = beyond[0]
+    share = (1 - compression[index - 1]) / (compression[index] - compression[index - 1])
+    return float(levels[index - 1] + share * (levels[index] - levels[index - 1]))
+
+
+def probe_deck(corner, circuit, gains_db):
+    """The probe's deck at maximum gain, from the stage runs."""
+    freq, transfer = linear_transfer(corner.folder, DEFAULT)
+    return spice.probe_deck(corner, circuit, DEFAULT, probe_ramp(gains_db[DEFAULT]),
+                            abs(transfer_at(freq, transfer, CENTRE)), group_delay_s(freq, transfer, CENTRE))
+
+
+def probe_readings(folder, gains_db):
+    """The probe's readings at maximum gain: available power (dBm) and compression (dB) a period at a time."""
+    name = f"probe_{DEFAULT.name}"
+    freq, transfer = linear_transfer(folder, DEFAULT)
+    table = read_table(folder / f"{name}.txt", ["time", "v(sp)", "v(sn)", "v(out_p)", "v(out_n)"])
+    return probe_compression(table, freq, transfer, probe_ramp(gains_db[DEFAULT]), name)
+
+
+def probe_p1db_dbm(folder, gains_db):
+    """Available input power (dBm) of the 1 dB point that the probe finds at maximum gain."""
+    return one_db_level_dbm(*probe_readings(folder, gains_db))
+
+
+def write_probe(folder, gains_db):
+    """The probe's readings, beside the held levels."""
+    levels, compression = probe_readings(folder, gains_db)
+    rows = ["available_dbm,compression_db"] + [f"{level:.4f},{value:.5f}" for level, value in zip(levels, compression)]
+    (folder / "model_probe.csv").write_text("\n".join(rows) + "\n")
+
+
 # ---------------------------------------------------------------- transistor compression
 def reference_p1db_dbm(available_dbm, output_dbm):
     """Output 1 dB compression of a held-level sweep, the lowest level taken as small signal.
@@ -304,23 +443,26 @@ class Model:
     held: dict
 
 
-def aimed_levels(outputs_dbm, holds, gain_db, periods=4):
-    """Held levels whose available powers put the given outputs behind a small-signal gain."""
-    return Levels(tuple(round(output - gain_db, 3) for output in outputs_dbm), holds, periods)
+def aimed_levels(centre_dbm, offsets_db, holds, periods=4):
+    """Held levels at the given offsets (dB) from an available power (dBm)."""
+    return Levels(tuple(round(centre_dbm + offset, 3) for offset in offsets_db), holds, periods)
 
 
-def held_runs(circuit, gains_db, long_record=False):
-    """States with held levels, and their levels, from each state's small-signal gain (dB).
+def state_levels(state, gains_db, p1db_dbm):
+    """Held levels of a state from its small-signal gain (dB) and the probe's 1 dB input point at maximum gain (dBm)."""
+    centre = p1db_dbm + gains_db[DEFAULT] - gains_db[state]
+    if state.att:
+        return aimed_levels(centre, ATTENUATED_OFFSETS_DB, ATTENUATED_HOLDS, ATTENUATED_PERIODS)
+    return aimed_levels(centre, HELD_OFFSETS_DB, HELD_HOLDS)
+
+
+def held_runs(circuit, gains_db, p1db_dbm, long_record=False):
+    """States with held levels, and their levels.
 
     The CI run holds levels at maximum gain, and in the attenuated state for
     the attenuator alone. The long record holds each code and the fine state
     too.
     """
-    def levels(state):
-        if state.att:
-            return aimed_levels(ATTENUATED_OUTPUTS_DBM, ATTENUATED_HOLDS, gains_db[state], ATTENUATED_PERIODS)
-        return aimed_levels(HELD_OUTPUTS_DBM, HELD_HOLDS, gains_db[state])
-
     states = [DEFAULT]
     if circuit.attenuator:
         states.append(State(att=1))
@@ -328,12 +470,18 @@ def held_runs(circuit, gains_db, long_record=False):
         states += [State(code) for code in range(1, CODES)]
         if circuit.fine:
             states.append(State(fine=1))
-    return [(state, levels(state)) for state in states]
+    return [(state, state_levels(state, gains_db, p1db_dbm)) for state in states]
 
 
-def small_signal_gains_db(folder, circuit):
-    """Transistor S21 at 28 GHz (dB) of every state of the stage runs."""
-    return {state: float(db20(gain)) for state, gain in reference_s21(folder, circuit.ac_states()).items()}
+def small_signal_gains_db(folder, circuit, states=None):
+    """Transistor S21 at 28 GHz (dB) of every state of the stage runs, or of the given states."""
+    return {state: float(db20(gain)) for state, gain in reference_s21(folder, states or circuit.ac_states()).items()}
+
+
+def aimed_runs(folder, circuit, long_record=False):
+    """held_runs from a run folder's stage runs and probe."""
+    gains = small_signal_gains_db(folder, circuit)
+    return held_runs(circuit, gains, probe_p1db_dbm(folder, gains), long_record)
 
 
 def fitted_stages(state, circuit):
@@ -352,7 +500,7 @@ def build_model(folder, circuit, long_record=False):
     networks = state_networks(folder, circuit)
     linear = {state: Chain({name: Stage(item, Distortion()) for name, item in stages.items()})
               for state, stages in networks.items()}
-    runs = held_runs(circuit, small_signal_gains_db(folder, circuit), long_record)
+    runs = aimed_runs(folder, circuit, long_record)
     held = {state: read_held(folder, circuit, state, levels) for state, levels in runs}
     fits = {state: fitted(stage_curves(run, linear[state]), fitted_stages(state, circuit)) for state, run in held.items()}
 
@@ -413,6 +561,7 @@ def figures(folder, corner_name, kelvin, long_record=False):
         chain.linear().write_touchstone(f"honvga_{state.name}", dir=folder)
     write_parameters(folder, corner_name, model, gains, transistors, p1db, evm)
     write_levels(folder, circuit, model.held)
+    write_probe(folder, small_signal_gains_db(folder, circuit, [DEFAULT]))
     if long_record:
         write_record(folder, corner_name, circuit, model, p1db, frame)
 
@@ -433,6 +582,24 @@ def figures(folder, corner_name, kelvin, long_record=False):
         for state, name in spice.noise_states(circuit):
             values[name] = noise_figure_db(folder, state, kelvin)
     return values
+
+
+def compression_figures(folder):
+    """Figures of maximum gain's compression alone, from its stage runs, probe and held run."""
+    circuit = Circuit.from_core()
+    stages = read_stages(folder, circuit, DEFAULT)
+    linear = Chain({name: Stage(item, Distortion()) for name, item in stages.items()})
+    gains = small_signal_gains_db(folder, circuit, [DEFAULT])
+    held = read_held(folder, circuit, DEFAULT, state_levels(DEFAULT, gains, probe_p1db_dbm(folder, gains)))
+    fits = fitted(stage_curves(held, linear), circuit.stages)
+    chain = Chain({name: Stage(stages[name], fits[name]) for name in circuit.stages})
+    p1db = output_p1db_dbm(chain, CENTRE)
+    reference = reference_p1db_dbm(held.available_dbm, held.output_dbm)
+    write_levels(folder, circuit, {DEFAULT: held})
+    write_probe(folder, gains)
+    return {"small_gain_error_db": float(held.output_dbm[0] - held.available_dbm[0] - gains[DEFAULT]),
+            "hold_drift_db": largest_drift_db({DEFAULT: held}, circuit),
+            "op1db_dbm": p1db, "op1db_ref_dbm": reference, "op1db_error_db": abs(p1db - reference)}
 
 
 def attenuator_loss_db(network, frequency):
@@ -519,10 +686,25 @@ def write_record(folder, corner_name, circuit, model, p1db, frame):
 # ---------------------------------------------------------------- simulations
 def simulate(corner, circuit, long_record=False):
     corner.run("stages", spice.stages_deck(corner, circuit), spice.stages_outputs(circuit))
-    for state, levels in held_runs(circuit, small_signal_gains_db(corner.folder, circuit), long_record):
+    run_probe(corner, circuit, small_signal_gains_db(corner.folder, circuit))
+    for state, levels in aimed_runs(corner.folder, circuit, long_record):
         corner.run(f"held_{state.name}", spice.held_deck(corner, circuit, state, levels), [f"held_{state.name}.txt"])
     if corner.name == "tt":
         corner.run("noise", spice.noise_deck(corner, circuit), spice.noise_outputs(circuit))
+
+
+def simulate_compression(corner, circuit):
+    """Stage runs, probe and held levels of maximum gain alone."""
+    corner.run("stages", spice.stages_deck(corner, circuit, [DEFAULT]), spice.stages_outputs(circuit, [DEFAULT]))
+    gains = small_signal_gains_db(corner.folder, circuit, [DEFAULT])
+    run_probe(corner, circuit, gains)
+    levels = state_levels(DEFAULT, gains, probe_p1db_dbm(corner.folder, gains))
+    corner.run(f"held_{DEFAULT.name}", spice.held_deck(corner, circuit, DEFAULT, levels), [f"held_{DEFAULT.name}.txt"])
+
+
+def run_probe(corner, circuit, gains_db):
+    name = f"probe_{DEFAULT.name}"
+    corner.run(name, probe_deck(corner, circuit, gains_db), [f"{name}.txt"], stops=True)
 
 
 def cpu_log(corner):
@@ -536,12 +718,20 @@ def cpu_log(corner):
 
 
 def main():
+    # python3 -m model.bench compression runs maximum gain's compression alone
     long_record = os.environ.get("MODEL_RECORD", "") == "long"
+    compression = sys.argv[1:] == ["compression"]
     try:
+        if sys.argv[1:] not in ([], ["compression"]):
+            raise MeasureError(f"unknown arguments {' '.join(sys.argv[1:])} (none, or compression)")
         corner = spice.Corner.from_environment()
         circuit = Circuit.from_core()
-        simulate(corner, circuit, long_record)
-        values = figures(corner.folder, corner.name, corner.temperature + 273.15, long_record)
+        if compression:
+            simulate_compression(corner, circuit)
+            values = compression_figures(corner.folder)
+        else:
+            simulate(corner, circuit, long_record)
+            values = figures(corner.folder, corner.name, corner.temperature + 273.15, long_record)
         cpu_log(corner)
         report(values)
     except MeasureError as error:

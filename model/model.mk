@@ -24,9 +24,9 @@ touchstone:
 	[ $$found = 1 ] || { echo "touchstone: no model run under $(MODEL_RUNS)"; exit 1; }
 
 # AM-AM and AM-PM of every code and of the fine state, and EVM against
-# back-off of all 20 states, outside CI. The tt corner took 7.5 CPU minutes,
-# 1.4 of them for the EVM. The table lists failed corners too, and the
-# target fails when one did.
+# back-off of all 20 states, outside CI. The tt corner took 9.5 CPU minutes,
+# 2.2 of them for the fits and the EVM. The table lists failed corners too,
+# and the target fails when one did.
 model-sweep: venv all
 	@status=0; \
 	MODEL_RECORD=long $(SIGNOFF) sim signoff/honvga.toml model --corner $(MODEL_SWEEP_CORNERS) -j 2 --out $(MODEL_SWEEP_OUT) || status=1; \

@@ -36,8 +36,11 @@ EDGE  = 50e-12
 
 # ngspice reports these in its log and goes on with the control script, so a
 # later wrdata would write the previous plot's vectors. A singular matrix
-# inside gmin stepping is a warning that it recovers from.
-FAILURES = re.compile(r"^\s*error|aborted|timestep too small|simulation interrupted", re.IGNORECASE | re.MULTILINE)
+# inside gmin stepping is a warning that it recovers from. An interrupted run
+# passes only where the deck's own stop condition ended it.
+FAILURES    = re.compile(r"^\s*error|aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
+INTERRUPTED = re.compile(r"simulation interrupted", re.IGNORECASE)
+STOPPED     = re.compile(r"condition met: stop", re.IGNORECASE)
 
 # ---------------------------------------------------------------- drives
 # The forward drive is the 100 ohm source alone, which is the terminated
@@ -193,8 +196,11 @@ class Corner:
                 f".include {self.netlist}\n"
                 f".include {core}\n")
 
-    def run(self, name, deck, outputs):
-        """Write DECK as NAME.sp, run it in batch, and check its log and outputs."""
+    def run(self, name, deck, outputs, stops=False):
+        """Write DECK as NAME.sp, run it in batch, and check its log and outputs.
+
+        A deck that stops is allowed to end its transient on its own stop condition.
+        """
         for output in outputs:
             (self.folder / output).unlink(missing_ok=True)
         (self.folder / f"{name}.sp").write_text(deck)
@@ -208,7 +214,7 @@ class Corner:
         text = (self.folder / f"{name}.log").read_text(errors="replace")
         if done.returncode != 0:
             raise MeasureError(f"{name}.sp: ngspice exited with {done.returncode}")
-        failure = FAILURES.search(text)
+        failure = FAILURES.search(text) or (INTERRUPTED.search(text) if not (stops and STOPPED.search(text)) else None)
         if failure:
             raise MeasureError(f"{name}.sp: ngspice reported '{failure.group(0).strip()}' (see {name}.log)")
         missing = [output for output in outputs if not (self.folder / output).is_file()]
@@ -264,13 +270,13 @@ def group_lines(circuit, group, opening=False):
 
 
 # ---------------------------------------------------------------- stage two-ports
-def stages_deck(corner, circuit):
-    """Both drives of every stage in place, in every state that the model takes a stage from."""
+def stages_deck(corner, circuit, states=None):
+    """Both drives of every stage in place, in every state that the model takes a stage from, or in the given states."""
     start, stop, points = SWEEP
     columns = " ".join(circuit.ac_columns()[1:])
     sweep = f"ac lin {points} {start:g} {stop:g}"
     runs = []
-    for index, group in enumerate(control_groups(circuit.ac_states())):
+    for index, group in enumerate(control_groups(states or circuit.ac_states())):
         runs.append(group_lines(circuit, group, opening=index == 0))
         for state in group:
             runs += [f"* {state.name}", code_lines(state.code, corner.vdd)]
@@ -286,12 +292,14 @@ def stages_deck(corner, circuit):
 * The collector dummies of an idle segment sit at zero bias and need a
 * conductance floor at -40 C, as in the sparam bench. With the replica
 * loop's fast reference the operating point of the attenuated state at
-* ss_hot failed every stepping method under KLU and noopiter, and converged
-* with the default solver, so neither is set here. At ff_hot the operating
-* point of code 2 with the fine step failed every stepping method with the
-* probes in place, where the core alone converged; a 1 Tohm shunt at every
-* node lets gmin stepping finish and moved the AC node voltages by 1e-6.
-.options gmin=1e-10 rshunt=1e12
+* ss_hot failed every stepping method under KLU, and converged with the
+* default solver, so KLU is not set here. At ff_hot the operating point of
+* code 2 with the fine step failed every stepping method with the probes in
+* place, where the core alone converged; a 1 Tohm shunt at every node lets
+* gmin stepping finish and moved the AC node voltages by 1e-6. The direct
+* Newton attempt fails for most of these operating points before gmin
+* stepping finishes them, so noopiter skips it.
+.options gmin=1e-10 rshunt=1e12 noopiter
 
 * 100 ohm differential source
 vsp sp 0 dc 0 ac 0.5 0
@@ -316,8 +324,9 @@ save {' '.join(saved)}
 """
 
 
-def stages_outputs(circuit):
-    return [f"stages_{state.name}_{drive}.txt" for state in circuit.ac_states() for drive in circuit.drives(state)]
+def stages_outputs(circuit, states=None):
+    return [f"stages_{state.name}_{drive}.txt" for state in states or circuit.ac_states()
+            for drive in circuit.drives(state)]
 
 
 # ---------------------------------------------------------------- held levels
@@ -391,6 +400,101 @@ set wr_vecnames
 save {columns}
 tran {STEP:g} {levels.seconds:.6e} 0 {STEP:g}
 wrdata held_{state.name}.txt {columns}
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- compression probe
+# The probe's transient stops once the output's mean square falls this far
+# below the linear chain's. Both are smoothed by two 30 ps RC sections, which
+# leave 1% of the ripple at twice the tone.
+PROBE_STOP_DB   = 2.5
+PROBE_SMOOTHING = 30e-12
+
+
+@dataclass(frozen=True)
+class Ramp:
+    """Available source power held at start_dbm for lead seconds, then rising
+    at rate dB/s up to stop_dbm."""
+
+    start_dbm: float
+    stop_dbm: float
+    rate: float
+    lead: float
+
+    def __post_init__(self):
+        if not (self.stop_dbm > self.start_dbm and self.rate > 0 and self.lead > 0):
+            raise MeasureError("a probe ramp must rise at a positive rate after a lead")
+
+    @property
+    def span(self):
+        return (self.stop_dbm - self.start_dbm) / self.rate
+
+    @property
+    def seconds(self):
+        return self.lead + self.span
+
+    @property
+    def growth(self):
+        """Rate of the EMF's logarithm (1/s)."""
+        return np.log(10) / 20 * self.rate
+
+    def emf_volts(self, time):
+        """Differential EMF amplitude (V peak) at the given times."""
+        rise = np.clip(np.asarray(time, float) - self.lead, 0, self.span)
+        return emf_volts(self.start_dbm) * np.exp(self.growth * rise)
+
+    def expression(self, delay=0.0):
+        """B-source expression of the EMF's amplitude a side, delayed by the given time."""
+        return (f"{emf_volts(self.start_dbm) / 2:.9e}*exp({self.growth:.9e}"
+                f"*min(max(time-{self.lead + delay:.9e},0),{self.span:.9e}))")
+
+
+def probe_deck(corner, circuit, state, ramp, gain, delay):
+    """28 GHz tone rising through the whole core at one state, stopped once it compresses.
+
+    gain is the chain's differential output per differential EMF at 28 GHz
+    and delay its group delay, which set the linear mean square that the
+    stop condition compares the output's with.
+    """
+    scale = 2 * gain ** 2 * 10 ** (-PROBE_STOP_DB / 10)
+    farads = PROBE_SMOOTHING / 1e3
+    return corner.preamble(f"Honvga model: compression probe at {state.name}", SPLIT_CORE) + f"""
+* The step and the drive are those of the held levels, so the chain's AC
+* response describes the linear part of the run exactly.
+.options gmin=1e-10 klu rshunt=1e12 method=trap trtol=1000
+
+* source EMF, 100 ohm differential, amplitude a side from amp
+bamp amp 0 v = {ramp.expression()}
+bsp sp 0 v = v(amp)*sin(2*pi*{DRIVE:.9e}*time)
+bsn sn 0 v = -v(amp)*sin(2*pi*{DRIVE:.9e}*time)
+rsp sp in_p 50
+rsn sn in_n 50
+
+* stop condition, output against the delayed linear chain
+bout  probe_out  0 v = (v(out_p)-v(out_n))^2
+rout1 probe_out  probe_out1 1k
+cout1 probe_out1 0 {farads:g}
+rout2 probe_out1 probe_out2 1k
+cout2 probe_out2 0 {farads:g}
+blin  probe_lin  0 v = {scale:.9e}*({ramp.expression(delay)})^2
+rlin1 probe_lin  probe_lin1 1k
+clin1 probe_lin1 0 {farads:g}
+rlin2 probe_lin1 probe_lin2 1k
+clin2 probe_lin2 0 {farads:g}
+bstop probe_stop 0 v = time < {ramp.lead:.9e} ? 1 : v(probe_out2)-v(probe_lin2)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{group_lines(circuit, [state], opening=True)}
+{code_lines(state.code, corner.vdd)}
+save v(sp) v(sn) v(out_p) v(out_n) v(probe_stop)
+stop when v(probe_stop) < 0
+tran {STEP:g} {ramp.seconds:.6e} 0 {STEP:g}
+wrdata probe_{state.name}.txt v(sp) v(sn) v(out_p) v(out_n)
 .endc
 .end
 """

@@ -12,11 +12,14 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.signal import hilbert
 from scipy.special import erfc
 
+from measure.compression import dbm
 from measure.table import MeasureError
+from measure.tone import tone_phasor_on_points
 from model import bench, evm, spice, sweep
-from model.spice import DRIVE, STEP, Circuit, Corner, Levels, State
+from model.spice import DRIVE, STEP, Circuit, Corner, Levels, State, emf_volts
 from model.stage import (Chain, Distortion, Stage, cascade, fit_distortion, network, node_gains, output_dbm,
                          output_p1db_dbm, rapp, saleh_phase)
 
@@ -334,15 +337,17 @@ def test_held_deck_keeps_one_step(tmp_path):
     assert "alterparam att=1" in deck and "alterparam fine=0" in deck
 
 
-def test_held_levels_aim_at_the_outputs_and_sit_on_the_step_grid():
+def test_held_levels_sit_about_the_probes_point_and_on_the_step_grid():
     gains = {State(): 17.0, State(att=1): 8.8, **{State(code): 17.0 - 2 * code for code in range(1, 5)},
              State(fine=1): 16.0}
-    runs = dict(bench.held_runs(THREE_STAGES, gains, long_record=True))
+    runs = dict(bench.held_runs(THREE_STAGES, gains, -10.0, long_record=True))
     assert len(runs) == 7
-    assert runs[State()].dbm == pytest.approx(tuple(output - 17.0 for output in bench.HELD_OUTPUTS_DBM))
+    assert runs[State()].dbm == pytest.approx(tuple(-10.0 + offset for offset in bench.HELD_OFFSETS_DB))
+    # a state of less gain carries the same outputs, so its levels rise by its gain below maximum gain
     assert runs[State(code=4)].dbm[0] == pytest.approx(runs[State()].dbm[0] + 8.0)
+    assert runs[State(att=1)].dbm == pytest.approx(tuple(-1.8 + offset for offset in bench.ATTENUATED_OFFSETS_DB))
     assert runs[State(att=1)].periods == bench.ATTENUATED_PERIODS
-    assert set(dict(bench.held_runs(TWO_STAGES, gains))) == {State()}
+    assert set(dict(bench.held_runs(TWO_STAGES, gains, -10.0))) == {State()}
     for levels in runs.values():
         corners = np.array([moment for moment, _ in levels.amplitude_points()])
         assert np.round(corners / STEP) * STEP == pytest.approx(corners, rel=0, abs=1e-18)
@@ -442,6 +447,159 @@ def test_short_held_run_fails(tmp_path):
 def test_missing_held_run_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         bench.read_held(tmp_path, TWO_STAGES, State(), Levels((-25.0, -10.0), (0.5e-9, 0.5e-9)))
+
+
+# ---------------------------------------------------------------- compression probe
+PROBE_FREQ = np.linspace(*spice.SWEEP[:2], spice.SWEEP[2])
+
+
+def tuned(gain, quality=4.0, delay=0.0):
+    """Transfer of a parallel tank at 28 GHz, gain at its centre, with an extra delay."""
+    detuning = PROBE_FREQ / 28e9 - 28e9 / PROBE_FREQ
+    return gain / (1 + 1j * quality * detuning) * np.exp(-2j * np.pi * (PROBE_FREQ - 28e9) * delay)
+
+
+def probe_table(ramp, transfer, curve, stop=None):
+    """Probe run of a core whose output is its linear response, compressed by a memoryless curve of
+    the EMF that its envelope stands for."""
+    stop = ramp.seconds if stop is None else stop
+    time = np.arange(0, stop + STEP / 2, STEP)
+    source = ramp.emf_volts(time) * np.sin(2 * np.pi * DRIVE * time)
+    # one point more, which the response leaves out as a run's last step
+    linear = bench.linear_output(np.append(time, stop + 2 * STEP), np.append(source, 0.0), PROBE_FREQ, transfer)[1]
+    output = linear * np.abs(curve(np.abs(hilbert(linear)) / abs(transfer[90])))
+    return {"time": time + 0j, "v(sp)": source / 2 + 0j, "v(sn)": -source / 2 + 0j,
+            "v(out_p)": output / 2 + 0j, "v(out_n)": -output / 2 + 0j}
+
+
+def probe_readings(ramp, transfer, curve, stop=None):
+    return bench.probe_compression(probe_table(ramp, transfer, curve, stop), PROBE_FREQ, transfer, ramp, "probe")
+
+
+def rapp_one_db_emf(saturation, smoothness):
+    return saturation * (10 ** (2 * smoothness / 20) - 1) ** (1 / (2 * smoothness))
+
+
+def uncompressed(emf):
+    return np.ones_like(emf)
+
+
+def test_linear_output_takes_the_chain_at_the_warped_frequency():
+    # |H| rises 1% per 280 MHz, so the unwarped 27.56 GHz would read 1.6% low
+    transfer = PROBE_FREQ / 28e9 * np.exp(-1j * 2 * np.pi * PROBE_FREQ * 60e-12)
+    time = np.arange(0, 3e-9, STEP)
+    source = np.sin(2 * np.pi * DRIVE * time)
+    grid, linear = bench.linear_output(time, source, PROBE_FREQ, transfer)
+    assert grid == pytest.approx(time[:-1], abs=1e-18)
+    found = tone_phasor_on_points(grid, linear, DRIVE, 2e-9, 2e-9 + 4 / DRIVE)
+    expected = tone_phasor_on_points(time, source, DRIVE, 2e-9, 2e-9 + 4 / DRIVE) * transfer[90]
+    assert PROBE_FREQ[90] == pytest.approx(28e9)
+    assert abs(found) == pytest.approx(abs(expected), rel=2e-3)
+    assert np.angle(found / expected) == pytest.approx(0, abs=2e-3)
+
+
+def test_probe_finds_the_one_db_point_of_a_known_curve():
+    ramp = spice.Ramp(-37.0, -2.0, 20e9, 0.3e-9)
+    exact = float(dbm(rapp_one_db_emf(0.5, 1.5) / 2, 100.0))
+    levels, compression = probe_readings(ramp, tuned(3.5), Distortion(saturation=0.5, smoothness=1.5))
+    assert bench.one_db_level_dbm(levels, compression) == pytest.approx(exact, abs=0.05)
+    assert compression[0] < 0.05
+    # a core twice as hard compresses 6 dB lower
+    levels, compression = probe_readings(ramp, tuned(3.5), Distortion(saturation=0.25, smoothness=1.5))
+    assert bench.one_db_level_dbm(levels, compression) == pytest.approx(exact - 6.0206, abs=0.05)
+
+
+def test_probe_reads_a_lagging_chain_against_its_own_response():
+    # 105 ps of group delay lag a 20 dB/ns ramp by 2 dB, which the probe must not count
+    transfer = tuned(3.5, delay=60e-12)
+    assert bench.group_delay_s(PROBE_FREQ, transfer, 28e9) == pytest.approx(60e-12 + 8 / (2 * np.pi * 28e9), rel=1e-3)
+    ramp = spice.Ramp(-37.0, -2.0, 20e9, 0.3e-9)
+    levels, compression = probe_readings(ramp, transfer, uncompressed)
+    assert np.abs(compression).max() < 0.005
+    # a period of the ramp is 0.726 dB
+    assert np.all(np.diff(levels) > 0)
+    assert np.diff(levels[-10:]) == pytest.approx(20e9 / DRIVE, abs=0.02)
+    # the last reading stands for the source two periods and more before the run's end
+    assert levels[-1] < ramp.stop_dbm - 1.4
+
+
+def test_levels_bracket_a_stage_compressed_far_below_the_old_outputs():
+    # 1 dB point at -25 dBm in and -13.2 dBm out, 19 dB below the healthy core's output point
+    gain = 10 ** (12.8 / 20) / 2
+    saturation = emf_volts(-25.0) / (10 ** (2 * 1.2 / 20) - 1) ** (1 / 2.4)
+    ramp = bench.probe_ramp(12.8)
+    assert ramp.start_dbm == pytest.approx(-32.8) and ramp.stop_dbm == pytest.approx(2.2)
+    found = bench.one_db_level_dbm(*probe_readings(ramp, tuned(gain), Distortion(saturation=saturation, smoothness=1.2),
+                                                   stop=1.2e-9))
+    assert found == pytest.approx(-25.0, abs=0.05)
+    levels = bench.state_levels(State(), {State(): 12.8}, found).dbm
+    assert levels[1] < -25.0 < levels[-1] <= -25.0 + 2
+    assert levels[0] <= -45.0
+
+
+def test_probe_that_never_reaches_one_db_fails():
+    ramp = spice.Ramp(-37.0, -12.0, 20e9, 0.3e-9)
+    readings = probe_readings(ramp, tuned(3.5), Distortion(saturation=5.0, smoothness=1.5))
+    with pytest.raises(MeasureError, match="never 1 dB"):
+        bench.one_db_level_dbm(*readings)
+
+
+def test_probe_that_starts_compressed_or_is_garbled_fails():
+    with pytest.raises(MeasureError, match="starts"):
+        bench.one_db_level_dbm([-30.0, -28.0, -26.0], [1.2, 1.5, 2.0])
+    with pytest.raises(MeasureError, match="finite"):
+        bench.one_db_level_dbm([-30.0, -28.0, -26.0], [0.1, np.nan, 2.0])
+    with pytest.raises(MeasureError, match="two readings"):
+        bench.one_db_level_dbm([], [])
+
+
+def test_probe_run_that_stops_in_its_lead_fails():
+    ramp = spice.Ramp(-37.0, -2.0, 20e9, 0.3e-9)
+    with pytest.raises(MeasureError, match="within its lead"):
+        probe_readings(ramp, tuned(3.5), uncompressed, stop=0.25e-9)
+
+
+def test_empty_or_garbled_probe_file_fails(tmp_path):
+    for state in THREE_STAGES.ac_states()[:1]:
+        write_stage_runs(tmp_path, THREE_STAGES, state, known_stages(PROBE_FREQ))
+    gains = {State(): 12.0}
+    with pytest.raises(MeasureError, match="no such file"):
+        bench.probe_p1db_dbm(tmp_path, gains)
+    (tmp_path / "probe_code0_fine0_att0.txt").write_text("time v(sp) v(sn) v(out_p) v(out_n)\n")
+    with pytest.raises(MeasureError, match="no data rows"):
+        bench.probe_p1db_dbm(tmp_path, gains)
+    shutil.copy(CASES / "model_probe_garbled.txt", tmp_path / "probe_code0_fine0_att0.txt")
+    with pytest.raises(MeasureError, match="unparsed"):
+        bench.probe_p1db_dbm(tmp_path, gains)
+
+
+def test_probe_deck_stops_on_its_compression_and_keeps_the_step(tmp_path):
+    corner = Corner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 27.0, 2.0)
+    deck = spice.probe_deck(corner, THREE_STAGES, State(), bench.probe_ramp(17.0), 3.5, 97e-12)
+    assert "stop when v(probe_stop) < 0" in deck
+    assert re.search(r"^tran 2\.5e-12 \S+ 0 2\.5e-12$", deck, re.MULTILINE)
+    assert "method=trap" in deck and "trtol=1000" in deck and f"{DRIVE:.9e}" in deck
+    # the linear mean square, 2.5 dB down: 2 |g|^2 10^(-0.25)
+    assert f"{2 * 3.5 ** 2 * 10 ** -0.25:.9e}" in deck
+    assert "time-3.970000000e-10" in deck
+
+
+def test_ramp_rises_at_its_rate_after_its_lead():
+    ramp = spice.Ramp(-30.0, -10.0, 20e9, 0.3e-9)
+    assert ramp.seconds == pytest.approx(1.3e-9)
+    assert ramp.emf_volts([0.0, 0.3e-9, 0.8e-9, 5e-9]) == pytest.approx(
+        [emf_volts(-30.0), emf_volts(-30.0), emf_volts(-20.0), emf_volts(-10.0)], rel=1e-9)
+    with pytest.raises(MeasureError):
+        spice.Ramp(-10.0, -30.0, 20e9, 0.3e-9)
+
+
+def test_stopped_deck_passes_only_where_it_may_stop(tmp_path):
+    corner = Corner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 27.0, 2.0)
+    deck = ("stopped deck\nv1 a 0 pwl(0 0 10n 1)\nr1 a b 1k\nc1 b 0 1p\n.control\nstop when v(b) > 0.5\n"
+            "tran 10p 10n 0 10p\nwrdata out.txt v(b)\n.endc\n.end\n")
+    corner.run("stopped", deck, ["out.txt"], stops=True)
+    with pytest.raises(MeasureError, match="interrupted"):
+        corner.run("stopped", deck, ["out.txt"])
 
 
 # ---------------------------------------------------------------- AM-AM and AM-PM
@@ -712,6 +870,16 @@ def test_bench_exits_non_zero_without_its_run_folder(tmp_path):
     done = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
+    assert " = " not in done.stdout
+
+
+def test_bench_refuses_an_unknown_argument():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["PYTHONPATH"] = str(ROOT)
+    done = subprocess.run([sys.executable, "-m", "model.bench", "compressions"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "unknown arguments" in done.stderr
     assert " = " not in done.stdout
 
 
