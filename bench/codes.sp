@@ -35,6 +35,9 @@ vpd  pd_src  0 pwl(0 0 62n 0)
 .param tone_ns=62
 
 .control
+* ngspice lowers trtol to 1 in any deck with XSPICE devices (the
+* sequencer's d_cosim and its bridges) unless xtrtol is set.
+set xtrtol=2
 set wr_singlescale
 set wr_vecnames
 save v(sp) v(sn) v(rf_out_p) v(rf_out_n) v(vdd)

@@ -5,8 +5,10 @@ Honvga modes_tran: settling and excursions at gain-mode changes
 .include chip.inc
 
 * Gear's damping at 14 points a period took 4 dB off a small tone, so the
-* tone benches integrate by the trapezoidal rule. At trtol=2 the truncation
-* error holds the step to the tone while it runs and frees it elsewhere. KLU
+* tone benches integrate by the trapezoidal rule. The truncation error holds
+* the step to the tone while it runs and frees it elsewhere. ngspice lowers
+* the trtol=2 below to 1 in a deck with XSPICE devices, and this deck, unlike
+* powerup and codes, does not set xtrtol, so its record stays comparable. KLU
 * is set here and not for the whole project, because it breaks .noise.
 * The input's tuning inductor carries no DC, so its flux tolerance is set by
 * chgtol, and at the default it held the step near 1 ps and took 68% more

@@ -8,7 +8,8 @@ Honvga powerdown: analog supply current held in power-down
 * self-heating stalls at -40 C, and a failed operating point leaves the level
 * shifters metastable. The run therefore starts powered and enters
 * power-down as the sequencer drives it. KLU is set here and not for the
-* whole project, because it breaks .noise.
+* whole project, because it breaks .noise. ngspice lowers the trtol=2 below
+* to 1, because the deck holds XSPICE devices.
 .options method=trap trtol=2 klu
 
 * reset released at 2 ns, pd up at 38 ns and held, maximum gain, no tone

@@ -7,7 +7,9 @@ Honvga sparam: mixed-mode S-parameters of the five codes
 * The collector dummies of an idle segment sit at zero bias, and at -40 C
 * with the highest supply their junction conductance underflows, so the
 * operating point of code 4 did not converge without a floor.
-.options gmin=1e-10
+* The direct Newton attempt failed at every operating point of sparam at tt
+* before gmin stepping finished it, so noopiter skips it.
+.options gmin=1e-10 noopiter
 
 * 100 ohm differential source ahead of the input MIMs
 vsp sp 0 dc 0 ac 0.5

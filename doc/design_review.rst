@@ -569,7 +569,7 @@ names another run.
      - minor
      - powerdown enters power-down from a powered transient and holds it
        with static inputs and clock.
-     - ``powerdown`` at ss_hot and ff_hot (row ``pd_current_settled``).
+     - ``powerdown`` at ss_hot and ff_hot (locked stretch row ``pd_current``).
    * - r4-m3
      - In the fine state the bias section's noise enters cp.
      - minor
