@@ -100,6 +100,7 @@ crossed: venv sequencer layout
 	$(CROSSED_SIM) cell vga_stage --corner $(CROSSED_BIPOLAR) --out build/crossed/bipolar || status=1; \
 	$(CROSSED_SIM) level_shifter --corner $(CROSSED_ALL) --at temp=-40,85 --at vdd=1.9,2.1 --out build/crossed/level_shifter || status=1; \
 	$(CROSSED_SIM) driver_stage sparam --corner $(CROSSED_ALL) --out build/crossed/analog || status=1; \
+	$(CROSSED_SIM) modes_steps ron_loop --corner $(CROSSED_ALL) --out build/crossed/modes || status=1; \
 	$(CROSSED_SIM) sequencer_tran --corner $(CROSSED_SEQUENCER) --out build/crossed/sequencer_tran || status=1; \
 	exit $$status
 

@@ -6,7 +6,9 @@ Honvga modes: S-parameters of the twenty gain states
 
 * The collector dummies of an idle segment sit at zero bias, and at -40 C
 * with the highest supply their junction conductance underflows.
-.options gmin=1e-10
+* The direct Newton attempt failed at every operating point of sparam at tt
+* before gmin stepping finished it, so noopiter skips it.
+.options gmin=1e-10 noopiter
 
 * 100 ohm differential source ahead of the attenuator
 vsp sp 0 dc 0 ac 0.5
@@ -21,6 +23,8 @@ cloadn out_n 0 30f
 
 .control
 * one deck invocation for every state, so one mismatch draw serves all twenty
+* The 0.5 GHz step lands on 26.5 and 29.5 GHz, so one sweep a state serves
+* both the steps in the band and S11 from 24 to 33 GHz.
 set wr_singlescale
 set wr_vecnames
 foreach att 0 1
@@ -30,7 +34,7 @@ foreach att 0 1
       alterparam fine=$fine
       alterparam code=$code
       reset
-      ac lin 13 26.5e9 29.5e9
+      ac lin 19 24e9 33e9
       wrdata modes_code{$code}_fine{$fine}_att{$att}.txt v(sp) v(sn) v(in_p) v(in_n) v(out_p) v(out_n)
     end
   end

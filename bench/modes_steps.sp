@@ -6,7 +6,9 @@ Honvga modes_steps: the three states that bound the fine and attenuator steps
 
 * The collector dummies of an idle segment sit at zero bias, and at -40 C
 * with the highest supply their junction conductance underflows.
-.options gmin=1e-10
+* The direct Newton attempt failed at every operating point of sparam at tt
+* before gmin stepping finished it, so noopiter skips it.
+.options gmin=1e-10 noopiter
 
 * 100 ohm differential source ahead of the attenuator
 vsp sp 0 dc 0 ac 0.5

@@ -99,6 +99,13 @@ LABELS = {
     "att_step_max_samples":    ("Attenuator step, largest", "26.5 to 29.5 GHz, code 0"),
     "ron_loop_margin":         ("Replica loop phase margin", "loop broken at the replica's gates"),
     "ron_loop_start":          ("Replica loop start-up", "enable to von within 1% of final"),
+    "ron_loop_gate_start":     ("Switch gates' start-up, later state", "enable to the conducting gates within 1% of final"),
+    "ladder_step_min":         ("Step between adjacent levels, smallest", "26.5 to 29.5 GHz, 18 levels"),
+    "ladder_step_max":         ("Step between adjacent levels, largest", "26.5 to 29.5 GHz, 18 levels"),
+    "ladder_error":            ("Level error from its nominal gain", "26.5 to 29.5 GHz, 18 levels, against level 0"),
+    "s11_wide_all":            ("Differential S11", "24 to 33 GHz, every state"),
+    "att_step_centred_min":    ("Attenuator step, smallest, centred", "26.5 to 29.5 GHz, every code and fine"),
+    "att_step_centred_max":    ("Attenuator step, largest, centred", "26.5 to 29.5 GHz, every code and fine"),
     "model_op1db_agreement":   ("Model compression against transistors", "28 GHz, code 0, held levels"),
     "model_gain_modes":        ("Model gain error against transistors", "28 GHz, code 0, fine and att states"),
     "att_loss":                ("Attenuator insertion loss, reference state", "28 GHz, 100 ohm terminations"),
@@ -109,12 +116,13 @@ LABELS = {
 
 # where a bench's figures come from, other than the extracted array in the schematic
 SOURCES = {
-    "model":          "model",
-    "level_shifter":  "schematic",
-    "sequencer":      "sequencer RTL",
-    "sequencer_flow": "routed sequencer",
-    "array":          "array alone",
-    "ron_loop":       "schematic",
+    "model":             "model",
+    "model_compression": "model",
+    "level_shifter":     "schematic",
+    "sequencer":         "sequencer RTL",
+    "sequencer_flow":    "routed sequencer",
+    "array":             "array alone",
+    "ron_loop":          "schematic",
 }
 
 
