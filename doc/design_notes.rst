@@ -787,6 +787,218 @@ place of the 20-state ``modes`` (about 11). powerup now ends 5 ns sooner
 and reads its final gain over its last 5 ns. ``doc/run_times.rst`` gives
 the CPU of the final CI run.
 
+1.62 Held levels that overdrove the faulty driver
+-------------------------------------------------
+
+With the planted driver fault (one emitter ballast 4 um wide in place of
+40 um) the model bench failed at ff_hot (time step too small) and at ff_cold
+(a step cut inside a reading window), because its held levels were aimed at
+fixed outputs of up to 8.5 dBm, about 15 dB past the faulty core's 1 dB
+point. At tt the run passed, but its first large level was already 4.9 dB
+compressed, so its -10.05 dBm came from levels 21 dB apart with none near
+the 1 dB point. The bench now runs a compression probe at maximum gain: a
+28 GHz tone at the held runs' step that rises at 20 dB/ns, stopped by the
+deck 2.5 dB into compression, with each period of its output read against
+the linear chain's response to the same source (computed from the stage
+runs' S21 at the frequency that the trapezoidal rule sees), so the tanks'
+lag behind the ramp is not counted as compression. The held levels sit at
+-25, -4, -2, -0.5 and +1.5 dB from the probe's 1 dB input point, and every
+other state takes the same points shifted by its gain below maximum gain.
+The probe read the 1 dB point -0.1 to +0.8 dB from the held levels' own,
+and the last level compressed the core by 1.5 to 1.8 dB at the five
+corners, with and without the fault. The row ``model_op1db`` moved to the
+short command bench ``model_compression`` (the default state's stage runs,
+probe, held run, fit and cascade), which the fault reruns.
+
+1.63 Attenuator step over temperature
+-------------------------------------
+
+The attenuator step fell by 0.1 to 0.2 dB from -40 to 85 C at both process
+corners. rppd has a contact resistance of about 35 ohm um at each end, which
+follows neither the sheet's corner nor its temperature coefficient. The
+arms were 0.5 um long (35% contact), the VGA's termination 1.9 um (12%) and
+the loop's reference 12.65 um (2%), so their ratios drifted by up to 5% over
+temperature. Every rppd of the network, the termination and the loop's
+reference (now eight segments in series) is 1 um long, so all carry the
+same share of contact. In a scratch deck of the attenuator and the input
+pair this took the step's drift over temperature at the fast corners from
+0.11 to 0.01 dB.
+
+1.64 Replica resistance against the switches
+--------------------------------------------
+
+The replica is four switches in series carrying the loop's current, so each
+device sat above the previous one's drop with less gate drive than a switch
+at Vds = 0, and the loop made up for it by raising von. The switches then
+sat below the reference by an amount that grew 4% from -40 to 85 C. vsw is
+now taken at the middle of the stack, so the two devices above it see less
+drive and the two below see more, which cancels the effect to first order
+and most of that drift with it.
+
+1.65 Reference loss of the off shunt switch
+-------------------------------------------
+
+With every switch held at 1.5 kohm um the reference state lost 2.86 to
+3.20 dB against the 2 dB budget. Three attempts were recorded, each read
+from a scratch two-port deck of the attenuator, the biased input pair and
+the loop between 100 ohm terminations, which reads 0.12 to 0.13 dB below the
+model bench's ``att_loss_db``. The table gives the worst corner of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - loss (dB)
+     - S11, 24 to 33 GHz (dB)
+     - step over corners (dB)
+     - phase difference (deg)
+     - S21 at ss_hot (dB)
+   * - 1
+     - gate drive alone: replica reference 840 to 560 ohm (1.0 kohm um);
+       1.2 kohm um; 1.0 kohm um with vsw at 47 mV
+     - 2.76; 2.83; 2.84
+     - -8.92; -8.87; not read
+     - 8.44 to 8.71 (not centred); 8.17 to 8.48
+     - 3.03; 2.47
+     - about 13.1 (estimate)
+   * - 2
+     - every resistor 1 um long, replica tapped at vsw, shunt switch 40 um
+     - 2.44
+     - -8.95 (-10.56 with a 60 ohm termination and 250 pH)
+     - 7.98 to 8.13
+     - 1.96
+     - about 13.3 (estimate)
+   * - 3
+     - bridge switch 56 um, shunt switch 24 um, network retuned,
+       termination 65 ohm with 230 pH, replica at 200 uA, gates behind
+       1 kohm
+     - 2.09 (model bench)
+     - -11.78 (every state)
+     - 7.90 to 8.11
+     - 1.82
+     - 13.45
+
+At ss_hot the loop of attempt 1 sat at 1.035 V of von against 1.08 V of
+logic supply, and gate drive alone bought about 0.2 dB. Lowering vsw cost
+loss, because the junction capacitance grows at lower reverse bias. Taking
+the 80 um shunt switch out of a scratch deck cut the loss from 2.54 to
+1.64 dB at tt: in the reference state that switch is off, but its junction
+capacitance behind the capacitor across the shunt resistor loads mid, which
+led to attempt 3. The loss is still over 2 dB at ss_hot and the row
+``att_loss`` stays listed with its best figure. Raising vsw to 85 mV read
+0.13 dB less loss in the scratch deck, at the cost of the loop's headroom at
+ss_hot.
+
+1.66 Start-up overshoot with vsw inside the replica
+---------------------------------------------------
+
+Once vsw was the middle of the replica stack, the clamp from drain to vsw
+charged vsw's 1 pF while von was still low, so von overshot by 4 to 11% and
+the starts took 13 to 22 ns while vsw drained back through the replica. The
+clamp now returns to vss, and 50 kohm holds vsw at vss in power-down. The
+overshoot fell to 0.8 to 3.8%.
+
+1.67 Slow pbias at start-up
+---------------------------
+
+The replica and reference at 200 uA doubled the gate area on pbias, and the
+100 uA diode then took about 5 ns to bring pbias down, so von started
+moving 5.5 ns after the enable. The pbias diode and its hv sink were
+doubled to 200 uA, which keeps every mirrored current the same, and the
+gates' start fell from 15.1 to 15.3 ns to 10.4 to 13.7 ns over the five
+corners.
+
+1.68 Loop speed and the Miller capacitor
+----------------------------------------
+
+With the lower target and vsw inside the stack, the loop's unity gain fell
+to 12 to 19 MHz at the hot corners and von kept a 1 to 2% tail for 20 ns. A
+faster amplifier through the Miller capacitor alone traded that tail for
+overshoot at the cold corners (450 fF gave 3 to 5%, 680 fF gave 19 ns
+starts at ss_hot). The replica's current was doubled to restore its gain,
+the input pair was doubled for offset, and 560 fF was chosen.
+
+1.69 Switch gates behind 20 kohm
+--------------------------------
+
+``ron_loop`` read its start at von, while at ss_hot with the attenuator in
+the shunt switch's gate reached 1% of its level 21.3 ns after the enable,
+behind 20 kohm into an 80 um gate, and unmute comes 15 ns after the bias
+enable. The bench now starts a copy of each state and reads the gate of the
+switch that conducts in it, and the gates sit behind 1 kohm, which is still
+high against a bridge switch's gate reactance at 28 GHz (about 80 ohm), with
+the inverters' PMOS widened to 4 um because their Vgs is von while von
+rises. The later gate settles 10.4 to 13.7 ns after the enable at the five
+corners, held by the row ``ron_loop_gate_start``.
+
+1.70 Step against the MIM corner
+--------------------------------
+
+The capacitor across each shunt resistor sets the attenuated state's phase,
+but it is a MIM whose corner does not follow rppd. At 172 fF the step
+followed the MIM corner (8.05 dB at ss_cold against 7.77 dB at ff_hot), and
+at 135 fF it spanned 7.903 to 8.108 dB, 0.205 dB, wider than the 0.2 dB of
+the row that holds it to 8.0 +- 0.1 dB. At 125 fF it spans 0.19 dB, and the
+shunt resistors at 21.45 ohm in place of 22.0 ohm centre it at 7.908 to
+8.095 dB over the five corners (``signoff sim signoff/honvga.toml modes
+modes_steps``, commit f37fec0). The attenuator's phase difference rose from
+1.82 to 2.31 deg (goal 2, row 3) and the 20 states' phase spread from 3.37
+to 3.90 deg at ss_hot (goal 3, row 6).
+
+1.71 Transient stopped in the loop bench's open copy
+----------------------------------------------------
+
+After the loop changes the ``ron_loop`` transient stopped at ff_cold in its
+first picosecond, with a time step too small in the bias block of the open
+loop's copy, which serves only the AC loop gain. That copy is powered down
+for the transient (``alterparam`` and ``reset``), and the transient ends at
+100 ns with a 0.2 ns largest step. Its settling times stay within one step
+of a 50 ps, 300 ns run.
+
+1.72 Adjacent-level steps of the gain ladder
+--------------------------------------------
+
+``modes`` gave a smallest ladder step of 0.499 dB at ff_hot against the
+0.5 dB row, between level 7 (code 3 with the fine step) and level 8 (code 0
+with the attenuator). Code 3 routes 25 of the 50 cells, 6.02 dB by its
+ratio, but sits a further 0.11 to 0.40 dB down over the band, so level 7
+falls toward level 8, and level 8 is the attenuator step alone, which was
+7.77 to 7.80 dB at ff_hot. With the attenuator step centred the smallest
+step is 0.611 dB at ff_hot. The level error (0.30 to 0.49 dB) and the steps
+into code 3 come down only when code 3's excess over its cell ratio is
+reduced, and their goals stay listed.
+
+1.73 Replica loop at the crossed corners
+----------------------------------------
+
+At the crossing of slow MOS with low resistors and capacitors and slow HBTs
+at 85 C and 1.9 V (slow_rc_fast_hot), ``ron_loop`` brought von within 1%
+of its level 15.20 ns after the enable and the conducting gate 17.00 ns
+after it, against 15 ns. The low rppd asks the slow switches for more
+drive, so von sits at 1.030 V against 1.08 V of logic supply, the output
+stage leaves saturation and the loop gain falls to 9.8 dB (19 to 31 dB at
+the other crossings). The attenuator step there is 7.70 to 7.74 dB, inside
+its 8.0 +- 0.35 dB row. No fix was made, and the crossing stands listed.
+
+1.74 Tone decks at trtol 1
+--------------------------
+
+ngspice lowers trtol to 1 in every deck that holds XSPICE devices ("Reducing
+trtol to 1 for xspice 'A' devices" in each run's log), so powerup, codes,
+powerdown and modes_tran ran at trtol 1 while their decks set 2. powerup and
+codes now set ``xtrtol=2``, which ngspice honours, and each was compared at
+tt with the same netlist (``doc/run_times.rst``, section 2.3).
+
+1.75 Sequencer crossing at ss_cold_2v1 past its time-out
+--------------------------------------------------------
+
+``make crossed`` on commit c7a4011 stopped the sequencer's transient at
+ss_cold, -40 C and 2.1 V when its tripled time-out of 90 minutes ended it,
+at 89.7 CPU minutes. It took 60 CPU minutes before the gain modes, and the
+sequencer with the fine and attenuator enables is larger. The crossing's
+configuration now multiplies every time-out by 5. The run was not repeated.
+
 2. Floorplan and estimated wire loads
 =====================================
 

@@ -297,6 +297,94 @@ fast start), two runs started together on 2026-12-21.
 The decks with a tone (powerup, codes and modes_tran) set chgtol 1e-13.
 powerdown, which runs no tone, keeps the default.
 
+2.3 Truncation tolerance under XSPICE devices
+---------------------------------------------
+
+ngspice lowers trtol to 1 in a deck that holds XSPICE devices, here the
+sequencer's d_cosim and its bridges, unless the control variable xtrtol is
+set, so the tone decks ran at trtol 1 although they set 2. powerup and codes
+now set ``xtrtol=2``. Each was run at tt with trtol 1 by ``signoff sim
+signoff/honvga.toml powerup`` (or ``codes``) ``--corner tt -j 1``, and then
+with xtrtol 2 by ngspice on a copy of the same run folder, on the same
+netlist (the working tree of 2026-12-21 between commits c7a4011 and
+c056d7f), the two codes runs started together. The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - trtol 1
+     - xtrtol 2
+     - difference
+   * - powerup ``settle_ns``
+     - 34.2251
+     - 34.2251
+     - 0 ns
+   * - powerup ``gain_db``
+     - 17.0769
+     - 17.1339
+     - 0.057 dB
+   * - powerup ``power_mw``
+     - 53.8584
+     - 53.8571
+     - 0.0013 mW
+   * - powerup ``line_error_mv``, ``line_release_mv``
+     - 0.749, 1.088
+     - 0.737, 1.115
+     - 0.012, 0.027 mV
+   * - powerup ``reverse_vbe_max_v``
+     - 0.09016
+     - 0.09050
+     - 0.0003 V
+   * - powerup time points, analysis time
+     - 16681, 417 s
+     - 14515, 367 s
+     -
+   * - codes ``step_error_db``
+     - 0.12853
+     - 0.12570
+     - 0.003 dB
+   * - codes ``step_min_db``, ``step_max_db``
+     - 1.9031, 2.1285
+     - 1.9033, 2.1257
+     - 0.0002, 0.003 dB
+   * - codes ``gain_max_db``
+     - 16.951
+     - 17.016
+     - 0.065 dB
+   * - codes ``spike_db``
+     - 0.1414
+     - 0.1440
+     - 0.003 dB
+   * - codes ``line_error_mv``
+     - 0.6880
+     - 0.6876
+     - 0.0004 mV
+   * - codes time points, analysis time
+     - 37501, 788 s
+     - 30958, 664 s
+     -
+
+The steps and the settling time moved by at most 0.003 dB and 0 ns, and the
+absolute gain by 0.06 dB, the tone error of a longer step. A trtol of 3 took
+24% fewer points in powerup than trtol 1 and moved its gain by 0.10 dB, and
+was not adopted. powerdown, which runs no tone, and modes_tran, a record
+outside CI, still run at trtol 1.
+
+2.4 Operating points of the AC benches
+--------------------------------------
+
+Every operating point of sparam at tt failed its direct Newton attempt
+before gmin stepping finished it, and the AC benches recompute the
+operating point for every state. With ``noopiter`` ngspice goes straight to
+gmin stepping. One operating point of the sparam deck at tt took 4.8 s with
+the direct attempt and 3.7 s without it, and the model's stage runs at
+ss_hot (17 operating points) took 192 s and 140 s, the two run together on
+one netlist. sparam's figures at tt were the same to the printed digit with
+and without it (commit c7a4011), and with it sparam ran at all five corners
+and at the eight crossed corners. sparam, stability, modes, modes_steps
+and the model's stage runs set it.
+
 3. CI
 =====
 
