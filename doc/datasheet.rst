@@ -299,23 +299,49 @@ feeds vdd. With fine = 1 one signal section and its signal go to vdd and
 the bias section feeds cp in its place, so the gain falls by 20 log 8/9 and
 the array carries nine sections' current in both states. The attenuator is a
 differential bridged-T of rppd, the termination's own kind, with
-sg13_lv_nmos switches whose on-resistance a replica loop holds at
-1.5 kohm um, and a capacitance across each shunt resistor gives both states
-the same insertion phase. The reference state (att = 0) is in every other
-section's figures.
+sg13_lv_nmos switches whose on-resistance a replica loop holds at a fixed
+ratio to rppd (about 1.15 kohm um at tt), and a capacitance across each
+shunt resistor gives both states the same insertion phase. Every resistor
+of the network, the VGA's termination and the loop's reference is 1 um
+long, so their ratios hold over the resistor corner and temperature. The
+reference state (att = 0) is in every other section's figures.
+
+The 18 levels use the states below. Levels 8 and 9 dB take the states
+with the attenuator in, which keep the VGA at its larger signal current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - level (dB below maximum gain)
+     - code
+     - fine
+     - att
+   * - 0 to 7
+     - level div 2
+     - level mod 2
+     - 0
+   * - 8 to 17
+     - (level - 8) div 2
+     - level mod 2
+     - 1
 
 The curves below show S21 and insertion phase of the 20 states, and the
-table gives each state at 28 GHz and tt. The step and phase rows of section
-4 hold the fine step to 1.0 +- 0.15 dB and the attenuator step to
-8.0 +- 0.35 dB over the band at every corner, and the phase spread over all
-20 states to 6 deg at 28 GHz.
+table gives each state at 28 GHz and tt. The rows of section 4 hold, over
+26.5 to 29.5 GHz and at every corner on the nominal die, the fine step to
+1.0 +- 0.15 dB, the attenuator step to 8.0 +- 0.1 dB (8.0 +- 0.35 dB under
+mismatch), every step between adjacent levels of the ladder to 0.5 to
+1.5 dB and every level to within 0.5 dB of its nominal gain below level 0,
+which makes the ladder monotonic. The phase spread over all 20 states is
+held to 6 deg at 28 GHz, and S11 of every state to -8 dB over 24 to
+33 GHz.
 
 .. figure:: ds_modes.png
 
    S21 of the 20 states and their insertion phase taken against the default
    state at tt (``modes`` bench, nominal die). The dashed curves are the
-   two states with the attenuator in that share a level with a state
-   without it. From the |run|.
+   two states without the attenuator that share a level with a state of
+   the ladder. From the |run|.
 
 .. include:: modes.rst
 
@@ -525,17 +551,22 @@ leaves out the capacitances across the attenuator's shunt resistors, and
 en[4:0] in the sequencer. In the |run| the result
 was: |faults|.
 
-Two records are made outside CI, by make targets, and kept in the design
-review record (sections 4 and 5). ``make crossed`` runs the shortest bench
+Records are made outside CI, by make targets, and kept in the design
+review record (sections 4, 5 and 7). ``make crossed`` runs the shortest bench
 of every block at crossings of the MOS, HBT and passive corners that the
 specification's ranges allow, with vdd_logic at 1.08 V. The crossing of slow
 process at -40 C with vdd at 2.1 V failed to converge at first and is now
-held by the project's row "Gain S21" at ss_cold with vdd 2.1 V.
-``make sparam-samples`` runs 300 mismatch samples of ``sparam`` at tt. In
-its run at commit 6c66f89 one largest step of the 300 reached 2.358 dB,
-above the specification's 2.35 dB, and that sample is listed as open. Both
-records were made before the gain modes were added and have not been run
-again since.
+held by the project's row "Gain S21" at ss_cold with vdd 2.1 V. With the
+gain modes it was run again except for the sequencer's cold crossing, which
+outran its time-out, and the replica loop's start took 15.2 ns (17.0 ns at
+the gates) at the crossing of slow MOS with low resistors at 85 C, both
+listed as open. ``make modes-samples`` runs the three-state deck with 20
+mismatch samples at ff_hot and ss_cold, where signoff samples tt alone, and
+``make powerup-att`` powers up with the attenuator in at ss_hot. ``make
+sparam-samples`` runs 300 mismatch samples of ``sparam`` at tt. In its run
+at commit 6c66f89, before the gain modes, one largest step of the 300
+reached 2.358 dB, above the specification's 2.35 dB, and that sample is
+listed as open.
 
 The open items of ``signoff/pending`` at the time this datasheet was
 generated are listed below. Each is printed by CI, and no release is made

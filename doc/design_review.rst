@@ -442,6 +442,57 @@ kept as the row ``s21_cold_high_supply`` of the project's configuration
 1.9 V, is now held by the rows ``level_shift_rise`` and ``level_shift_fall``
 at ss_hot as well as ss_cold, each at 1.9 and 2.1 V.
 
+5.1 Crossed corners with the gain modes
+---------------------------------------
+
+``make crossed`` was run again on commit c7a4011, the circuit with the gain
+modes before the repairs of section 7, from 15:11 on 2026-12-21. The
+bipolar group (``cell``, ``vga_stage``) and the level shifter gave the
+figures of the table above to the printed digit where they repeat (the
+level shifter 1890.6 ps rising and 1038.1 ps falling, within 2000 ps). The
+sequencer's transient released in order with no code error at the five hot
+crossings (unmute 29.20 to 30.10 ns after pd falls), but at ss_cold_2v1 the
+tripled time-out ended it after 89.7 CPU minutes. It is listed in
+``signoff/pending``, and the crossing's configuration now multiplies every
+time-out by 5. The analog group and the gain modes' short benches, now a
+line of ``make crossed``, were run again on commit be0d6c4 with the
+repaired attenuator (``signoff sim bench/crossed/crossed.toml --samples 0
+driver_stage sparam`` and ``modes_steps ron_loop`` at the eight crossings).
+The table gives their worst figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - worst figure over the crossings
+     - where
+     - result
+   * - ``sparam``
+     - S21 13.47 dB, steps 1.936 to 2.219 dB, phase spread 1.66 deg,
+       S11 -15.45 dB, Vce 0.581 V, Vbc 0.235 V
+     - sf_hot, fs_hot
+     - within the limits, also at vdd 2.1 V (S21 17.27 dB at ss_cold_2v1)
+   * - ``driver_stage``
+     - 7.540 mA, Vce 0.509 V
+     - ff_hot_1v9, fast_rc_slow_hot
+     - no saturation
+   * - ``modes_steps``
+     - attenuator step 7.705 to 8.100 dB, fine step 0.983 to 1.015 dB,
+       phase difference 2.35 deg
+     - slow_rc_fast_hot, ss_cold_2v1, mos_fast_hbt_slow_hot
+     - within the rows (8.0 +- 0.35 dB, 1.0 +- 0.15 dB, 3 deg)
+   * - ``ron_loop``
+     - phase margin 78.6 deg; von within 1% 15.20 ns and the conducting
+       gate 17.00 ns after the enable
+     - ss_cold_2v1; slow_rc_fast_hot
+     - margin met; the start misses 15 ns at slow_rc_fast_hot, listed
+
+At slow_rc_fast_hot the low rppd asks the slow switches for more drive, so
+von sits at 1.030 V against 1.08 V of logic supply and the loop gain falls
+to 9.8 dB (design notes, section 1.73). The stability sweep to 500 GHz at
+ff_cold (``make stability-wide``, its recipe run on commit be0d6c4) gave a
+smallest mu of 1.0118, at 131.9 GHz.
+
 6. Fourth review
 ================
 
@@ -576,3 +627,94 @@ names another run.
      - The noise figure is given for each mode.
      - The stretch rows ``noise_figure``, ``noise_figure_fine`` and
        ``noise_figure_att`` at tt.
+
+7. Review of the gain modes
+===========================
+
+The gain modes were reviewed on the CI run of commit 341184c, with three
+short decks run apart from it (``ron_loop`` at ss_cold, ``modes_steps``
+with 20 samples at ff_hot, and the loop's start-up with the attenuator in
+both states at ss_hot). The table lists each finding, its fix or status and
+the test or run that covers it. The figures after the fix are those of the
+CI run named in ``doc/run_times.rst`` unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or status
+     - covered by
+   * - M1
+     - The attenuator step at ff_hot under mismatch: 20 samples of
+       ``modes_steps`` gave 7.632 to 8.001 dB (sigma 0.081 dB), one below
+       7.65 dB, and the nominal step spanned 7.785 (ff_hot) to 8.131 dB
+       (ss_cold), while signoff draws samples at tt alone.
+     - serious
+     - Every rppd of the network, the termination and the loop's
+       reference is 1 um long (equal contact share), the replica is tapped
+       at its middle, and 125 fF with 21.45 ohm shunt resistors centre the
+       step at 7.908 to 8.095 dB over the corners (design notes, sections
+       1.63, 1.64 and 1.70). Its goal of +- 0.05 dB is missed and listed.
+     - The rows ``att_step_centred_min`` and ``att_step_centred_max``
+       (8.0 +- 0.1 dB) at every corner; ``make modes-samples`` at ff_hot
+       and ss_cold, below.
+   * - M2
+     - ``ron_loop_start`` read von, while the shunt switch's gate with the
+       attenuator in settled 21.3 ns after the enable at ss_hot, behind
+       20 kohm, against unmute 15 ns after the bias enable.
+     - serious
+     - The bench starts a copy of each state and reads the conducting
+       switch's gate, and the gates sit behind 1 kohm (design notes,
+       section 1.69).
+     - The row ``ron_loop_gate_start`` at every corner; ``make
+       powerup-att`` at ss_hot, below.
+   * - M3
+     - No row bounded the 18-level ladder; level 7 to 8 stepped 0.63 dB
+       at tt and levels 5 to 6 1.20 dB.
+     - minor
+     - ``modes`` prints the ladder's smallest and largest adjacent step
+       and each level's error from its nominal gain. The rows are met, and
+       their goals (0.8 and 1.2 dB, 0.25 dB) stay listed until code 3's
+       excess over its cell ratio is reduced (design notes, section 1.72).
+     - The rows ``ladder_step_min``, ``ladder_step_max`` and
+       ``ladder_error`` at every corner, and their tests in
+       ``tests/test_modes.py``.
+   * - M4
+     - The planted driver fault was not caught: the model bench's held
+       levels, aimed at fixed outputs, drove the faulty driver about 15 dB
+       into compression and its runs failed at ff_hot and ff_cold.
+     - serious
+     - The held levels are aimed from a compression probe of the state at
+       maximum gain, and the row ``model_op1db`` moved to the short bench
+       ``model_compression``, which the fault reruns (design notes,
+       section 1.62).
+     - The planted fault ``driver_ballast_narrow`` in CI.
+   * - M5
+     - The reference state lost 2.86 to 3.20 dB against 2 dB, and S11 of
+       the default state over 24 to 33 GHz was -8.91 dB at ss_hot.
+     - serious
+     - Three recorded attempts (design notes, section 1.65) took the loss
+       to 1.96 dB at tt and 2.09 dB at ss_hot, which stays listed, and S11
+       over 24 to 33 GHz to -11.77 dB in every state.
+     - The rows ``att_loss`` and ``s11_wide_all`` at every corner.
+   * - M6
+     - The locked stretch row pd_current named powerup.pd_current_ua,
+       which powerup no longer prints.
+     - minor
+     - The lock names powerdown.pd_current_ua, and the project's duplicate
+       row is gone.
+     - The locked row ``pd_current`` at ss_hot and ff_hot.
+
+``make modes-samples`` (its recipe, ``signoff sim signoff/honvga.toml
+modes_steps --corner ff_hot,ss_cold --samples 20``, run on commit f37fec0
+on 2026-12-21) gave the attenuator step 7.789 to 8.026 dB at ff_hot (sigma
+0.067 dB) and 7.935 to 8.234 dB at ss_cold (sigma 0.064 dB), and the fine
+step 0.969 to 1.061 dB and 0.978 to 1.043 dB, every sample inside
+8.0 +- 0.35 dB and 1.0 +- 0.15 dB. ``make powerup-att`` (``signoff sim
+signoff/honvga.toml powerup --corner ss_hot --at att=1``, the same commit)
+settled within 0.5 dB of its final gain of 5.50 dB 34.73 ns after pd fell,
+against 36.23 ns at ss_cold with the attenuator out in the CI run of
+commit 376ae8d, at 52.62 mW.

@@ -12,9 +12,10 @@ Honvga run times
 Every ngspice run is single-threaded, so its wall time is its CPU time
 while no more runs than cores share the machine. The table gives each
 bench's time in the CI run of 2026-12-21 (``.ci/run`` on a clean clone of
-commit b4d6878 with shared files beside it, eight cores, nothing else
+commit 376ae8d with shared files beside it, eight cores, nothing else
 running), read from the start and end times of each run's files under
-``build/signoff``.
+``build/signoff``. A planted fault's time is that of its own runs and of its
+build.
 
 .. list-table::
    :header-rows: 1
@@ -25,68 +26,72 @@ running), read from the start and end times of each run's files under
      - CPU minutes
    * - sparam
      - 5 corners, ss_cold at 2.1 V and 20 mismatch samples
-     - 0.4 to 1.1
-     - 15.0
+     - 0.5 to 0.9
+     - 17.5
    * - stability
      - 5 corners
-     - 0.7 to 1.3
-     - 4.7
+     - 0.6 to 1.2
+     - 3.9
    * - compression
      - 5 corners
-     - 1.9 to 2.3
-     - 10.5
+     - 1.8 to 2.9
+     - 11.3
    * - modes
      - 5 corners
-     - 1.4 to 3.1
-     - 9.8
+     - 1.0 to 2.0
+     - 7.2
    * - modes_steps
      - 5 corners and 20 mismatch samples
-     - 0.2 to 0.5
-     - 6.3
+     - 0.1 to 0.3
+     - 5.1
    * - ron_loop
      - 5 corners
-     - 0.4
-     - 2.0
+     - 0.1 to 0.2
+     - 0.8
    * - powerup
      - 5 corners
-     - 5.7 to 7.1
-     - 32.5
+     - 4.9 to 6.2
+     - 28.9
    * - powerdown
      - ss_hot and ff_hot
-     - 1.0 to 1.1
-     - 2.1
+     - 0.9 to 1.1
+     - 2.0
    * - codes
      - tt
-     - 13.3
-     - 13.3
+     - 11.1
+     - 11.1
    * - level_shifter
      - ss_cold and ss_hot at 1.9 and 2.1 V
-     - 0.2
-     - 0.7
+     - 0.1 to 0.2
+     - 0.5
    * - model
      - 5 corners
-     - 2.7 to 4.2
-     - 15.4
+     - 2.7 to 3.2
+     - 14.4
+   * - model_compression
+     - 5 corners
+     - 1.5 to 1.9
+     - 8.1
    * - sequencer (RTL bench and reset test)
      - one
      - 0.2
      - 0.2
    * - sequencer_flow (OpenROAD flow and timing)
      - one
-     - 3.3
-     - 3.3
-   * - planted fault in the generator (sparam, 5 corners)
+     - 3.0
+     - 3.0
+   * - planted fault in the generator (build, then sparam at 5 corners)
      - 5
-     - 0.6 to 1.2
-     - 3.7
-   * - planted fault in the driver (model, 5 corners)
+     - 0.4 to 0.6
+     - 2.6
+   * - planted fault in the driver (model_compression, 5 corners)
      - 5
-     - 2.4 to 3.9
-     - 15.5
+     - 0.9 to 1.2
+     - 5.3
    * - planted fault in the attenuator (modes_steps, 5 corners)
      - 5
-     - 0.2 to 0.6
-     - 1.7
+     - 0.1 to 0.2
+     - 0.8
    * - planted fault in the sequencer (sequencer)
      - one
      - 0.1
@@ -94,18 +99,20 @@ running), read from the start and end times of each run's files under
    * - array configuration (array, caps, DRC, LVS, extraction, layout fault)
      - 30
      - up to 0.2
-     - 2.4
+     - 3.2
 
-The benches took about 139 CPU minutes against the budget of 120, which is
+The benches took about 126 CPU minutes against the budget of 120, which is
 missed and stands in ``signoff/pending``. The longest run, codes, took
-13.3 minutes against the limit of 15. The model bench and its planted fault
-take 31 minutes, twice the 15 they took before the gain modes, because the
-model's stage runs now use the default solver (design notes, section 1.60)
-and the faulty driver's runs are slower. The changes that cut the time
-before this run were the charge tolerance of the tone decks (section 2.2),
-the short power-down hold and the shorter powerup (section 2.1 and design
-notes, section 1.61), and the attenuator fault on the three-state deck.
-modes_tran (14.4 CPU minutes at tt) runs outside CI as ``make modes-tran``.
+11.1 minutes against the limit of 15, and CI took 1311 s (section 3). The
+CI run of commit b4d6878 took 139 CPU minutes. Since then powerup and codes
+run at the truncation tolerance that their decks set (section 2.3), the AC
+benches and the model's stage runs skip the direct Newton attempt
+(section 2.4), and the planted driver fault reruns the short bench
+model_compression in place of the model bench (15.5 CPU minutes before).
+model_compression itself repeats the model bench's default state at every
+corner (8.1 minutes), so the model and its fault take 27.8 minutes against
+31 before. modes_tran (14.4 CPU minutes at tt) runs outside CI as ``make
+modes-tran``.
 
 2. Step control
 ===============
@@ -388,7 +395,7 @@ and the model's stage runs set it.
 3. CI
 =====
 
-CI took 1795 s (30 minutes) in that run, against the 30 minute aim and the
-120 minute limit. honvga and steering_array both ended SIGNOFF OPEN, every
-failure being an item of ``signoff/pending``, and the tests printed 188
-passed.
+CI took 1311 s (22 minutes) in the run of section 1, against the 30 minute
+aim and the 120 minute limit. honvga and steering_array both ended SIGNOFF
+OPEN, every failure being an item of ``signoff/pending``, and the tests
+printed 221 passed.

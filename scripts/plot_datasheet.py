@@ -267,7 +267,7 @@ def plot_modes(context):
     colours = plt.cm.viridis(np.linspace(0, 0.9, 18))
     for state in ALL_STATES:
         level = -nominal_gain_db(state)
-        style = "--" if state[2] and level in (8, 9) else "-"
+        style = "--" if not state[2] and level in (8, 9) else "-"
         gain_axes.plot(freq / 1e9, db20(s21[state]), style, lw=0.9, color=colours[level])
         phase_axes.plot(freq / 1e9, np.angle(s21[state] / reference, deg=True), style, lw=0.9, color=colours[level])
     gain_axes.set_ylabel("S21 (dB)", fontsize=9)

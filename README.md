@@ -63,13 +63,13 @@ power-down and while muted.
 |---|---|---|---|
 | seg[3:0] | five codes | 0, -1.94, -3.88, -6.02, -7.96 dB | cells of the steering array routed to the load |
 | fine | 0, 1 | 0, -1.02 dB | nine identical signal sections a side, one steered to vdd and a tenth, signal-free bias section steered into cp in its place |
-| att | 0, 1 | 0, -8 dB | differential bridged-T of rppd with sg13_lv_nmos switches held at 1.5 kohm um by a replica loop, with a capacitance across each shunt resistor for equal insertion phase |
+| att | 0, 1 | 0, -8 dB | differential bridged-T of rppd with sg13_lv_nmos switches held at a fixed ratio to rppd by a replica loop (about 1.15 kohm um at tt), with a capacitance across each shunt resistor for equal insertion phase |
 
 ## 1 Results
 
 The table below gives every row of the specification with its worst figure
 from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit
-b4d6878, `signoff run` on both configurations). The rows hold in the
+376ae8d, `signoff run` on both configurations). The rows hold in the
 default state (fine = 0, att = 0) with the attenuator's reference state in
 the signal path. Every figure of the whole circuit comes from the extracted
 steering array (less its shorted dummy ring) inside the schematic of every
@@ -84,89 +84,92 @@ minimum, typical and maximum of every row from the same run.
 
 | row | limit | worst figure | where | margin | source | status |
 |---|---|---|---|---|---|---|
-| S21 at 28 GHz, maximum gain | at least 10 dB | 12.86 dB | ss_hot | 2.86 dB | extracted array | met |
-| smallest gain step, 26.5 to 29.5 GHz | at least 1.65 dB | 1.860 dB | tt sample 4 | 0.210 dB | extracted array | met |
-| largest gain step, 26.5 to 29.5 GHz | at most 2.35 dB | 2.277 dB | tt sample 5 | 0.073 dB | extracted array | met; one of 300 samples of the circuit before the gain modes reached 2.358 dB, listed |
-| insertion-phase spread at 28 GHz | at most 6 deg | 0.60 deg | tt sample 5 | 5.40 deg | extracted array | met |
-| differential S11, every code | at most -8 dB | -10.03 dB | ss_hot | 2.03 dB | extracted array | met |
-| output 1 dB compression, maximum gain | at least 0 dBm | 4.70 dBm | ss_hot | 4.70 dB | extracted array | met |
-| settling after power-down is released | at most 50 ns | 35.73 ns | ss_cold | 14.27 ns | extracted array | met |
-| supply power, maximum gain | at most 60 mW | 53.63 mW | tt | 6.37 mW | extracted array | met |
-| whole-circuit gain after power-up | at least 10 dB | 11.66 dB | ss_hot | 1.66 dB | extracted array | met |
-| whole-circuit step error through the five codes | at most 0.35 dB | 0.136 dB | tt | 0.214 dB | extracted array | met |
+| S21 at 28 GHz, maximum gain | at least 10 dB | 13.45 dB | ss_hot | 3.45 dB | extracted array | met |
+| smallest gain step, 26.5 to 29.5 GHz | at least 1.65 dB | 1.818 dB | tt sample 11 | 0.168 dB | extracted array | met |
+| largest gain step, 26.5 to 29.5 GHz | at most 2.35 dB | 2.308 dB | tt sample 20 | 0.042 dB | extracted array | met; one of 300 samples of the circuit before the gain modes reached 2.358 dB, listed |
+| insertion-phase spread at 28 GHz | at most 6 deg | 0.59 deg | tt sample 10 | 5.41 deg | extracted array | met |
+| differential S11, every code | at most -8 dB | -15.26 dB | ss_hot | 7.26 dB | extracted array | met |
+| output 1 dB compression, maximum gain | at least 0 dBm | 4.83 dBm | ss_hot | 4.83 dB | extracted array | met |
+| settling after power-down is released | at most 50 ns | 36.23 ns | ss_cold | 13.77 ns | extracted array | met |
+| supply power, maximum gain | at most 60 mW | 53.97 mW | tt | 6.03 mW | extracted array | met |
+| whole-circuit gain after power-up | at least 10 dB | 12.03 dB | ss_hot | 2.03 dB | extracted array | met |
+| whole-circuit step error through the five codes | at most 0.35 dB | 0.126 dB | tt | 0.224 dB | extracted array | met |
 | differential mu, 0.1 to 100 GHz | at least 1 | 1.0125 | ff_cold | 0.0125 | extracted array | met |
 | array current steps, array alone | at most 0.35 dB from 2 dB | 0.210 dB | tt sample 7 | 0.140 dB | extracted array alone | met |
-| model against transistors, gain at 28 GHz | at most 0.3 dB | 2.5e-8 dB | ff_hot | 0.3 dB | model | met (an exact cascade, section 3) |
+| model against transistors, gain at 28 GHz | at most 0.3 dB | 1.4e-7 dB | ff_hot | 0.3 dB | model | met (an exact cascade, section 3) |
 | sequencer self-checking bench | 0 failures | 0 | 100,003 cycles of RTL | | sequencer RTL | met |
 | sequencer reset test in Icarus | 0 unknown outputs | 0 | resets | | sequencer RTL | met |
 | sequencer setup slack, 200 MHz, 5% derate | at least 0 ns | 0.890 ns | slow Liberty | 0.890 ns | routed sequencer | met |
 | sequencer hold slack, 5% derate | at least 0 ns | 0.094 ns | fast Liberty | 0.094 ns | routed sequencer | met |
 | sequencer routing and antenna violations | 0 | 0 | routed layout | | routed sequencer | met |
-| power-down current at 85 C (stretch) | at most 5 uA | not measured by its locked figure; 0.056 uA in the powerdown bench | ff_hot | 4.94 uA | extracted array | listed (the locked figure names powerup) |
-| model EVM at 6 dB back-off (stretch) | at most -30 dB | -30.18 dB | ff_hot | 0.18 dB | model | met |
+| power-down current at 85 C (stretch) | at most 5 uA | 0.056 uA | ff_hot | 4.94 uA | extracted array | met |
+| model EVM at 6 dB back-off (stretch) | at most -30 dB | -30.17 dB | ff_hot | 0.17 dB | model | met |
 
 The project's rows of the gain modes, the model, the nominal die at every
 corner, the design reviews and the crossed corners come from the same run.
 
 | row | bound | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| fine step, 26.5 to 29.5 GHz, every code and att | 1.0 +- 0.15 dB (goal +- 0.1 dB) | 0.987 to 1.018 dB | ss_hot, ff_cold | extracted array | met |
-| attenuator step, 26.5 to 29.5 GHz, every code and fine | 8.0 +- 0.35 dB (goal +- 0.2 dB) | 7.785 to 8.131 dB | ff_hot, ss_cold | extracted array | met; the goal's 7.8 dB missed at ff_hot, listed |
-| fine step, code 0, 20 samples | 1.0 +- 0.15 dB | 0.956 to 1.065 dB | tt samples 1 and 5 | extracted array | met |
-| attenuator step, code 0, 20 samples | 8.0 +- 0.35 dB | 7.791 to 8.169 dB | tt samples 16 and 19 | extracted array | met |
-| insertion-phase spread over the 20 states at 28 GHz | at most 6 deg (goal 3 deg) | 2.68 deg | ss_hot | extracted array | met |
-| differential S11, every state | at most -8 dB (goal -10 dB) | -10.02 dB | ss_hot | extracted array | met |
-| attenuator's phase difference of its states | at most 3 deg (goal 2 deg) | 1.99 deg | ff_hot | extracted array | met |
-| attenuator's insertion loss, reference state | at most 2 dB | 3.20 dB | ss_hot | model | missed, listed |
-| replica loop phase margin | at least 45 deg | 81.1 deg | ff_cold | schematic | met |
-| replica loop start-up, enable to von within 1% | at most 15 ns | 14.28 ns | ss_hot | schematic | met |
-| model's compression against the transistors' | at most 0.5 dB (goal 0.2 dB) | 0.026 dB | ff_hot | model | met |
-| model's gain in the fine and attenuated states | at most 0.3 dB | 1.4e-5 dB | ss_cold | model | met |
+| fine step, 26.5 to 29.5 GHz, every code and att | 1.0 +- 0.15 dB (goal +- 0.1 dB) | 0.987 to 1.017 dB | ss_hot, ff_cold | extracted array | met |
+| attenuator step, 26.5 to 29.5 GHz, every code and fine | 8.0 +- 0.35 dB (goal +- 0.2 dB) | 7.908 to 8.095 dB | ff_hot, ss_cold | extracted array | met |
+| attenuator step, nominal die, centred | 8.0 +- 0.1 dB (goal +- 0.05 dB) | 7.908 to 8.095 dB | ff_hot, ss_cold | extracted array | met; goal missed, listed |
+| fine step, code 0, 20 samples | 1.0 +- 0.15 dB | 0.974 to 1.049 dB | tt samples 9 and 13 | extracted array | met |
+| attenuator step, code 0, 20 samples | 8.0 +- 0.35 dB | 7.858 to 8.119 dB | tt samples 8 and 17 | extracted array | met |
+| step between adjacent levels of the 18 | 0.5 to 1.5 dB (goals 0.8 and 1.2 dB) | 0.611 to 1.226 dB | ff_hot, ss_hot | extracted array | met; goals missed, listed |
+| level error from its nominal gain | at most 0.5 dB (goal 0.25 dB) | 0.486 dB | ss_cold | extracted array | met; goal missed, listed |
+| insertion-phase spread over the 20 states at 28 GHz | at most 6 deg (goal 3 deg) | 3.90 deg | ss_hot | extracted array | met; goal missed, listed |
+| differential S11, every state, 26.5 to 29.5 GHz | at most -8 dB (goal -10 dB) | -14.35 dB | ss_hot | extracted array | met |
+| differential S11, every state, 24 to 33 GHz | at most -8 dB (goal -10 dB) | -11.77 dB | ss_hot | extracted array | met |
+| attenuator's phase difference of its states | at most 3 deg (goal 2 deg) | 2.31 deg | ff_cold | extracted array | met; goal missed, listed |
+| attenuator's insertion loss, reference state | at most 2 dB | 2.09 dB (2.05 dB at ss_cold) | ss_hot | model | missed after three attempts, listed |
+| replica loop phase margin | at least 45 deg | 75.6 deg | ff_cold | schematic | met |
+| replica loop start-up, enable to von within 1% | at most 15 ns | 13.53 ns | ss_cold | schematic | met |
+| switch gates' start-up, later of the two states | at most 15 ns | 13.73 ns | ss_cold | schematic | met |
+| model's compression against the transistors' | at most 0.5 dB (goal 0.2 dB) | 0.074 dB | ff_cold | model | met |
+| model's gain in the fine and attenuated states | at most 0.3 dB | 1.6e-5 dB | ss_cold | model | met |
 | model's output 1 dB compression | at least 0 dBm | 4.71 dBm | ss_hot | model | met |
-| model EVM with the attenuator in (stretch) | at most -30 dB | -30.18 dB | ff_hot | model | met |
-| noise figure at 28 GHz, default, fine, attenuated | none | 12.21, 12.97, 20.02 dB | tt | model, from `.noise` | printed |
-| power-down current, held with static inputs (stretch) | at most 5 uA | 0.056 uA | ff_hot | extracted array | met |
-| compression bench's small level against its AC point | within 0.1 dB | -0.034 dB | ff_cold | extracted array | met |
+| model EVM with the attenuator in (stretch) | at most -30 dB | -30.16 dB | ff_hot | model | met |
+| noise figure at 28 GHz, default, fine, attenuated | none | 11.61, 12.39, 19.58 dB | tt | model, from `.noise` | printed |
+| compression bench's small level against its AC point | within 0.1 dB | -0.038 dB | ff_cold | extracted array | met |
 | smallest gain step, nominal die | at least 1.65 dB | 1.936 dB | ss_hot | extracted array | met |
 | largest gain step, nominal die | at most 2.35 dB | 2.217 dB | ss_hot | extracted array | met |
 | insertion-phase spread, nominal die | at most 6 deg | 1.66 deg | ss_hot | extracted array | met |
 | level shifter delay, rising | at most 2000 ps | 1891 ps | ss_hot, vdd 1.9 V | schematic | met |
 | level shifter delay, falling | at most 2000 ps | 1038 ps | ss_hot, vdd 1.9 V | schematic | met |
-| S21, slow and cold at the highest supply | at least 10 dB | 16.73 dB | ss_cold, vdd 2.1 V | extracted array | met |
+| S21, slow and cold at the highest supply | at least 10 dB | 17.27 dB | ss_cold, vdd 2.1 V | extracted array | met |
 | smallest Vce outside the array | at least 0.5 V | 0.584 V | ss_hot | extracted array | met |
 | largest forward Vbc outside the array | at most 0.3 V | 0.232 V | ss_hot | extracted array | met |
-| steering line 2 ns after a switch, power-up | at most 10 mV | 9.06 mV | ss_hot | extracted array | met |
+| steering line 2 ns after a switch, power-up | at most 10 mV | 8.97 mV | ss_hot | extracted array | met |
 | steering line 2 ns after a switch, code changes | at most 10 mV | 0.69 mV | tt | extracted array | met |
-| gain spike at a code change | at most 0.5 dB | 0.136 dB | tt | extracted array | met |
-| reverse Vbe of the array at power-down entry | at most 1 V | 0.259 V | ff_hot | extracted array | met |
+| gain spike at a code change | at most 0.5 dB | 0.143 dB | tt | extracted array | met |
+| reverse Vbe of the array at power-down entry | at most 1 V | 0.260 V | ff_hot | extracted array | met |
 
-The whole circuit through three gain-mode changes (`make modes-tran`, run at
-tt on commit 1e82a4c on 2026-12-21, outside CI because it takes 14.4 CPU
-minutes) settled within 18.7 ns of each change's first control edge
-(goal 20 ns) and rose at most 0.010 dB above the higher of its two states
-(goal 0.1 dB). The datasheet, section 6, gives each change.
-
-Four of the five planted faults are caught in that run: two segments' cell
-counts swapped in the array generator
-(`tests/faults/swapped_segment_cells.patch`, which rebuilds the netlist, the
-GDS and the extraction) by the row gain_step_min_corners, an output
-collector column wired to the other trunk in the layout script
-(`tests/faults/collector_on_wrong_trunk.patch`) by LVS, the capacitances
-across the attenuator's shunt resistors left out
+Every planted fault is caught in that run: two segments' cell counts
+swapped in the array generator (`tests/faults/swapped_segment_cells.patch`,
+which rebuilds the netlist, the GDS and the extraction) by the row
+gain_step_min_corners, an output collector column wired to the other trunk
+in the layout script (`tests/faults/collector_on_wrong_trunk.patch`) by
+LVS, the capacitances across the attenuator's shunt resistors left out
 (`tests/faults/attenuator_without_compensation.patch`) by the row
-att_phase_diff_code0, and bias_en cleared together with en[4:0] in the
-sequencer (`tests/faults/sequencer_bias_with_en.patch`) by the sequencer's
-bench. One of the driver's emitter ballast resistors drawn at a tenth of
-its width (`tests/faults/driver_ballast_narrow.patch`) takes the model's
-compression point to -10 dBm at tt, but the model bench's runs failed at
-ff_hot and ff_cold with the fault in, so its row model_op1db gave no value
-there and the fault is not counted as caught; it stands in
-`signoff/pending`. The drawn array passes DRC and LVS.
+att_phase_diff_code0 (6.97 to 8.29 deg), bias_en cleared together with
+en[4:0] in the sequencer (`tests/faults/sequencer_bias_with_en.patch`) by
+the sequencer's bench, and one of the driver's emitter ballast resistors
+drawn at a tenth of its width (`tests/faults/driver_ballast_narrow.patch`)
+by the row model_op1db, whose model compression point falls to -7.99 to
+-4.87 dBm. The drawn array passes DRC and LVS. honvga ends SIGNOFF OPEN
+because the attenuator's loss row and seven goals are listed.
 
-Records outside CI (the crossed corners, the wide stability sweep and 300
-mismatch samples) are in `doc/design_review.rst`; they were made before the
-gain modes and are listed as not run again. The model's long record is in
-`doc/model_sweep.rst`, of the model before the gain modes.
+Records outside CI are in `doc/design_review.rst`: the crossed corners and
+the wide stability sweep (section 5.1, run again with the gain modes except
+the sequencer's cold crossing, which outran its time-out), 20 mismatch
+samples of the three-state deck at ff_hot and ss_cold and a power-up with
+the attenuator in (section 7). The whole circuit through three gain-mode
+changes (`make modes-tran`, run at tt on commit 1e82a4c before the repairs,
+14.4 CPU minutes) settled within 18.7 ns of each change's first control
+edge (goal 20 ns) and rose at most 0.010 dB above the higher of its two
+states (goal 0.1 dB); it was not run again on the repaired attenuator. The
+model's long record in `doc/model_sweep.rst` is of the model before the gain
+modes.
 
 ## 2 Sign-off
 
@@ -200,16 +203,17 @@ transistor level. Their CPU times are recorded in `doc/run_times.rst`.
 | `sparam` | attenuator, VGA, driver, bias and switches, AC, five codes in one run, default state | `s21_db`, `step_min_db`, `step_max_db`, `phase_spread_deg`, `s11_db`, `peak_ghz`, `vce_min_v`, `vbc_max_v` |
 | `stability` | the same, forward and reverse drive, 0.1 to 100 GHz | `mu_min` |
 | `compression` | the same, 28 GHz tone in 3 dB steps at maximum gain, each level at exactly 2.5 ps and driven at the frequency that the trapezoidal rule maps onto 28 GHz, and an AC point | `op1db_dbm`, `small_gain_error_db` |
-| `modes` | the same, AC of the 20 states in one run, 26.5 to 29.5 GHz | `fine_step_min_db`, `fine_step_max_db`, `att_step_min_db`, `att_step_max_db`, `phase_spread_all_deg`, `s11_all_db`, `att_phase_diff_deg` |
+| `modes` | the same, AC of the 20 states in one run, 24 to 33 GHz (steps, phase and ladder over 26.5 to 29.5 GHz) | `fine_step_min_db`, `fine_step_max_db`, `att_step_min_db`, `att_step_max_db`, `phase_spread_all_deg`, `s11_all_db`, `s11_wide_all_db`, `att_phase_diff_deg`, `ladder_step_min_db`, `ladder_step_max_db`, `ladder_error_db` |
 | `modes_steps` | the same, the three states that bound the fine and attenuator steps at maximum gain, for the 20 mismatch samples | the step figures of `modes` |
-| `ron_loop` | the attenuator's replica loop, loop gain broken at the replica's gates, and its start from power-down | `phase_margin_deg`, `unity_mhz`, `start_ns` |
+| `ron_loop` | the attenuator's replica loop, loop gain broken at the replica's gates, and its start from power-down with the attenuator in each state | `phase_margin_deg`, `unity_mhz`, `start_ns`, `gate_bridge_ns`, `gate_shunt_ns`, `gate_start_ns` |
 | `powerup` | whole circuit through 59 ns of power-down and back, the tone from 2 ns before the earliest unmute | `settle_ns`, `gain_db`, `power_mw`, `line_error_mv`, `line_release_mv`, `reverse_vbe_max_v` |
 | `powerdown` | whole circuit entering power-down from a powered transient, then held for 600 ns with static inputs and clock | `pd_current_ua` |
 | `codes` | whole circuit through the five codes, a change every 10 ns | `step_error_db`, `spike_db`, `line_error_mv` |
 | `level_shifter` | one level shifter behind a kit buffer | `ls_rise_ps`, `ls_fall_ps`, `ls_static_ua` |
 | `array` (array configuration) | the extracted array alone, five codes, 26.5 to 29.5 GHz | `step_error_db` |
 | `caps` (array configuration) | capacitances of the extracted array | `wiring_op_ff` and the other nets, `cp_imbalance_ff`, `cn_imbalance_ff`, `line_ff_per_cell_max` |
-| `model` (command) | the Python model: AC of the three stages in place for every state, held 28 GHz levels through the core at the fixed-step warped drive, `.noise` at tt, fits, cascade and EVM | `gain_error_db`, `gain_error_modes_db`, `op1db_dbm`, `op1db_ref_dbm`, `op1db_error_db`, `evm_db`, `evm_single_gain_db`, `evm_att_db`, `att_loss_db`, `model_step_min_db`, `model_step_max_db`, `nf_db`, `nf_fine_db`, `nf_att_db` (tt) |
+| `model` (command) | the Python model: AC of the three stages in place for every state, a compression probe at maximum gain, held 28 GHz levels through the core aimed from it at the fixed-step warped drive, `.noise` at tt, fits, cascade and EVM | `gain_error_db`, `gain_error_modes_db`, `op1db_dbm`, `op1db_ref_dbm`, `op1db_error_db`, `evm_db`, `evm_single_gain_db`, `evm_att_db`, `att_loss_db`, `model_step_min_db`, `model_step_max_db`, `nf_db`, `nf_fine_db`, `nf_att_db` (tt) |
+| `model_compression` (command) | the model bench's default state alone: stage runs, probe, held levels, fit and cascade | `op1db_dbm`, `op1db_ref_dbm`, `op1db_error_db`, `small_gain_error_db`, `hold_drift_db` |
 | `sequencer` (command) | self-checking RTL testbench around a reference model, and the reset test, in Icarus | `failures`, `unknown_outputs` |
 | `sequencer_flow` (command) | the OpenROAD flow scripts on ihp-sg13g2 to a routed layout, timed at the slow and fast Liberty corners with a 5% derate | `setup_slack_ns`, `hold_slack_ns`, `violations` |
 
@@ -245,6 +249,8 @@ that CI does not.
 | `make crossed` | every block's shortest bench at the crossed corners of `bench/crossed/crossed.toml` |
 | `make stability-wide` | stability to 500 GHz at ff_cold |
 | `make sparam-samples` | 300 mismatch samples of `sparam` at tt |
+| `make modes-samples` | 20 mismatch samples of `modes_steps` at ff_hot and ss_cold, the corners of the attenuator's extreme steps |
+| `make powerup-att` | `powerup` at ss_hot with the attenuator in |
 | `make modes-tran` | the whole circuit at tt through three gain-mode changes (`modes_tran`): the 7 to 8 dB crossing, a fine change at a code boundary and an attenuator change |
 | `make touchstone` | collects the model's Touchstone files of every corner of a run into `build/touchstone/CORNER/` |
 | `make model-sweep` | the model's long record, AM-AM and AM-PM of every state and EVM against back-off at every corner (`doc/model_sweep.rst`) |
