@@ -383,8 +383,8 @@ outputs.
      - kit inverters on the loop's level
 
 The whole circuit was run at tt through three changes with every control
-moved on one edge at the pins (``make modes-tran``, run on commit 1e82a4c
-on 2026-12-21, outside CI): a fine change at a code boundary (8 to 7 dB,
+moved on one edge at the pins (``make modes-tran``, its recipe run on commit
+31d50b9 on 2026-12-21, outside CI): a fine change at a code boundary (8 to 7 dB,
 seg 0000 to 0001 with fine 0 to 1), the 7 to 8 dB crossing of
 every control (seg 0001, fine 1, att 0 to seg 1111, fine 0, att 1) and an
 attenuator change alone (8 to 0 dB). Settling is timed from the change's
@@ -403,18 +403,20 @@ gives the figures.
    * - fine change at a code boundary
      - 11.6
      - 0.010
-     - 1.77
+     - 1.75
    * - crossing of every control, 7 to 8 dB
-     - 18.7
-     - 0.002
-     - 7.42
+     - 18.6
+     - 0.006
+     - 7.41
    * - attenuator alone, 8 to 0 dB
-     - 4.3
-     - 0.004
-     - 0.004
+     - 1.9
+     - 0.105
+     - 0
 
-Every change settles within the 20 ns goal and rises less than the 0.1 dB
-goal above the higher of its two states. At the crossing the gain dips to
+Every change settles within the 20 ns goal. The fine change and the
+crossing rise less than the 0.1 dB goal above the higher of their two
+states, and the attenuator alone rises 0.105 dB above it for part of its
+1.9 ns, which misses the goal and is listed as open. At the crossing the gain dips to
 the 15 dB state (seg 0001, fine 1, att 1) for the two clock cycles between
 the lowering and the raising controls, as the two-step order intends.
 

@@ -111,8 +111,8 @@ benches and the model's stage runs skip the direct Newton attempt
 model_compression in place of the model bench (15.5 CPU minutes before).
 model_compression itself repeats the model bench's default state at every
 corner (8.1 minutes), so the model and its fault take 27.8 minutes against
-31 before. modes_tran (14.4 CPU minutes at tt) runs outside CI as ``make
-modes-tran``.
+31 before. modes_tran (12.4 CPU minutes at tt on commit 31d50b9) runs
+outside CI as ``make modes-tran``.
 
 2. Step control
 ===============

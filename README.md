@@ -164,12 +164,12 @@ the wide stability sweep (section 5.1, run again with the gain modes except
 the sequencer's cold crossing, which outran its time-out), 20 mismatch
 samples of the three-state deck at ff_hot and ss_cold and a power-up with
 the attenuator in (section 7). The whole circuit through three gain-mode
-changes (`make modes-tran`, run at tt on commit 1e82a4c before the repairs,
-14.4 CPU minutes) settled within 18.7 ns of each change's first control
-edge (goal 20 ns) and rose at most 0.010 dB above the higher of its two
-states (goal 0.1 dB); it was not run again on the repaired attenuator. The
-model's long record in `doc/model_sweep.rst` is of the model before the gain
-modes.
+changes (`make modes-tran`, its recipe run at tt on commit 31d50b9) settled
+within 18.6 ns of each change's first control edge (goal 20 ns) and rose at
+most 0.010 dB above the higher of its two states at the fine change and the
+crossing, but 0.105 dB when the attenuator alone was switched out (goal
+0.1 dB, listed). The model's long record of all 20 states at every corner is
+in `doc/model_sweep.rst`.
 
 ## 2 Sign-off
 
