@@ -942,7 +942,9 @@ at 135 fF it spanned 7.903 to 8.108 dB, 0.205 dB, wider than the 0.2 dB of
 the row that holds it to 8.0 +- 0.1 dB. At 125 fF it spans 0.19 dB, and the
 shunt resistors at 21.45 ohm in place of 22.0 ohm centre it at 7.908 to
 8.095 dB over the five corners (``signoff sim signoff/honvga.toml modes
-modes_steps``, commit f37fec0). The attenuator's phase difference rose from
+modes_steps`` on the circuit of commit f37fec0 with the modes deck of
+commit be0d6c4, and the CI run of commit 376ae8d). The attenuator's phase
+difference rose from
 1.82 to 2.31 deg (goal 2, row 3) and the 20 states' phase spread from 3.37
 to 3.90 deg at ss_hot (goal 3, row 6).
 
