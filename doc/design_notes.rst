@@ -999,7 +999,8 @@ tt with the same netlist (``doc/run_times.rst``, section 2.3).
 ss_cold, -40 C and 2.1 V when its tripled time-out of 90 minutes ended it,
 at 89.7 CPU minutes. It took 60 CPU minutes before the gain modes, and the
 sequencer with the fine and attenuator enables is larger. The crossing's
-configuration now multiplies every time-out by 5. The run was not repeated.
+configuration now multiplies every time-out by 5. A run on commit 31d50b9 was stopped unfinished after 91 CPU
+minutes, so the crossing has no figure with the gain modes.
 
 2. Floorplan and estimated wire loads
 =====================================

@@ -452,9 +452,10 @@ figures of the table above to the printed digit where they repeat (the
 level shifter 1890.6 ps rising and 1038.1 ps falling, within 2000 ps). The
 sequencer's transient released in order with no code error at the five hot
 crossings (unmute 29.20 to 30.10 ns after pd falls), but at ss_cold_2v1 the
-tripled time-out ended it after 89.7 CPU minutes. It is listed in
-``signoff/pending``, and the crossing's configuration now multiplies every
-time-out by 5. The analog group and the gain modes' short benches, now a
+tripled time-out ended it after 89.7 CPU minutes. The crossing's
+configuration now multiplies every time-out by 5, and a run on commit
+31d50b9 was stopped unfinished after 91 CPU minutes, so the crossing is
+listed in ``signoff/pending`` with no figure. The analog group and the gain modes' short benches, now a
 line of ``make crossed``, were run again on commit be0d6c4 with the
 repaired attenuator (``signoff sim bench/crossed/crossed.toml --samples 0
 driver_stage sparam`` and ``modes_steps ron_loop`` at the eight crossings).
