@@ -260,21 +260,23 @@ def linear_transfer(folder, state):
     return table["frequency"].real, (table["v(out_p)"] - table["v(out_n)"]) / source
 
 
-def transfer_at(freq, transfer, frequency):
+def point_index(freq, frequency):
+    """Index of the stage runs' one sweep point at a frequency."""
     point = np.nonzero(np.isclose(freq, frequency, rtol=0, atol=1.0))[0]
     if len(point) != 1:
         raise MeasureError(f"the stage runs have no point at {frequency:g} Hz")
-    return complex(transfer[point[0]])
+    return point[0]
+
+
+def transfer_at(freq, transfer, frequency):
+    return complex(transfer[point_index(freq, frequency)])
 
 
 def group_delay_s(freq, transfer, frequency):
     """Group delay of a transfer at one of its frequencies, from its phase slope."""
     phase = np.unwrap(np.angle(transfer))
     slope = np.gradient(phase, 2 * np.pi * np.asarray(freq, float))
-    point = np.nonzero(np.isclose(freq, frequency, rtol=0, atol=1.0))[0]
-    if len(point) != 1:
-        raise MeasureError(f"the stage runs have no point at {frequency:g} Hz")
-    return float(-slope[point[0]])
+    return float(-slope[point_index(freq, frequency)])
 
 
 def probe_ramp(gain_db):
