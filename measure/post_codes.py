@@ -5,8 +5,7 @@
 import numpy as np
 
 from .lines import SEGMENTS, line_error_mv
-from .post_powerup import read_run
-from .table import MeasureError, post_main
+from .table import MeasureError, post_main, read_run
 from .tone import crossing, envelope_db
 
 TONE = 28e9

@@ -4,8 +4,7 @@
 
 import numpy as np
 
-from .post_powerup import read_run
-from .table import MeasureError, post_main
+from .table import MeasureError, post_main, read_run
 from .tone import average, crossing
 
 PD_FLAT = 80e-9

@@ -5,7 +5,7 @@
 import numpy as np
 
 from .lines import SEGMENTS, line_error_mv, reverse_vbe_max
-from .table import MeasureError, post_main, read_table
+from .table import MeasureError, post_main, read_run
 from .tone import average, crossing, envelope_db, settle_time
 
 TONE = 28e9
@@ -18,11 +18,6 @@ SIGNALS = {"time": "time", "sp": "v(sp)", "sn": "v(sn)", "out_p": "v(rf_out_p)",
            "i_vdd": "i(vvdd)", "i_logic": "i(vvdd_logic)", "i_ref": "i(vref)",
            "bias_en_h": "v(xdut.bias_en_h)", "vl": "v(xdut.vl)", "cp": "v(xdut.xvga.cp)", "cn": "v(xdut.xvga.cn)"}
 SIGNALS |= {f"{kind}{segment}": f"v(xdut.{kind}{segment})" for kind in ("en_h", "so", "sd") for segment in range(SEGMENTS)}
-
-
-def read_run(path, signals=SIGNALS):
-    table = read_table(path, list(signals.values()))
-    return {name: table[column].real for name, column in signals.items()}
 
 
 def tone_start(time, source):
@@ -72,7 +67,7 @@ def powerup_figures(run):
 
 
 def figures(folder):
-    return powerup_figures(read_run(folder / "powerup.txt"))
+    return powerup_figures(read_run(folder / "powerup.txt", SIGNALS))
 
 
 def main():

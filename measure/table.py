@@ -57,6 +57,11 @@ def read_table(path, columns):
     return found
 
 
+def read_run(path, signals):
+    """Real traces of a transient wrdata file, keyed by the names of signals."""
+    table = read_table(path, list(signals.values()))
+    return {name: table[column].real for name, column in signals.items()}
+
 def finite(value, name):
     """The value, or MeasureError where it is not a finite number."""
     if value is None or not math.isfinite(value):

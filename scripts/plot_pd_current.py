@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.post_powerdown import PD_FLAT, SIGNALS, entry_edges  # noqa: E402
-from measure.post_powerup import read_run  # noqa: E402
+from measure.table import read_run  # noqa: E402
 
 
 def main():

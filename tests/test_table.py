@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.table import MeasureError, read_show, read_table, report
+from measure.table import MeasureError, read_run, read_show, read_table, report
 
 CASES = Path(__file__).parent / "cases"
 
@@ -22,6 +22,14 @@ def test_complex_columns_pair_up():
 def test_real_columns():
     table = read_table(CASES / "tran_real.txt", ["time", "v(a)"])
     assert np.allclose(table["v(a)"], [0, 1, 0.5])
+
+
+def test_run_names_its_traces():
+    run = read_run(CASES / "tran_real.txt", {"t": "time", "out": "V(A)"})
+    assert list(run) == ["t", "out"]
+    assert np.allclose(run["out"], [0, 1, 0.5])
+    with pytest.raises(MeasureError):
+        read_run(CASES / "tran_real.txt", {"out": "v(b)"})
 
 
 @pytest.mark.parametrize("name, columns", [

@@ -266,6 +266,7 @@ that CI does not.
 | `model/` | the Python model, its command bench and its make fragment |
 | `flow/` | the sequencer's configuration of the OpenROAD flow scripts, its constraints and timing script |
 | `bench/` | ngspice testbenches, one a figure group, and the sequencer's SystemVerilog testbenches |
+| `bench/design/` | the block benches that no row reads (vga_stage, driver_stage, cell, sequencer_tran), for design work and `make crossed` |
 | `measure/` | measurement code that the benches' post scripts run |
 | `layout/` | the steering array's layout script and its picture script |
 | `scripts/` | the generators of the steering array and the sequencer netlist, the dummy-ring filter, the power-down plot and the datasheet's plots |
