@@ -507,6 +507,16 @@ def limit_text(row, goals=()):
     return text
 
 
+def margin(row, least, greatest):
+    """Distance of the worst figure inside the row's bound, negative outside."""
+    distances = []
+    if "min" in row:
+        distances.append(least - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - greatest)
+    return min(distances) if distances else None
+
+
 def table_row(row, values, corners, run_name, array=False, goals=(), cornerless=()):
     parameter, conditions = LABELS.get(row["name"], (row.get("about", row["name"]), ""))
     conditions = ", ".join(part for part in (conditions, coverage(row, corners, cornerless)) if part)
@@ -514,15 +524,18 @@ def table_row(row, values, corners, run_name, array=False, goals=(), cornerless=
     if found:
         figures = [value for _, value, _ in found]
         typical = [value for where, value, _ in found if where == "tt"]
+        distance = margin(row, min(figures), max(figures))
         least, typical, greatest = number(min(figures)), number(typical[0]) if typical else "", number(max(figures))
+        room = number(distance) if distance is not None else ""
     else:
-        least, typical, greatest = "", "no figure", ""
-    return [parameter, conditions, least, typical, greatest, row.get("unit", ""), limit_text(row, goals),
+        least, typical, greatest, room = "", "no figure", "", ""
+    return [parameter, conditions, least, typical, greatest, row.get("unit", ""), limit_text(row, goals), room,
             source(row, array), run_name]
 
 
-def list_table(title, rows, header=("parameter", "conditions", "min", "typ (tt)", "max", "unit", "limit", "source", "run"),
-               widths="22 24 7 7 7 5 12 9 12"):
+def list_table(title, rows, header=("parameter", "conditions", "min", "typ (tt)", "max", "unit", "limit", "margin",
+                                    "source", "run"),
+               widths="20 22 7 7 7 5 12 7 9 11"):
     lines = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {widths}", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")

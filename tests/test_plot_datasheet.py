@@ -78,3 +78,18 @@ def test_missing_model_output_fails_and_names_it(tmp_path, capsys):
     run = sparam_run(tmp_path)
     assert draw(run, tmp_path, "amam", extra=["--model", str(tmp_path / "model")]) == 1
     assert "model_parameters.json: no such file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("row, least, greatest, expected", [
+    ({"max": 2.35}, 2.0, 2.308, 0.042),
+    ({"min": 10}, 13.45, 19.0, 3.45),
+    ({"min": 7.9, "max": 8.1}, 7.95, 8.09, 0.01),
+    ({"min": 7.9, "max": 8.1}, 7.91, 8.05, 0.01),
+    ({"max": 2}, 1.9, 2.09, -0.09),
+])
+def test_margin_is_the_distance_inside_the_bound(row, least, greatest, expected):
+    assert plot_datasheet.margin(row, least, greatest) == pytest.approx(expected)
+
+
+def test_margin_of_an_unbounded_row_is_none():
+    assert plot_datasheet.margin({}, 1.0, 2.0) is None
