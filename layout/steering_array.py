@@ -31,11 +31,12 @@ BOTTOM, TOP = 3.33, 3.78         # device centre to its cell edges
 # local y of a cell row, from the dummy's centre
 Y_OUT, Y_DUMP = ROW_PITCH[0], ROW_PITCH[0] + ROW_PITCH[1]
 Y_STACK = 3.78                   # collector via stacks, midway between emitters
-Y_HIGH, Y_LOW = 6.0, 1.6         # collector trunks, Metal5
-Y_CP, Y_CN = 7.8, 13.95          # emitter trunks, Metal4, over the emitters and clear of the lines
+Y_HIGH, Y_LOW = 6.0, 2.4         # collector trunks, Metal5
+Y_CP, Y_CN = 7.8, 13.95          # emitter trunks, over the emitters and clear of the lines
+EMITTER_METAL = (4, 5)           # cp, cn
 Y_VDD = 16.7                     # dump collector rail, Metal1, 1 um wide
-EMITTER_TRUNK = 0.5
-COLLECTOR_TRUNK = 0.6
+EMITTER_TRUNK = 0.4              # about 1 mA/um at the spine tap
+COLLECTOR_TRUNK = 0.4
 Y_FINGER = 8.9                   # top of the compensation fingers, Metal3
 TRACK_0, TRACK_PITCH, TRACK_WIDTH = 8.81, 0.44, 0.2
 SPINE_OUT, SPINE_IN = 7.0, 3.4   # spine tracks from the centre: op and on, cp and cn
@@ -190,7 +191,8 @@ label(4, "vdd", column_x(0), row_base(ROWS // 2) + BOTTOM + Y_VDD)
 # ---------------------------------------------------------------- steering cells
 spine_x = [CENTRE_X + TRACK_PITCH * (line - SEGMENTS + 0.5) for line in range(2 * SEGMENTS)]
 spine_top = [0.0] * (2 * SEGMENTS)
-left_end, right_end = column_x(1) - 0.6, column_x(COLUMN_COUNT - 2) + 0.6
+p_ends = (column_x(1) - 0.3, column_x(COLUMN_COUNT - 3) + 0.3)
+n_ends = (column_x(2) - 0.3, column_x(COLUMN_COUNT - 2) + 0.3)
 
 
 def track_y(line):
@@ -220,7 +222,7 @@ for row in range(ROWS):
             via(2, x, y_out)
             via(2, x, y_dump)
             box(METAL[3], x - 0.25, y_out, x + 0.25, y_dump)
-            via(3, x, y_dummy + (Y_CP if side == 0 else Y_CN))
+            stack(x, y_dummy + (Y_CP, Y_CN)[side], 3, EMITTER_METAL[side])
 
             # Where the other output's trunk is the upper one, it drops a finger
             # beside this emitter strap, so that op couples to cn as much as the
@@ -245,13 +247,14 @@ for row in range(ROWS):
             box(METAL[1], xs - 0.15, y_out + 1.02, xs + 0.15, so_y + 0.2)
             line_via(xs, so_y)
 
-            # dump and dummy bases to sd, inner side
+            # dump and dummy bases to sd, one jog a cell between its two devices
             sd_y = y_dummy + track_y(SEGMENTS + segment)
-            xd = x - 1.6 * outer
+            xd = x - PITCH_X / 2 * outer
             box(METAL[1], x, y_dummy - 1.26, xd - 0.15 * outer, y_dummy - 1.02)
             box(METAL[1], x, y_dump - 1.26, xd - 0.15 * outer, y_dump - 1.02)
-            box(METAL[1], xd - 0.15, y_dummy - 1.26, xd + 0.15, y_dump - 1.02)
-            line_via(xd, sd_y)
+            if side == 0:
+                box(METAL[1], xd - 0.15, y_dummy - 1.26, xd + 0.15, y_dump - 1.02)
+                line_via(xd, sd_y)
 
             for line, xv in ((segment, xs), (SEGMENTS + segment, xd)):
                 low, high_x = reach.get(line, (spine_x[line], spine_x[line]))
@@ -268,20 +271,24 @@ for row in range(ROWS):
     # collector trunks, Metal5, op and on crossed at the spine
     y_high, y_low = y_dummy + Y_HIGH, y_dummy + Y_LOW
     half = COLLECTOR_TRUNK / 2
-    box(METAL[5], left_end, y_high - half, CENTRE_X + 0.5, y_high + half)
+    box(METAL[5], p_ends[0], y_high - half, CENTRE_X + 0.5, y_high + half)
     box(METAL[5], CENTRE_X - 0.5, y_low - half, CENTRE_X + 0.5, y_high + half)
-    box(METAL[5], CENTRE_X - 0.5, y_low - half, right_end, y_low + half)
-    box(METAL[5], left_end, y_low - half, CENTRE_X - 1.2, y_low + half)
-    box(METAL[5], CENTRE_X + 1.2, y_high - half, right_end, y_high + half)
+    box(METAL[5], CENTRE_X - 0.5, y_low - half, p_ends[1], y_low + half)
+    box(METAL[5], n_ends[0], y_low - half, CENTRE_X - 1.2, y_low + half)
+    box(METAL[5], CENTRE_X + 1.2, y_high - half, n_ends[1], y_high + half)
     via(4, CENTRE_X - 1.5, y_low)
     via(4, CENTRE_X + 1.5, y_high)
     box(METAL[4], CENTRE_X - 1.75, y_low - 0.25, CENTRE_X + 1.75, y_low + 0.25)
     box(METAL[4], CENTRE_X + 1.25, y_low - 0.25, CENTRE_X + 1.75, y_high + 0.25)
 
-    # emitter trunks, Metal4
+    # Emitter trunks. Both run the whole row, past the last column of their own
+    # side, so that op and on couple alike to each. cn runs on Metal5, where it
+    # carries less wiring, but cp is kept on Metal4, because on Metal5 it coupled
+    # 0.5 to 1.9 fF more to op than to on and raised the codes' excess over
+    # their cell ratios.
     half = EMITTER_TRUNK / 2
-    for y in (y_dummy + Y_CP, y_dummy + Y_CN):
-        box(METAL[4], left_end, y - half, right_end, y + half)
+    for y, metal in zip((y_dummy + Y_CP, y_dummy + Y_CN), EMITTER_METAL):
+        box(METAL[metal], p_ends[0], y - half, n_ends[1], y + half)
 
     # vdd rail, Metal1, up to the side straps
     y = y_dummy + Y_VDD
@@ -294,8 +301,8 @@ for row in range(ROWS):
     stack(CENTRE_X + SPINE_OUT, y_high, 5, 7)
     swapped = y_dummy + Y_CP > row_base(2) + BOTTOM + Y_CROSS
     cp_x = CENTRE_X + (SPINE_IN if swapped else -SPINE_IN)
-    stack(cp_x, y_dummy + Y_CP, 4, 6)
-    stack(2 * CENTRE_X - cp_x, y_dummy + Y_CN, 4, 6)
+    stack(cp_x, y_dummy + Y_CP, EMITTER_METAL[0], 6)
+    stack(2 * CENTRE_X - cp_x, y_dummy + Y_CN, EMITTER_METAL[1], 6)
 
 # ---------------------------------------------------------------- spine
 first_high = device_rows(0)[0][0] + Y_HIGH
