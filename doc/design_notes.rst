@@ -1002,6 +1002,156 @@ sequencer with the fine and attenuator enables is larger. The crossing's
 configuration now multiplies every time-out by 5. A run on commit 31d50b9 was stopped unfinished after 91 CPU
 minutes, so the crossing has no figure with the gain modes.
 
+1.76 Wiring goals after a second pass
+-------------------------------------
+
+A second pass on the drawn array left op, on, cp and cn at 132.0, 134.1,
+185.4 and 173.2 fF of extracted wiring, against 141.3, 143.4, 190.7 and
+182.3 fF before and the layout budget of 60 fF (``signoff run
+signoff/steering_array.toml`` on the tree of commit 5174d29). Narrowing the
+trunks to 0.3 um saved only 5 fF on op, because the fringe of each edge
+dominates a trunk this narrow, and the trunks are kept at 0.4 um, about
+1 mA/um where a row's current reaches the spine. Cutting each collector
+trunk at the last column that it serves saved 2 fF, and one sd jog shared
+by the two devices of a cell saved about 2 fF on every signal net and
+1.2 fF a cell on the lines. Ten rows of five gave 141.4 fF on op and 4.2 fF
+of imbalance on cp, because the trunk length is set by the cell count and
+the column pitch whatever the aspect ratio, and the spines grew. Without its
+balancing fingers op carries 124.8 fF, so the kit cell, the five row trunks
+and the spine keep every layout of this floorplan far above 60 fF.
+
+1.77 Emitter trunk on Metal5 and the code excess
+------------------------------------------------
+
+Both emitter trunks were moved from Metal4 to Metal5, which took cp from 179
+to 169 fF, but C(op,cp) - C(on,cp) rose from 0.30 to 1.90 fF with the trunk
+at 7.8 um and was still 0.46 fF at 10.5 um. This same-side coupling raised
+every code's excess over its cell ratio, and the ladder error at ss_cold
+reached 0.4996 dB against its row of 0.5 dB, from 0.4858 dB (``modes`` at
+ss_cold). cn on Metal5 stayed balanced within 0.01 fF. cp is therefore kept
+on Metal4 at 7.8 um and cn runs on Metal5 at 13.95 um, both over the whole
+row, which gives 0.11 and 0.15 fF of imbalance and 0.4853 dB at ss_cold.
+
+1.78 Tank retuned to the lighter wiring
+---------------------------------------
+
+With about 10 fF less on op the VGA load of 62 pH raised the gain peak by
+0.3 GHz at tt and ss_hot. The load is now 63.5 pH, which puts the peaks at
+28.4, 27.8, 27.3, 29.7 and 29.2 GHz at tt, ss_cold, ss_hot, ff_cold and
+ff_hot, against 28.5, 27.8, 27.4, 29.7 and 29.3 GHz before (``sparam``).
+S21 at 28 GHz rose from 13.45 to 13.56 dB at ss_hot and from 17.44 to
+17.73 dB at tt, and the largest nominal step at tt moved from 2.2091 to
+2.2086 dB. At 63 pH the peaks matched the old ones and S21 at ss_hot was
+13.67 dB, but the ladder error at ss_cold rose to 0.4885 dB, so the
+slightly lower peak was kept.
+
+1.79 Driver phase from the cascodes' forward bias
+-------------------------------------------------
+
+The model's EVM at 6 dB below its own output 1 dB compression was -30.17 to
+-30.34 dB over the five corners (CI run of commit 376ae8d), and at tt the
+driver's phase fell by 2.9 deg between the smallest held level and the one
+1.5 dB above the input 1 dB point. The cascode bases were tied to vdd, while
+each tank inductor (780 pH, 13.7 ohm in the lumped model) drops 0.11 V at
+8 mA, so the cascodes sat at 0.21 V of forward Vbc at tt and saturated on
+the output's negative peaks. In copies of the model bench's held-level run
+at tt with the bases on an ideal source 0, 0.1, 0.2, 0.3 and 0.45 V below
+vdd, the driver's phase change at the top level was -2.95, -1.57, -1.11,
+-1.04 and -1.15 deg, and at 0.45 V the VGA stage's own change grew to
+-0.72 deg as the common-emitter devices neared saturation.
+
+A first repair held the bases at a fixed drop below vdd (1.1 kohm and an
+npn13G2 sink). The drop followed the sink's current and the cascodes' base
+current and came out between 0.15 and 0.33 V over the corners, which put
+0.354 V of forward Vbc on the common-emitter devices at ss_cold, beyond the
+0.3 V of ``review_vbc_max``. The bases now sit halfway between vdd and two
+diode-connected npn13G2 through two 1 kohm rppd, with an sg13_hv_nmos on
+vb_drv that opens the divider in power-down. The level follows Vbe, 0.10 V
+below vdd at ss_cold and 0.175 to 0.255 V at the other corners. The EVM
+became -30.69, -30.50, -30.37, -30.95 and -30.80 dB at tt, ss_hot, ss_cold,
+ff_hot and ff_cold (``model`` at each corner), for 0.10 dB of S21 at ss_hot
+(13.35 dB on the earlier array) and 0.0005 of mu at ff_cold. At ss_cold the
+base level no longer matters (0 to 0.2 V gave the same phase within
+0.1 deg), and most of what remains is the driver's soft compression at the
+frame's peaks. Note that the lumped inductor's DC resistance is its 28 GHz
+loss resistance, so a drawn spiral will drop less than 0.11 V, and the
+divider keeps the cascodes reverse biased either way.
+
+1.80 Neutralising plates for the largest step
+---------------------------------------------
+
+The largest step (32 to 25 cells, cell ratio 2.144 dB) sat 0.065 dB above
+its ratio at 28 GHz on the extracted array. 300 samples before the gain
+modes had a mean of 2.2085 dB and a sigma of 0.0446 dB, so mean + 4 sigma
+was 2.387 dB against 2.35 dB. The first two attempts drew a Metal5 plate of
+the low collector trunk over a Metal4 plate of the far emitter trunk at each
+row end (on to cp on the left, op to cn on the right), inside the 2 fF bound
+on each emitter net's imbalance. Their figures come from ``sparam`` at tt
+(nominal and 20 samples, paired die for die) on the array before the second
+wiring pass, with mean + 4 sigma estimated from the 300-sample mean shifted
+by the 20 samples' change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - net cross-coupling on cp, cn (fF)
+     - largest step, nominal at tt (dB)
+     - 20 samples, mean and sigma (dB)
+     - mean + 4 sigma, estimated (dB)
+     - S21 at ss_hot (dB)
+   * - none
+     - 0.05, 0.16
+     - 2.2091
+     - 2.2244, 0.0445
+     - 2.387
+     - 13.45
+   * - 1, plates 2.0 x 2.4 um
+     - 1.72, 1.83
+     - 2.1999
+     - 2.2150, 0.0447
+     - 2.378
+     - 13.15
+   * - 2, plates 2.0 x 1.75 um over a wider Metal4 plate
+     - 1.76, 1.87
+     - 2.1998
+     - 2.2149, 0.0447
+     - 2.377
+     - 13.15
+
+Each of the 20 samples moved by the same 0.009 to 0.011 dB and sigma did not
+change. The step moved from 28.0 to 27.5 GHz, where the excess has another
+phase, and ideal cross-coupled capacitors of 4 and 8 fF still left 2.194
+and 2.190 dB. The cross-coupling also removes part of the return that lifts
+code 0, so it costs S21. Redrawn on the array of sections 1.76 and 1.77 with
+the trunks extended to the plates (1.78 and 1.82 fF), the plates gave a
+20-sample mean of 2.2137 dB and a sigma of 0.0446 dB at tt, and the ladder
+error at ss_cold fell from 0.4853 to 0.4282 dB, but S21 at ss_hot fell from
+13.46 to 12.95 dB, below the 13 dB of ``s21_hot_margin``. The plates were not
+kept.
+
+1.81 Drawn emitter degeneration
+-------------------------------
+
+In copies of the ``sparam`` deck on the extracted array, ideal resistors of
+45 and 60 ohm in series with each steering emitter took the 20-sample sigma
+of the largest step from 0.0445 to 0.0361 and 0.0339 dB, because the cells'
+currents then divide by the resistors as well as by the HBTs' saturation
+currents, for 0.29 and 0.39 dB of S21 at ss_hot. The third attempt drew it:
+one rsil of 0.5 x 2.35 um (50 ohm) a cell side between the output and dump
+emitters and cp or cn, in a 3 um strip added above each row's dump devices,
+its far head returned to the emitter trunk on Metal4. DRC and LVS were
+clean and the imbalances 0.50 and 0.11 fF. Twenty samples at tt gave a mean
+of 2.2018 dB and a sigma of 0.0308 dB (mean + 4 sigma 2.325 dB, on dies
+that the new netlist's device names draw afresh), with the nominal step at
+2.2140 dB. But the emitter nodes' strap extensions, returns and resistor
+bodies added 88 fF on cp and 66 fF on cn (273.6 and 239.0 fF), and S21 at
+ss_hot fell from 13.46 to 12.60 dB, with the insertion-phase spread at
+ss_hot up from 1.67 to 2.31 deg. It was not kept. A degenerated array must
+carry its emitter trunks in the resistor strip, so that the emitter nodes
+add little beyond the resistors, and the stages need the lost gain back
+before it can be fitted.
+
 2. Floorplan and estimated wire loads
 =====================================
 
@@ -1131,10 +1281,16 @@ layout couples each output equally to cp and cn.
 
 On the extracted array with the VGA load at 62 pH the largest step sits at
 28 GHz (2.206 dB at tt), where the cross-coupled capacitance would reduce it.
-It is still not fitted. The kit's MIM is valid from 7 to 75 um a side, about
-73 fF at the least, against the 2 to 5 fF needed, and a drawn coupling of
-that size would break the bound of 2 fF on C(op,cp) - C(on,cp) that holds
-the opposite coupling out.
+The kit's MIM is valid from 7 to 75 um a side, about 73 fF at the least,
+against the 2 to 5 fF needed, so a coupling must be drawn in metal, and the
+bound of 2 fF on C(op,cp) - C(on,cp) limits it. Drawn plates of up to
+1.9 fF took only 0.01 dB off the step and cost 0.3 to 0.5 dB of S21 at
+ss_hot (section 1.80), and drawn emitter degeneration cut the step's sigma
+but cost 0.86 dB of S21 (section 1.81), so neither is fitted. On the
+extracted array the four steps' excesses at 26.5 GHz (0.057, 0.049, 0.045
+and 0.035 dB at tt) fall much more slowly than N1 squared less N2 squared,
+closer to N1 less N2, and the S21 peak lies at 28.5 GHz for all five codes,
+so the excess there is not a detuning of the tank by the code.
 
 4. Drawn steering array
 =======================

@@ -238,7 +238,7 @@ designer's view is one Touchstone file a state and corner (`make
 touchstone`), described in the datasheet.
 
 The block benches `vga_stage`, `driver_stage`, `cell` and `sequencer_tran`
-serve the design and no row uses them. The make targets below run records
+in `bench/design/` serve the design and no row uses them. The make targets below run records
 that CI does not.
 
 | target | what it runs |
