@@ -314,7 +314,8 @@ CI figures are those of the run named in ``doc/run_times.rst``.
      - 300 samples at tt on the extracted array (``make sparam-samples``,
        commit 6c66f89): the largest step had a mean of 2.2085 dB and a
        sigma of 0.0446 dB, and one sample of 300 reached 2.358 dB, above
-       the specification's 2.35 dB. The excess comes from the output
+       the specification's 2.35 dB. The record on commit 0b59f13 is
+       under G4. The excess comes from the output
        voltage fed back through the conducting output devices (design
        notes, section 3). A cross-coupled capacitance would cancel it at
        28 GHz, but the kit's smallest MIM is 73 fF and a drawn one would
@@ -545,15 +546,31 @@ names another run.
    * - G4
      - One die in 300 puts the largest step above 2.35 dB.
      - serious
-     - Not taken here; it belongs with the margins of the specification's
-       rows.
-     - ``step_max_samples`` in ``signoff/pending``.
+     - Three recorded attempts (design notes, sections 1.80 and 1.81).
+       Drawn neutralising plates of up to 1.9 fF, inside the 2 fF bound on
+       each emitter net's imbalance, took only 0.01 dB off the step, and
+       drawn 50 ohm emitter degeneration cut its sigma from 0.045 to
+       0.031 dB but took S21 at ss_hot to 12.60 dB. Neither was kept. 300
+       samples at tt on the extracted array (the command of ``make
+       sparam-samples`` on commit 0b59f13) gave a mean of 2.2175 dB and a
+       sigma of 0.0452 dB (mean + 4 sigma 2.399 dB), and one sample
+       reached 2.3512 dB.
+     - The 300-sample record, listed as ``step_max_samples`` in
+       ``signoff/pending``; CI's ``gain_step_max`` on 20 samples.
    * - G5
      - S21 at ss_hot falls by the attenuator's loss.
      - serious
-     - Not taken here beyond the attenuator's own loss, which stands as the
-       row ``att_loss``; the rest belongs with the margins.
-     - ``s21`` at ss_hot in CI.
+     - A second pass on the array's wiring (design notes, section 1.76)
+       took op from 141.3 to 132.0 fF and cp from 190.7 to 185.4 fF, and
+       the VGA load was retuned from 62 to 63.5 pH (section 1.78). The
+       60 fF goals stay out of reach for this floorplan and are listed.
+       S21 at ss_hot with the attenuator's reference state is held to
+       13 dB by the project's row ``s21_hot_margin``.
+     - ``s21_hot_margin`` at ss_hot in CI, the crossed corners'
+       ``sparam`` (13.48 dB at sf_hot, ``make crossed``'s analog group on
+       commit 0b59f13) and stability at every corner and to 500 GHz at
+       ff_cold (mu 1.0112, ``make stability-wide``'s command on commit
+       0b59f13).
    * - G6
      - The compression bench read its levels at different steps, each at
        its own point of the tank's slope.

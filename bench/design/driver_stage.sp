@@ -95,7 +95,7 @@ print drv_gain_db drv_peak_ghz
 let amplitude = 0.2236/source_gain_vv
 alterparam swing = $&amplitude
 reset
-save xdrv.col_p xdrv.base_p xdrv.emit_p xdrv.col_n xdrv.base_n xdrv.emit_n out_p out_n vdd
+save xdrv.col_p xdrv.base_p xdrv.emit_p xdrv.col_n xdrv.base_n xdrv.emit_n xdrv.vb_cas out_p out_n vdd
 + iref mirror xbias.eref pgate xbias.efeed vl xbias.evl vb_in xbias.brin xbias.erin
 + vb_drv xbias.brdrv xbias.erdrv col_in base_in emit_in array base_in2 emit_in2
 tran 0.5p 2n 1n
@@ -112,8 +112,8 @@ let vce_qin    = v(col_in) - v(emit_in)
 let vce_qin2   = v(array) - v(emit_in2)
 let vbc_qa_p   = v(xdrv.base_p) - v(xdrv.col_p)
 let vbc_qa_n   = v(xdrv.base_n) - v(xdrv.col_n)
-let vbc_qc_p   = v(vdd) - v(out_p)
-let vbc_qc_n   = v(vdd) - v(out_n)
+let vbc_qc_p   = v(xdrv.vb_cas) - v(out_p)
+let vbc_qc_n   = v(xdrv.vb_cas) - v(out_n)
 let vbc_qref   = v(mirror) - v(iref)
 let vbc_qfeed  = v(mirror) - v(pgate)
 let vbc_qvl    = v(mirror) - v(vl)
