@@ -212,7 +212,8 @@ The tables below give every row of the specification and every row that the
 project adds, as the sign-off run named in each row measured them. Min and
 max are taken over the corners and mismatch samples that the row runs, and
 typ is the figure at tt. The limit is the specification's, and a stretch
-row or a goal gates nothing. The source column says whether a figure comes
+row or a goal gates nothing. The margin is the distance of the worst figure
+inside the limit, negative where the limit is missed. The source column says whether a figure comes
 from the extracted steering array inside the schematic of every other block
 (with estimated wire loads), from the array alone, from a schematic, from
 the model or from the sequencer. A row that has no figure in the run is
@@ -566,9 +567,10 @@ listed as open. ``make modes-samples`` runs the three-state deck with 20
 mismatch samples at ff_hot and ss_cold, where signoff samples tt alone, and
 ``make powerup-att`` powers up with the attenuator in at ss_hot. ``make
 sparam-samples`` runs 300 mismatch samples of ``sparam`` at tt. In its run
-at commit 6c66f89, before the gain modes, one largest step of the 300
-reached 2.358 dB, above the specification's 2.35 dB, and that sample is
-listed as open.
+on commit 0b59f13 the largest step had a mean of 2.2175 dB and a sigma of
+0.0452 dB, and one sample of the 300 reached 2.3512 dB, above the
+specification's 2.35 dB. The sample and the target of mean + 4 sigma at most
+2.35 dB are listed as open.
 
 The open items of ``signoff/pending`` at the time this datasheet was
 generated are listed below. Each is printed by CI, and no release is made

@@ -1302,7 +1302,8 @@ order is folded into the rows so that positions i and 49 - i sit
 point-symmetric about the block's centre, and its placement comment shows
 the rows as drawn. One ring of 74 unconnected npn13G2 cells surrounds the
 block. The figures below come from ``signoff run
-signoff/steering_array.toml`` on commit 6c66f89.
+signoff/steering_array.toml`` in the CI run of commit 3470705, after the
+second wiring pass of section 1.76.
 
 .. list-table::
    :header-rows: 1
@@ -1311,19 +1312,20 @@ signoff/steering_array.toml`` on commit 6c66f89.
      - figure
    * - block, with the dummy ring
      - 149.40 x 126.87 um (18954 um2)
-   * - longest trunk from the spine to a cell
-     - 71.7 um (op and on), 68.1 um (cp and cn)
+   * - longest collector trunk from the spine to a cell
+     - about 65.3 um (op and on)
    * - extracted wiring of op, on, cp, cn
-     - 141.3, 143.4, 190.7, 182.3 fF
-   * - C(op,cp) - C(on,cp), C(on,cn) - C(op,cn)
-     - 0.05 fF, 0.16 fF
+     - 132.0, 134.1, 185.4, 173.2 fF
+   * - C(op,cp) - C(on,cp), C(on,cn) - C(op,cn), magnitudes
+     - 0.11 fF, 0.15 fF
    * - largest line wiring a cell of its segment
-     - 24.3 fF (sd1)
+     - 23.06 fF
    * - DRC, LVS
      - no violation, 300 devices and 16 ports matched
 
 The layout budget of 60 fF on op, on, cp and cn is missed by a factor of two
-to three, and its four goals stand in ``signoff/pending``. Extracted on its
+to three, and its four goals stand in ``signoff/pending`` (the first layout
+carried 141.3, 143.4, 190.7 and 182.3 fF). Extracted on its
 own, the kit cell puts 0.14 fF from collector to emitter, 0.14 fF from base
 to emitter and 0.35 fF from emitter to substrate on its emitter, and 0.12 fF
 from collector to substrate on its collector, so the 100 emitters of cp

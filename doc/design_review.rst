@@ -495,6 +495,17 @@ to 9.8 dB (design notes, section 1.73). The stability sweep to 500 GHz at
 ff_cold (``make stability-wide``, its recipe run on commit be0d6c4) gave a
 smallest mu of 1.0118, at 131.9 GHz.
 
+With the second wiring pass, the retuned load and the driver's new cascode
+bias, the analog group was run again on commit 0b59f13 (``driver_stage
+sparam`` at the eight crossings). ``sparam`` gave S21 of 13.48 dB at its
+worst (sf_hot and fs_hot, 13.86 dB at 2.1 V), steps of 1.935 to 2.217 dB, a
+phase spread of 1.67 deg, S11 of -15.44 dB, Vce of 0.638 V and Vbc of
+0.177 V, all within the limits and above the 13 dB of ``s21_hot_margin``.
+``driver_stage`` gave 7.50 to 8.25 mA a side and Vce of 0.675 V at the
+least. Its Vbc figure in that run still read the cascode base as vdd and
+is not quoted; the deck now reads the base node itself (0.152 V at tt). The
+sweep to 500 GHz at ff_cold gave a smallest mu of 1.0112 on the same commit.
+
 6. Fourth review
 ================
 

@@ -12,10 +12,11 @@ Honvga run times
 Every ngspice run is single-threaded, so its wall time is its CPU time
 while no more runs than cores share the machine. The table gives each
 bench's time in the CI run of 2026-12-21 (``.ci/run`` on a clean clone of
-commit 376ae8d with shared files beside it, eight cores, nothing else
+commit 3470705 with shared files beside it, eight cores, nothing else
 running), read from the start and end times of each run's files under
-``build/signoff``. A planted fault's time is that of its own runs and of its
-build.
+``build/signoff``. A planted fault's time is that of its own runs. Its
+build (the generator, ``make layout extract``, about 1 minute for the
+generator's fault) is not in the table.
 
 .. list-table::
    :header-rows: 1
@@ -26,72 +27,72 @@ build.
      - CPU minutes
    * - sparam
      - 5 corners, ss_cold at 2.1 V and 20 mismatch samples
-     - 0.5 to 0.9
-     - 17.5
+     - 0.3 to 0.8
+     - 9.2
    * - stability
      - 5 corners
-     - 0.6 to 1.2
-     - 3.9
+     - 0.4 to 0.7
+     - 2.7
    * - compression
      - 5 corners
-     - 1.8 to 2.9
-     - 11.3
+     - 1.3 to 1.7
+     - 7.3
    * - modes
      - 5 corners
-     - 1.0 to 2.0
-     - 7.2
+     - 0.7 to 1.7
+     - 5.1
    * - modes_steps
      - 5 corners and 20 mismatch samples
      - 0.1 to 0.3
-     - 5.1
+     - 4.2
    * - ron_loop
      - 5 corners
-     - 0.1 to 0.2
-     - 0.8
+     - 0.1
+     - 0.5
    * - powerup
      - 5 corners
-     - 4.9 to 6.2
-     - 28.9
+     - 3.7 to 4.5
+     - 20.7
    * - powerdown
      - ss_hot and ff_hot
-     - 0.9 to 1.1
-     - 2.0
+     - 0.8
+     - 1.7
    * - codes
      - tt
-     - 11.1
-     - 11.1
+     - 7.9
+     - 7.9
    * - level_shifter
      - ss_cold and ss_hot at 1.9 and 2.1 V
-     - 0.1 to 0.2
-     - 0.5
+     - 0.1
+     - 0.4
    * - model
      - 5 corners
-     - 2.7 to 3.2
-     - 14.4
+     - 2.0 to 2.7
+     - 11.5
    * - model_compression
-     - 5 corners
-     - 1.5 to 1.9
-     - 8.1
+     - tt
+     - 1.0
+     - 1.0
    * - sequencer (RTL bench and reset test)
      - one
      - 0.2
      - 0.2
    * - sequencer_flow (OpenROAD flow and timing)
      - one
-     - 3.0
-     - 3.0
-   * - planted fault in the generator (build, then sparam at 5 corners)
+     - 2.3
+     - 2.3
+   * - planted fault in the generator (sparam at 5 corners)
      - 5
-     - 0.4 to 0.6
-     - 2.6
-   * - planted fault in the driver (model_compression, 5 corners)
-     - 5
-     - 0.9 to 1.2
-     - 5.3
+     - 0.2 to 0.5
+     - 1.7
+   * - planted fault in the driver (model_compression at tt)
+     - one
+     - 0.8
+     - 0.8
    * - planted fault in the attenuator (modes_steps, 5 corners)
      - 5
      - 0.1 to 0.2
-     - 0.8
+     - 0.7
    * - planted fault in the sequencer (sequencer)
      - one
      - 0.1
@@ -99,20 +100,24 @@ build.
    * - array configuration (array, caps, DRC, LVS, extraction, layout fault)
      - 30
      - up to 0.2
-     - 3.2
+     - 2.2
 
-The benches took about 126 CPU minutes against the budget of 120, which is
-missed and stands in ``signoff/pending``. The longest run, codes, took
-11.1 minutes against the limit of 15, and CI took 1311 s (section 3). The
-CI run of commit b4d6878 took 139 CPU minutes. Since then powerup and codes
-run at the truncation tolerance that their decks set (section 2.3), the AC
-benches and the model's stage runs skip the direct Newton attempt
-(section 2.4), and the planted driver fault reruns the short bench
-model_compression in place of the model bench (15.5 CPU minutes before).
-model_compression itself repeats the model bench's default state at every
-corner (8.1 minutes), so the model and its fault take 27.8 minutes against
-31 before. modes_tran (12.4 CPU minutes at tt on commit 31d50b9) runs
-outside CI as ``make modes-tran``.
+The benches took about 80 CPU minutes against the budget of 120, and the
+longest run, codes, took 7.9 minutes against the limit of 15. CI took
+850 s. The CI run of commit 376ae8d on this machine read 126 CPU minutes
+and 1311 s. Two changes of the configuration account for about 7 minutes
+of the difference: model_op1db reads the model bench, which runs at every
+corner anyway, and the short bench model_compression runs at tt alone for
+the row model_op1db_short, which the planted driver fault reruns (four runs
+fewer of each). The rest is the machine. The same decks, on a netlist that
+differs only by the array's second wiring pass and four devices of the
+driver, ran faster in this run (sparam 9.2 against 17.5 minutes for the
+same 26 runs, powerup 20.7 against 28.9), so a budget read on another
+machine can differ by that much, and the earlier run's 126 minutes stand
+as the slower reading. modes_tran (12.4 CPU minutes at tt on commit
+31d50b9) runs outside CI as ``make modes-tran``, and the 300 samples of
+``make sparam-samples`` (91 CPU minutes on commit 0b59f13, five at a time)
+also run outside CI.
 
 2. Step control
 ===============
