@@ -62,6 +62,7 @@ def read_run(path, signals):
     table = read_table(path, list(signals.values()))
     return {name: table[column].real for name, column in signals.items()}
 
+
 def finite(value, name):
     """The value, or MeasureError where it is not a finite number."""
     if value is None or not math.isfinite(value):
