@@ -23,10 +23,9 @@ from measure.compression import output_p1db_dbm  # noqa: E402
 from measure.post_compression import COLUMNS as COMPRESSION_COLUMNS, level_files, level_powers  # noqa: E402
 from measure.post_modes import ALL_STATES, read_states  # noqa: E402
 from measure.post_powerup import FINAL, SIGNALS, TOLERANCE_DB, TONE, WINDOW, power_down_edges, tone_start  # noqa: E402
-from measure.table import read_run  # noqa: E402
 from measure.post_sparam import BAND, CENTRE, CODES, COLUMNS as SPARAM_COLUMNS, code_sparams  # noqa: E402
 from measure.sparam import Z_DIFF, db20, value_at  # noqa: E402
-from measure.table import MeasureError, read_table  # noqa: E402
+from measure.table import MeasureError, read_run, read_table  # noqa: E402
 from measure.tone import crossing, envelope_db, settle_time  # noqa: E402
 
 LIMITS = ROOT / "signoff/honvga.limits.toml"
