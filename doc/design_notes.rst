@@ -1152,6 +1152,24 @@ carry its emitter trunks in the resistor strip, so that the emitter nodes
 add little beyond the resistors, and the stages need the lost gain back
 before it can be fitted.
 
+Two faults of the drawing were met on the way. The first extraction did not
+match the schematic (126 nets against 116), because the far heads of the
+outermost columns' resistors lay beyond the emitter trunks' ends, and the
+trunks were extended past them. Then DRC found Metal4 0.02 um from the cp
+spine tap in the two rows where cp and cn have swapped sides, and the
+resistors' heads were mirrored so that each return runs on the side away
+from the spine.
+
+1.82 Stale cascode Vbc in driver_stage
+--------------------------------------
+
+After the cascode bases moved off vdd, ``driver_stage`` still computed the
+cascodes' Vbc as vdd less the output, and at the crossed corners it printed
+0.33 to 0.34 V of forward Vbc that no device has. The deck now saves and
+reads the base node xdrv.vb_cas, and prints 0.152 V at tt. No row reads
+this bench, and sparam's own Vbc figure (0.235 V at ss_cold) was right
+throughout.
+
 2. Floorplan and estimated wire loads
 =====================================
 
