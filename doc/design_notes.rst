@@ -1166,7 +1166,7 @@ from the spine.
 After the cascode bases moved off vdd, ``driver_stage`` still computed the
 cascodes' Vbc as vdd less the output, and at the crossed corners it printed
 0.33 to 0.34 V of forward Vbc that no device has. The deck now saves and
-reads the base node xdrv.vb_cas, and prints 0.152 V at tt. No row reads
+reads the base node xdrv.vb_cas, and prints 0.152 V at tt (commit be81625). No row reads
 this bench, and sparam's own Vbc figure (0.235 V at ss_cold) was right
 throughout.
 
