@@ -14,10 +14,27 @@ vref       vref      0 {vdd}
 iiref      vref      iref 100u
 
 * 100 ohm differential source, tone of -30 dBm available from tone_ns on
+* A deck can cut the tone into up to three bursts, each given by its start
+* and length in periods from tone_ns. The defaults leave one burst that
+* never ends. The sources in series start whole periods apart, so each one
+* cancels or restores the tone exactly and in phase.
 .param tone_ns=0
+.param burst1_length=1e12
+.param burst2_start=2e12 burst2_length=1e12
+.param burst3_start=4e12 burst3_length=1e12
 .param tone_v={sqrt(8*100*1e-3*10^(-30/10))}
-vsp sp 0 dc 0 sin(0 {tone_v/2} 28e9 {tone_ns*1e-9})
-vsn sn 0 dc 0 sin(0 {-tone_v/2} 28e9 {tone_ns*1e-9})
+vsp   sp      tone_p1 dc 0 sin(0 {tone_v/2}  28e9 {tone_ns*1e-9})
+vsp_1 tone_p1 tone_p2 dc 0 sin(0 {-tone_v/2} 28e9 {tone_ns*1e-9 + burst1_length/28e9})
+vsp_2 tone_p2 tone_p3 dc 0 sin(0 {tone_v/2}  28e9 {tone_ns*1e-9 + burst2_start/28e9})
+vsp_3 tone_p3 tone_p4 dc 0 sin(0 {-tone_v/2} 28e9 {tone_ns*1e-9 + (burst2_start + burst2_length)/28e9})
+vsp_4 tone_p4 tone_p5 dc 0 sin(0 {tone_v/2}  28e9 {tone_ns*1e-9 + burst3_start/28e9})
+vsp_5 tone_p5 0       dc 0 sin(0 {-tone_v/2} 28e9 {tone_ns*1e-9 + (burst3_start + burst3_length)/28e9})
+vsn   sn      tone_n1 dc 0 sin(0 {-tone_v/2} 28e9 {tone_ns*1e-9})
+vsn_1 tone_n1 tone_n2 dc 0 sin(0 {tone_v/2}  28e9 {tone_ns*1e-9 + burst1_length/28e9})
+vsn_2 tone_n2 tone_n3 dc 0 sin(0 {-tone_v/2} 28e9 {tone_ns*1e-9 + burst2_start/28e9})
+vsn_3 tone_n3 tone_n4 dc 0 sin(0 {tone_v/2}  28e9 {tone_ns*1e-9 + (burst2_start + burst2_length)/28e9})
+vsn_4 tone_n4 tone_n5 dc 0 sin(0 {-tone_v/2} 28e9 {tone_ns*1e-9 + burst3_start/28e9})
+vsn_5 tone_n5 0       dc 0 sin(0 {tone_v/2}  28e9 {tone_ns*1e-9 + (burst3_start + burst3_length)/28e9})
 rsp sp rf_in_p 50
 rsn sn rf_in_n 50
 

@@ -14,26 +14,27 @@ Honvga powerup: power-down entry and settling after release
 * had before that inductor.
 .options method=trap trtol=2 klu chgtol=1e-13
 
-* reset released at 2 ns, power-down from 38 to 97 ns, maximum gain
-* pd falls 1 ns after a rising clock edge, as it did in the first circuit's
-* runs, because the phase moves settle_ns by up to a clock period. The
-* power-down current is the powerdown bench's, so power-down is held only
-* as long as entry takes. The tone starts 28 ns after pd falls, 2 ns before
-* the earliest unmute (30.2 ns at the five corners), because the tone is
-* what costs time. The run ends 47 ns after pd falls, 11 ns after the
-* slowest settling seen (36 ns at ss_cold), and the final gain is read over
-* its last 5 ns. The post fails if the first window already carries the
-* final gain. The corner of vpd at 125 ns is a breakpoint, so the step
-* starts short with the tone.
+* The run starts from the power-down operating point, with pd high and the
+* reset pulsed, as a power-down of any length leaves the circuit. The post
+* fails unless the attenuator's network holds still until pd falls.
+* pd falls 0.3 ns after a rising clock edge, the latest phase at which the
+* synchroniser waits a whole period. The tone comes in three bursts after pd
+* falls: the settling burst from 28 ns, 2 ns before the earliest unmute, to
+* 65 ns, the final gain from 95 to 101 ns, once vl's 20 ns recovery has left
+* less than 0.03 dB, and the steady state from 400 to 406 ns. The post holds
+* the final gain to the steady state. pd rises after the last burst, for the
+* array's reverse Vbe at power-down entry. The corners of vpd at each
+* burst's start are breakpoints, so the step starts short with the tone.
 vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd_logic})
-vpd  pd_src  0 pwl(0 0 38n 0 38.05n {vdd_logic} 97n {vdd_logic} 97.05n 0 125n 0)
+vpd  pd_src  0 pwl(0 {vdd_logic} 11.3n {vdd_logic} 11.35n 0 39.3n 0 106.3n 0 411.3n 0 418n 0 418.05n {vdd_logic})
 vs0  seg0_src 0 {vdd_logic}
 vs1  seg1_src 0 {vdd_logic}
 vs2  seg2_src 0 {vdd_logic}
 vs3  seg3_src 0 {vdd_logic}
 vfn  fine_src 0 0
 vat  att_src  0 {att ? vdd_logic : 0}
-.param tone_ns=125
+.param tone_ns=39.3
+.param burst1_length=1036 burst2_start=1876 burst2_length=168 burst3_start=10416 burst3_length=168
 * att = 1 powers up with the attenuator in (make powerup-att)
 .param att=0
 
@@ -48,13 +49,13 @@ save v(sp) v(sn) v(rf_out_p) v(rf_out_n) v(pd) v(vdd) v(vdd_src) v(logic_src)
 + v(xdut.bias_en_h) v(xdut.en_h0) v(xdut.en_h1) v(xdut.en_h2) v(xdut.en_h3) v(xdut.en_h4)
 + v(xdut.so0) v(xdut.so1) v(xdut.so2) v(xdut.so3) v(xdut.so4)
 + v(xdut.sd0) v(xdut.sd1) v(xdut.sd2) v(xdut.sd3) v(xdut.sd4)
-+ v(xdut.vl) v(xdut.xvga.cp) v(xdut.xvga.cn)
-tran 10p 144n 0 1n
++ v(xdut.vl) v(xdut.xvga.cp) v(xdut.xvga.cn) v(xdut.xatt.mid_p) v(xdut.xatt.mid_n)
+tran 10p 470n 0 1n
 wrdata powerup.txt v(sp) v(sn) v(rf_out_p) v(rf_out_n) v(pd) v(vdd) v(vdd_src) v(logic_src)
 + i(vvdd) i(vvdd_logic) i(vref)
 + v(xdut.bias_en_h) v(xdut.en_h0) v(xdut.en_h1) v(xdut.en_h2) v(xdut.en_h3) v(xdut.en_h4)
 + v(xdut.so0) v(xdut.so1) v(xdut.so2) v(xdut.so3) v(xdut.so4)
 + v(xdut.sd0) v(xdut.sd1) v(xdut.sd2) v(xdut.sd3) v(xdut.sd4)
-+ v(xdut.vl) v(xdut.xvga.cp) v(xdut.xvga.cn)
++ v(xdut.vl) v(xdut.xvga.cp) v(xdut.xvga.cn) v(xdut.xatt.mid_p) v(xdut.xatt.mid_n)
 rusage time tranpoints
 .endc

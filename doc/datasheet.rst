@@ -254,9 +254,10 @@ in every curve of the transistor circuit.
 
 .. figure:: ds_powerup.png
 
-   Release of power-down at tt. The gain at 28 GHz is read in 0.5 ns
-   windows from the start of the tone, and the shaded band is the final
-   gain within 0.5 dB (``powerup`` bench, whole circuit). From the |run|.
+   Release of power-down at tt, from the power-down operating point. The
+   gain at 28 GHz is read in 0.5 ns windows from the start of the tone, and
+   the shaded band is the steady-state gain, read 400 ns after release,
+   within 0.5 dB (``powerup`` bench, whole circuit). From the |run|.
 
 .. figure:: ds_amam.png
 
@@ -454,8 +455,8 @@ vdd.
      - three clock cycles after bias_en
      - |unmute_ns|
      -
-   * - gain within 0.5 dB of final
-     - bias and steering lines settled
+   * - gain within 0.5 dB of its steady state
+     - bias, steering lines and attenuator network settled
      - |settle_ns|
      - 50
    * - en_h0 falls, output muted

@@ -22,11 +22,11 @@ sys.path.insert(0, str(ROOT))
 from measure.compression import output_p1db_dbm  # noqa: E402
 from measure.post_compression import COLUMNS as COMPRESSION_COLUMNS, level_files, level_powers  # noqa: E402
 from measure.post_modes import ALL_STATES, read_states  # noqa: E402
-from measure.post_powerup import FINAL, SIGNALS, TOLERANCE_DB, TONE, WINDOW, power_down_edges, tone_start  # noqa: E402
+from measure.post_powerup import SIGNALS, TOLERANCE_DB, release_and_entry, settling_gains  # noqa: E402
 from measure.post_sparam import BAND, CENTRE, CODES, COLUMNS as SPARAM_COLUMNS, code_sparams  # noqa: E402
 from measure.sparam import Z_DIFF, db20, value_at  # noqa: E402
 from measure.table import MeasureError, read_run, read_table  # noqa: E402
-from measure.tone import crossing, envelope_db, settle_time  # noqa: E402
+from measure.tone import crossing, settle_time  # noqa: E402
 
 LIMITS = ROOT / "signoff/honvga.limits.toml"
 CONFIGURATION = ROOT / "signoff/honvga.toml"
@@ -331,13 +331,10 @@ def plot_compression(context):
 def plot_powerup(context):
     run = context.powerup("tt")
     time = run["time"]
-    _, pd_fall, _ = power_down_edges(run)
-    source = run["sp"] - run["sn"]
-    centres, gains = envelope_db(time, run["out_p"] - run["out_n"], source, TONE,
-                                 max(pd_fall, tone_start(time, source)), time[-1], WINDOW)
-    final = float(np.mean(gains[centres > time[-1] - FINAL]))
+    pd_fall, centres, gains, _, final = settling_gains(run)
     settled = settle_time(centres, gains, final, TOLERANCE_DB, pd_fall)
-    shown = (time > pd_fall - 2e-9) & (time < pd_fall + 60e-9)
+    shown = (time > pd_fall - 2e-9) & (time < pd_fall + 66e-9)
+    centres, gains = centres[centres < time[shown][-1]], gains[centres < time[shown][-1]]
     after = (time[shown] - pd_fall) * 1e9
 
     figure, (gain_axes, logic_axes) = plt.subplots(2, 1, figsize=(5.6, 4.4), dpi=DPI, sharex=True,
@@ -369,8 +366,9 @@ def powerup_timing(context):
     for corner in context.corners:
         run = context.powerup(corner)
         time = run["time"]
-        pd_rise, pd_fall, bias_off = power_down_edges(run)
+        pd_fall, pd_rise = release_and_entry(run)
         half = float(np.median(run["vdd"])) / 2
+        bias_off = crossing(time, run["bias_en_h"], half, after=pd_rise, rising=False)
         edges["mute"].append(crossing(time, run["en_h0"], half, after=pd_rise, rising=False) - pd_rise)
         edges["bias_off"].append(bias_off - pd_rise)
         edges["bias_on"].append(crossing(time, run["bias_en_h"], half, after=pd_fall, rising=True) - pd_fall)

@@ -45,35 +45,71 @@ def tone_columns(time, gain, columns):
     columns["v(rf_out_n)"] = VDD - gain * EMF / 4 * carrier
 
 
-def powerup_run(folder, late_line_mv=3.0, decay=3e-9, pd_fall=160.05e-9, tone_lead=3e-9):
-    """Power-down from 40 ns to pd_fall, bias back 12 ns and gain 27 ns after
-    it, the tone from tone_lead before pd_fall."""
-    release = pd_fall - 80.05e-9
-    time = np.arange(0, 150e-9 + release + STEP / 2, STEP)
+def run_time(pd_fall, spans, coarse=50e-12):
+    """Time points at the coarse step, and at STEP inside each (start, stop) span."""
+    parts = [np.arange(0, pd_fall + 460e-9, coarse)]
+    parts += [np.arange(start - 0.1e-9, stop + 0.1e-9, STEP) for start, stop in spans]
+    return np.unique(np.concatenate(parts))
+
+
+def powerup_run(folder, late_line_mv=3.0, pd_fall=11.3e-9, tone_lead=-28e-9, drift_db=0.0, mid_decay=None,
+                bursts=3):
+    """Power-down operating point until pd_fall, bias back 12 ns and unmute
+    27 ns after it, then the gain in a 5 ns ramp, less drift_db decaying over
+    60 ns. The settling burst runs from tone_lead before pd_fall to 65 ns
+    after it, the final burst from 95 to 101 ns, the steady state's from 400
+    to 406 ns, and pd rises again at 407 ns. mid_decay makes the network
+    decay in power-down."""
+    pd_rise, unmute = pd_fall + 407e-9, pd_fall + 27e-9
+    spans = [(pd_fall - tone_lead, pd_fall + 65e-9), (pd_fall + 95e-9, pd_fall + 101e-9),
+             (pd_fall + 400e-9, pd_fall + 406e-9)][:bursts]
+    time = run_time(pd_fall, spans)
     columns = {"time": time}
-    gain = np.clip((time - 107e-9 - release) / 5e-9, 0, 1) * 10.0
-    tone_columns(time, gain, columns)
-    tone = time >= pd_fall - tone_lead
+    ramp = np.clip((time - unmute) / 5e-9, 0, 1)
+    drift = drift_db * np.exp(-np.clip(time - unmute, 0, None) / 60e-9)
+    tone_columns(time, ramp * 10.0 * 10 ** (-drift / 20), columns)
+    tone = np.zeros_like(time, dtype=bool)
+    for start, stop in spans:
+        tone |= (time >= start) & (time <= stop)
     columns["v(sp)"], columns["v(sn)"] = columns["v(sp)"] * tone, columns["v(sn)"] * tone
-    columns["v(pd)"] = edges(time, [(40e-9, pd_fall)], LOGIC)
+    columns["v(pd)"] = edges(time, [(0, pd_fall), (pd_rise, 1)], LOGIC)
     for name, value in (("v(vdd)", VDD), ("v(vdd_src)", VDD), ("v(logic_src)", LOGIC)):
         columns[name] = np.full_like(time, value)
-    bias = edges(time, [(12e-9, 55e-9), (92e-9 + release, 1)], VDD)
-    # 3 uA of leakage under a decay from 30 uA as the clamps act at 55 ns
-    leak = 3e-6 + 30e-6 * np.exp(-np.clip(time - 55e-9, 0, None) / decay)
-    # the tone's feedthrough, which the window must leave out
-    leak = leak + np.where(tone, 2e-6, 0.0)
-    columns["i(vvdd)"] = np.where(bias > 0, -0.025, -leak)
+    bias = edges(time, [(pd_fall + 12e-9, pd_rise + 13e-9)], VDD)
+    columns["i(vvdd)"] = np.where(bias > 0, -0.025, -3e-6)
     columns["i(vvdd_logic)"] = np.full_like(time, -1e-4)
     columns["i(vref)"] = np.full_like(time, -1e-4)
-    enable = edges(time, [(27e-9, 50e-9), (107e-9 + release, 1)], VDD)
+    enable = edges(time, [(unmute, pd_rise + 5e-9)], VDD)
     lines_for(time, bias, [enable] * 5, columns)
-    glitch = (time > 108e-9 + release) & (time < 110e-9 + release)
+    glitch = (time > unmute + 1e-9) & (time < unmute + 3e-9)
     columns["v(xdut.so1)"] = columns["v(xdut.so1)"] - np.where(glitch, late_line_mv / 1e3, 0)
     # the emitter node falls half a nanosecond after the lines
-    emitter = np.where((time < 55.5e-9) & (bias > 0) | (time >= 55e-9) & (time < 55.5e-9), 1.2, 0.0)
+    bias_off = pd_rise + 13e-9
+    emitter = np.where((bias > 0) | (time >= bias_off) & (time < bias_off + 0.5e-9), 1.2, 0.0)
     columns["v(xdut.xvga.cp)"], columns["v(xdut.xvga.cn)"] = emitter, emitter
+    # the attenuator's network, at vss in power-down and 55 mV once biased
+    mid = np.where(bias > 0, 0.055, 0.0)
+    if mid_decay is not None:
+        mid = mid + np.where(time < pd_fall, 0.1 * np.exp(-time / mid_decay), 0.0)
+    columns["v(xdut.xatt.mid_p)"], columns["v(xdut.xatt.mid_n)"] = mid, mid
     write_run(folder / "powerup.txt", columns)
+
+
+def test_tone_bursts_finds_each_burst():
+    from measure.post_powerup import tone_bursts
+    time = np.arange(0, 10e-9, STEP)
+    on = (time >= 1e-9) & (time < 3e-9) | (time >= 6e-9) & (time < 7e-9)
+    bursts = tone_bursts(time, np.sin(2 * np.pi * TONE * time) * on)
+    assert len(bursts) == 2
+    for (start, stop), (first, last) in zip(bursts, [(1e-9, 3e-9), (6e-9, 7e-9)]):
+        assert start == pytest.approx(first, abs=1 / TONE) and stop == pytest.approx(last, abs=1 / TONE)
+
+
+def test_tone_bursts_of_a_silent_source_fail():
+    from measure.post_powerup import tone_bursts
+    from measure.table import MeasureError
+    with pytest.raises(MeasureError):
+        tone_bursts(np.arange(0, 1e-9, STEP), np.zeros(400))
 
 
 def test_powerup_figures(tmp_path):
@@ -81,7 +117,9 @@ def test_powerup_figures(tmp_path):
     code, figures = run_post("measure.post_powerup", tmp_path)
     assert code == 0
     assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
-    # within 0.5 dB from 191.7 ns, pd fell through 0.6 V at 160.025 ns, 0.5 ns windows
+    assert figures["steady_gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["final_error_db"] == pytest.approx(0.0, abs=0.01)
+    # within 0.5 dB 31.75 ns after pd falls through 0.6 V, 0.5 ns windows
     assert figures["settle_ns"] == pytest.approx(31.7, abs=0.6)
     assert figures["power_mw"] == pytest.approx(50.32, abs=0.01)
     assert "pd_current_ua" not in figures
@@ -90,8 +128,30 @@ def test_powerup_figures(tmp_path):
     assert figures["reverse_vbe_max_v"] == pytest.approx(1.2, abs=0.01)
 
 
-def test_settling_timed_with_a_tone_that_starts_after_release(tmp_path):
-    powerup_run(tmp_path, tone_lead=-10e-9)
+def test_final_gain_still_moving_is_read_against_the_steady_state(tmp_path):
+    powerup_run(tmp_path, drift_db=0.6)
+    code, figures = run_post("measure.post_powerup", tmp_path)
+    assert code == 0
+    # the final windows are centred 96.25 to 100.75 ns after pd falls
+    centres = np.arange(96.25e-9, 101e-9, 0.5e-9) - 27e-9
+    expected = -0.6 * float(np.mean(np.exp(-centres / 60e-9)))
+    assert figures["final_error_db"] == pytest.approx(expected, abs=0.02)
+    assert figures["gain_db"] == pytest.approx(20.0 + expected, abs=0.02)
+    assert figures["steady_gain_db"] == pytest.approx(20.0, abs=0.01)
+    # 0.6 dB decaying over 60 ns is within 0.5 dB of the steady state 10.9 ns after unmute
+    assert figures["settle_ns"] == pytest.approx(27 + 60 * np.log(1.2), abs=0.6)
+
+
+def test_gain_unsettled_at_the_end_of_a_burst_reads_its_last_window(tmp_path):
+    powerup_run(tmp_path, drift_db=2.0)
+    code, figures = run_post("measure.post_powerup", tmp_path)
+    assert code == 0
+    assert figures["settle_ns"] == pytest.approx(100.75, abs=0.1)
+    assert figures["final_error_db"] < -0.5
+
+
+def test_settling_timed_with_a_tone_that_starts_before_release(tmp_path):
+    powerup_run(tmp_path, tone_lead=3e-9)
     code, figures = run_post("measure.post_powerup", tmp_path)
     assert code == 0
     assert figures["settle_ns"] == pytest.approx(31.7, abs=0.6)
@@ -99,6 +159,30 @@ def test_settling_timed_with_a_tone_that_starts_after_release(tmp_path):
 
 def test_tone_that_starts_after_the_gain_settled_fails(tmp_path):
     powerup_run(tmp_path, tone_lead=-35e-9)
+    code, figures = run_post("measure.post_powerup", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_run_not_at_the_power_down_operating_point_fails(tmp_path):
+    powerup_run(tmp_path, mid_decay=50e-9)
+    code, figures = run_post("measure.post_powerup", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_run_without_the_steady_state_burst_fails(tmp_path):
+    powerup_run(tmp_path, bursts=2)
+    code, figures = run_post("measure.post_powerup", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_run_that_starts_powered_fails(tmp_path):
+    powerup_run(tmp_path)
+    path = tmp_path / "powerup.txt"
+    header, *rows = path.read_text().splitlines()
+    column = header.split().index("v(pd)")
+    first = rows[0].split()
+    first[column] = "0.0"
+    path.write_text("\n".join([header, " ".join(first), *rows[1:]]) + "\n")
     code, figures = run_post("measure.post_powerup", tmp_path)
     assert code != 0 and not figures
 

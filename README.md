@@ -208,7 +208,7 @@ transistor level. Their CPU times are recorded in `doc/run_times.rst`.
 | `modes` | the same, AC of the 20 states in one run, 24 to 33 GHz (steps, phase and ladder over 26.5 to 29.5 GHz) | `fine_step_min_db`, `fine_step_max_db`, `att_step_min_db`, `att_step_max_db`, `phase_spread_all_deg`, `s11_all_db`, `s11_wide_all_db`, `att_phase_diff_deg`, `ladder_step_min_db`, `ladder_step_max_db`, `ladder_error_db` |
 | `modes_steps` | the same, the three states that bound the fine and attenuator steps at maximum gain, for the 20 mismatch samples | the step figures of `modes` |
 | `ron_loop` | the attenuator's replica loop, loop gain broken at the replica's gates, and its start from power-down with the attenuator in each state | `phase_margin_deg`, `unity_mhz`, `start_ns`, `gate_bridge_ns`, `gate_shunt_ns`, `gate_start_ns` |
-| `powerup` | whole circuit through 59 ns of power-down and back, the tone from 2 ns before the earliest unmute | `settle_ns`, `gain_db`, `power_mw`, `line_error_mv`, `line_release_mv`, `reverse_vbe_max_v` |
+| `powerup` | whole circuit released from its power-down operating point, the tone in bursts from 2 ns before the earliest unmute, 95 ns and 400 ns after release, then power-down entry | `settle_ns`, `gain_db`, `steady_gain_db`, `final_error_db`, `power_mw`, `line_error_mv`, `line_release_mv`, `reverse_vbe_max_v` |
 | `powerdown` | whole circuit entering power-down from a powered transient, then held for 600 ns with static inputs and clock | `pd_current_ua` |
 | `codes` | whole circuit through the five codes, a change every 10 ns | `step_error_db`, `spike_db`, `line_error_mv` |
 | `level_shifter` | one level shifter behind a kit buffer | `ls_rise_ps`, `ls_fall_ps`, `ls_static_ua` |
