@@ -42,5 +42,5 @@ xloop von von vsw mirror bias_en_hb vdd vdd_logic 0                             
 
 * signal path
 xatt  in_p in_n att_p att_n att_en von vsw 0                                                         attenuator
-xvga  att_p att_n op on so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 vb_in vb_off fine_on fine_dump vdd 0  vga
+xvga  att_p att_n op on so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 vb_in vb_off fine_on fine_dump vsw vdd 0  vga
 xdrv  op on out_p out_n vb_drv vdd 0                                                                 driver

@@ -1170,6 +1170,65 @@ reads the base node xdrv.vb_cas, and prints 0.152 V at tt (commit be81625). No r
 this bench, and sparam's own Vbc figure (0.235 V at ss_cold) was right
 throughout.
 
+1.83 Gain settling after a long power-down
+------------------------------------------
+
+``powerup`` powered up from reset, held pd for 59 ns and read its final gain
+over the last 5 ns of a run that ended 47 ns after pd fell. Released from
+the power-down operating point, as a long power-down leaves the circuit, the
+gain was still 0.32 dB below its steady state 96 to 101 ns after pd fell at
+tt and 0.60 dB at ss_cold, and 0.68 and 1.18 dB at 60 to 65 ns. When the
+bias comes on, vb_in rises from 0 to about 0.9 V, and the VGA input's 1 pF
+coupling MIMs lift the attenuator's network (a, mid and out, about 3.3 pF a
+side) by about 0.23 V above vsw. The network returned to vsw only through
+the attenuator's 20 kohm, with a time constant near 60 ns, and until it did
+the bridge switches had that much less gate drive. The short power-down left
+the network near its level, and the old final window was still rising, so
+the bench read 32.2 to 36.2 ns against an unsettled final gain. The bench
+now starts from the power-down operating point and reads settling against a
+steady state 400 ns after release, and the row ``settling_final`` holds the
+final gain, 96 to 101 ns after release, within 0.1 dB of it.
+
+Three repairs were tried at tt, and the third also at ss_cold, in copies of
+the ``powerup`` deck (2026-12-22):
+
+- xrdc_p and xrdc_n at 5 kohm: a 15 ns time constant left the gain 0.37 dB
+  below its steady state 50 ns after pd fell, and the two shunts took
+  0.02 dB off the steady state.
+- A 10 um hv NMOS from each VGA input to vsw, gated by en_hb0, held the
+  network at vsw while muted. vb_in is still rising at unmute (about 90%
+  of its level at tt and 70% at ss_cold), and the rest of the lift decayed
+  with the old 60 ns, 0.29 dB short 50 ns after pd fell.
+- The VGA input's tuning inductors moved ahead of the coupling MIMs, from
+  the input to vsw. The network followed vsw within a few nanoseconds and
+  the gain settled 35.5 ns after pd fell at tt, but the attenuator then
+  worked into another load. In ``modes`` at tt and ss_hot its states'
+  phase difference rose by 0.55 deg and its step by 0.05 to 0.07 dB,
+  against the 0.005 dB that the nominal step at ss_cold has left below
+  8.1 dB.
+
+The fix keeps the tuning at the base and adds a 3 nH choke (inductor_q10)
+from each VGA input to vsw, which takes 8% of the tuning, so the base
+inductors go from 230 to 249 pH. In ``modes`` at tt, ss_hot, ff_cold and
+ss_cold, against the same runs on commit 5e51514, the phase spread and the
+attenuator's phase difference rose by up to 0.07 deg, the fine and
+attenuator steps moved by 0.006 dB at most and S11 over 24 to 33 GHz rose
+by up to 0.14 dB. S21 at ss_hot rose from 13.455 to 13.473 dB in
+``sparam``. In ``powerup`` at the five corners the gain settles 33.2 to
+38.7 ns after pd falls and its final gain lies within 0.035 dB of the
+steady state (signoff sim, 2026-12-22). The network's charge now
+enters vsw while the replica loop starts, so von overshoots to about 1.10 V
+at tt before unmute and has settled by 45 ns after pd falls.
+
+Two more figures came from the release from the power-down operating point.
+With the fix, vl's 20 ns recovery still left the gain 0.10 dB below its
+steady state 60 to 65 ns after pd fell at ss_hot, so the final burst sits
+at 95 ns. And power-down entry after a long powered state leaves the
+steering line so0 at ss_hot 11.04 mV from vl 2 ns after the mute, over the
+10 mV goal of ``review_line_error``, because vl rises as the lines fall onto
+it. The earlier bench entered power-down 18 ns after power-up and read
+8.97 mV. The goal is listed, and the output is muted at that moment.
+
 2. Floorplan and estimated wire loads
 =====================================
 

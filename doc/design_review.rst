@@ -96,8 +96,8 @@ that now covers it.
      - A power-up bench that starts powered down at -40 C starts every HBT
        at zero current, where self-heating can stall.
      - minor
-     - The bench starts from reset, powers up, then asserts and releases
-       pd.
+     - The bench starts from reset at the power-down operating point and
+       powers up from it, as a long power-down leaves the circuit.
      - ``powerup`` at ss_cold.
    * - m6
      - Five codes simulated as five runs draw five mismatch samples and
@@ -592,6 +592,12 @@ names another run.
      - The stretch row ``review_compression_small`` with its goal of
        0.1 dB at every corner, and the before and after figures in the
        design notes.
+   * - G7
+     - Released from power-down, the gain stayed up to 0.60 dB short
+       100 ns later (``powerup``, commit b22d7bb).
+     - serious
+     - A 3 nH choke from each VGA input to vsw (design notes, section 1.83).
+     - ``settling`` and ``settling_final``, every corner.
    * - R4-1
      - A fine step made by steering a fixed fraction of the pair's
        reference gives 0.70 to 1.28 dB over the corners.

@@ -187,9 +187,11 @@ pd falling in both, and bias_en_h returned 16.43 ns after it in both.
 2.1 Short power-down hold
 -------------------------
 
-powerup now holds power-down for 59 ns in place of 600 ns and starts its
-tone 28 ns after pd falls, 2 ns before the earliest unmute, because the
-power-down current moved to the powerdown bench. Both decks were run with
+An earlier powerup held power-down for 59 ns in place of 600 ns and started
+its tone 28 ns after pd fell, 2 ns before the earliest unmute, because the
+power-down current had moved to the powerdown bench. The bench now starts
+from the power-down operating point instead (design notes, section 1.83).
+Both decks were run with
 ``signoff sim signoff/honvga.toml powerup --corner tt`` on one netlist, the
 circuit of commit b417d05 (before the gain modes), on 2026-12-21, while
 other simulations shared the machine. The table gives the figures.

@@ -49,7 +49,7 @@ vatt_n ao_n att_n 0
 * split node jp/jn
 vvin_p att_p vi_p 0
 vvin_n att_n vi_n 0
-xvga   vi_p vi_n op on so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 vb_in vb_off fine_on fine_dump vdd 0  vga
+xvga   vi_p vi_n op on so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 vb_in vb_off fine_on fine_dump vsw vdd 0  vga
 vvga_p op jp 0
 vvga_n on jn 0
 

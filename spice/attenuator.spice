@@ -32,6 +32,8 @@ xcc_n    mid_n  shunt_n        cap_cmim w=9.13u l=9.13u
 xss      shunt_p gate_s shunt_n vss sg13_lv_nmos w=24u l=0.13u ng=12 as=4.56p ad=4.56p ps=33.12u pd=33.12u ; 49 ohm across
 
 * ------------------------------ DC level of the switches
+* In the chip the VGA input's chokes hold the network at vsw. These set its
+* level where the block stands alone.
 xrdc_p   mid_p  vsw    vss     rppd     w=0.5u  l=38u    ; 20 kohm
 xrdc_n   mid_n  vsw    vss     rppd     w=0.5u  l=38u
 

@@ -30,6 +30,6 @@ xloop von von vsw mirror bias_en_hb vdd vdd_logic vss                           
 
 * signal path
 xatt  rf_in_p rf_in_n att_p att_n att_en von vsw vss                                                  attenuator
-xvga  att_p att_n op on so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 vb_in vb_off fine_on fine_dump vdd vss  vga
+xvga  att_p att_n op on so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 vb_in vb_off fine_on fine_dump vsw vdd vss  vga
 xdrv  op on rf_out_p rf_out_n vb_drv vdd vss                                                          driver
 .ends honvga

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * vga_input.spice            Coupled, terminated input pair of nine sections
 * ----------------------------------------------------------------------------
-.subckt vga_input in_p in_n cp cn vb_in vb_off fine_on fine_dump vdd vss
+.subckt vga_input in_p in_n cp cn vb_in vb_off fine_on fine_dump vsw vdd vss
 
 * ------------------------------ off level of the section bases
 * Each section is a pair with a common degeneration: the device on cp takes
@@ -14,9 +14,15 @@ xroff_bot vb_off vss    vss      rppd     w=0.5u   l=67u     ; 35 kohm
 xcoff     vb_off vss             cap_cmim w=26u    l=26u     ; 1 pF
 
 * ------------------------------ p side, coupling and termination
+* When vb_in rises at power-up, the coupling MIMs lift the attenuator's
+* network by about 0.27 V, and the bridge switches lose that much gate
+* drive. Through the attenuator's 20 kohm alone the network took about 60 ns
+* to return to vsw. A choke from the input to vsw returns it within a few
+* nanoseconds, and it takes 8% of the input's tuning from the base inductor.
 xcin_p    in_p  base_p          cap_cmim w=26u    l=26u     ; 1.0 pF, 5.7 ohm at 28 GHz
 xrterm_p  base_p vb_in  vss      rppd     w=5.08u  l=1u      ; 65 ohm, 1 um long as the attenuator's rppd
-xlin_p    base_p vb_in           inductor_q10 l=230p        ; tunes out the base capacitance, above the band's centre for S11 at 33 GHz
+xlin_p    base_p vb_in           inductor_q10 l=249p        ; with xldc_p tunes out the base capacitance, above the band's centre for S11 at 33 GHz
+xldc_p    in_p   vsw             inductor_q10 l=3n          ; DC feed of the attenuator's network, 8% of the tuning
 
 * ------------------------------ p side, signal section 1
 xqa_p1   cp       ba_p1    e_p1   vss npn13G2 Nx=1
@@ -91,7 +97,8 @@ xra_p10   ba_p10   fine_dump vss  rppd     w=0.5u   l=19u
 * ------------------------------ n side, coupling and termination
 xcin_n    in_n  base_n          cap_cmim w=26u    l=26u     ; 1.0 pF, 5.7 ohm at 28 GHz
 xrterm_n  base_n vb_in  vss      rppd     w=5.08u  l=1u      ; 65 ohm, 1 um long as the attenuator's rppd
-xlin_n    base_n vb_in           inductor_q10 l=230p        ; tunes out the base capacitance, above the band's centre for S11 at 33 GHz
+xlin_n    base_n vb_in           inductor_q10 l=249p        ; with xldc_n tunes out the base capacitance, above the band's centre for S11 at 33 GHz
+xldc_n    in_n   vsw             inductor_q10 l=3n          ; DC feed of the attenuator's network, 8% of the tuning
 
 * ------------------------------ n side, signal section 1
 xqa_n1   cn       ba_n1    e_n1   vss npn13G2 Nx=1

@@ -15,7 +15,7 @@ rsrcn srcn in_n 50
 * ---------------------------------------------------------------- stage
 vsupply vdd 0 {vdd}
 vbin    vb_in 0 {vbias}
-xinput  in_p in_n cp_in cn_in vb_in vb_off vb_in vb_off vdd 0 vga_input
+xinput  in_p in_n cp_in cn_in vb_in vb_off vb_in vb_off 0 vdd 0 vga_input
 vicp    cp cp_in 0
 vicn    cn cn_in 0
 xarray  cp cn op on so0 so1 so2 so3 so4 sd0 sd1 sd2 sd3 sd4 vdd 0 steering_array
