@@ -1228,6 +1228,10 @@ steering line so0 at ss_hot 11.04 mV from vl 2 ns after the mute, over the
 10 mV goal of ``review_line_error``, because vl rises as the lines fall onto
 it. The earlier bench entered power-down 18 ns after power-up and read
 8.97 mV. The goal is listed, and the output is muted at that moment.
+``codes``, which also powers up from the power-down operating point, now
+reads a largest step error of 0.197 dB at tt against 0.125 dB before, near
+the AC steps of ``sparam`` (1.946 to 2.208 dB), because its gain no longer
+rises through the run (CI run of commit 3d4104e).
 
 2. Floorplan and estimated wire loads
 =====================================

@@ -11,8 +11,8 @@ Honvga run times
 
 Every ngspice run is single-threaded, so its wall time is its CPU time
 while no more runs than cores share the machine. The table gives each
-bench's time in the CI run of 2026-12-21 (``.ci/run`` on a clean clone of
-commit 3470705 with shared files beside it, eight cores, nothing else
+bench's time in the CI run of 2026-12-22 (``.ci/run`` on a clean clone of
+commit 3d4104e with shared files beside it, eight cores, nothing else
 running), read from the start and end times of each run's files under
 ``build/signoff``. A planted fault's time is that of its own runs. Its
 build (the generator, ``make layout extract``, about 1 minute for the
@@ -27,97 +27,95 @@ generator's fault) is not in the table.
      - CPU minutes
    * - sparam
      - 5 corners, ss_cold at 2.1 V and 20 mismatch samples
-     - 0.3 to 0.8
-     - 9.2
+     - 0.2 to 0.6
+     - 7.4
    * - stability
      - 5 corners
-     - 0.4 to 0.7
-     - 2.7
+     - 0.2 to 0.3
+     - 1.5
    * - compression
      - 5 corners
-     - 1.3 to 1.7
-     - 7.3
+     - 0.8 to 1.1
+     - 4.7
    * - modes
      - 5 corners
-     - 0.7 to 1.7
-     - 5.1
+     - 0.5 to 1.1
+     - 3.5
    * - modes_steps
      - 5 corners and 20 mismatch samples
-     - 0.1 to 0.3
-     - 4.2
+     - 0.1 to 0.2
+     - 2.3
    * - ron_loop
      - 5 corners
      - 0.1
-     - 0.5
+     - 0.3
    * - powerup
      - 5 corners
-     - 3.7 to 4.5
-     - 20.7
+     - 5.7 to 7.2
+     - 31.5
    * - powerdown
      - ss_hot and ff_hot
-     - 0.8
-     - 1.7
+     - 0.5 to 0.6
+     - 1.1
    * - codes
      - tt
-     - 7.9
-     - 7.9
+     - 5.4
+     - 5.4
    * - level_shifter
      - ss_cold and ss_hot at 1.9 and 2.1 V
      - 0.1
      - 0.4
    * - model
      - 5 corners
-     - 2.0 to 2.7
-     - 11.5
+     - 1.0 to 1.8
+     - 6.3
    * - model_compression
      - tt
-     - 1.0
-     - 1.0
+     - 0.7
+     - 0.7
    * - sequencer (RTL bench and reset test)
      - one
-     - 0.2
-     - 0.2
+     - 0.1
+     - 0.1
    * - sequencer_flow (OpenROAD flow and timing)
      - one
-     - 2.3
-     - 2.3
+     - 1.4
+     - 1.4
    * - planted fault in the generator (sparam at 5 corners)
      - 5
-     - 0.2 to 0.5
-     - 1.7
+     - 0.2 to 0.4
+     - 1.2
    * - planted fault in the driver (model_compression at tt)
      - one
-     - 0.8
-     - 0.8
+     - 0.5
+     - 0.5
    * - planted fault in the attenuator (modes_steps, 5 corners)
      - 5
      - 0.1 to 0.2
-     - 0.7
+     - 0.5
    * - planted fault in the sequencer (sequencer)
      - one
      - 0.1
      - 0.1
    * - array configuration (array, caps, DRC, LVS, extraction, layout fault)
-     - 30
-     - up to 0.2
-     - 2.2
+     - 31
+     - up to 0.1
+     - 1.7
 
-The benches took about 80 CPU minutes against the budget of 120, and the
-longest run, codes, took 7.9 minutes against the limit of 15. CI took
-850 s. The CI run of commit 376ae8d on this machine read 126 CPU minutes
-and 1311 s. Two changes of the configuration account for about 7 minutes
-of the difference: model_op1db reads the model bench, which runs at every
-corner anyway, and the short bench model_compression runs at tt alone for
-the row model_op1db_short, which the planted driver fault reruns (four runs
-fewer of each). The rest is the machine. The same decks, on a netlist that
-differs only by the array's second wiring pass and four devices of the
-driver, ran faster in this run (sparam 9.2 against 17.5 minutes for the
-same 26 runs, powerup 20.7 against 28.9), so a budget read on another
-machine can differ by that much, and the earlier run's 126 minutes stand
-as the slower reading. modes_tran (12.4 CPU minutes at tt on commit
-31d50b9) runs outside CI as ``make modes-tran``, and the 300 samples of
-``make sparam-samples`` (91 CPU minutes on commit 0b59f13, five at a time)
-also run outside CI.
+The benches took about 71 CPU minutes against the budget of 120, and the
+longest run, powerup at ff_cold, took 7.2 minutes against the limit of 15.
+CI took 725 s. powerup runs 470 ns from the power-down operating point with
+three tone bursts (33,300 to 40,700 time points), and took 31.5 CPU minutes
+against 20.7 for the earlier deck in the CI run of commit 3470705. The
+benches that did not change ran about 1.5 times faster in this run than in
+that one (39.1 against 59.3 CPU minutes, sparam 7.4 against 9.2, model 6.3
+against 11.5), so the whole would take about 107 CPU minutes on that run's
+machine, and the powerup run at ff_cold about 11 minutes. The CI run of
+commit 376ae8d read 126 CPU minutes for the earlier set of decks on a slower
+machine, so a budget read on another machine can differ by that much.
+modes_tran (12.4 CPU minutes at tt on commit 31d50b9) runs outside CI as
+``make modes-tran``, and the 300 samples of ``make sparam-samples`` (91 CPU
+minutes on commit 0b59f13, five at a time) also run outside CI.
 
 2. Step control
 ===============

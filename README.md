@@ -68,8 +68,8 @@ power-down and while muted.
 ## 1 Results
 
 The table below gives every row of the specification with its worst figure
-from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit
-3470705, `signoff run` on both configurations). The rows hold in the
+from the CI run of 2026-12-22 (`.ci/run` on a clean clone of commit
+3d4104e, `signoff run` on both configurations). The rows hold in the
 default state (fine = 0, att = 0) with the attenuator's reference state in
 the signal path. Every figure of the whole circuit comes from the extracted
 steering array (less its shorted dummy ring) inside the schematic of every
@@ -84,19 +84,19 @@ minimum, typical and maximum of every row from the same run.
 
 | row | limit | worst figure | where | margin | source | status |
 |---|---|---|---|---|---|---|
-| S21 at 28 GHz, maximum gain | at least 10 dB | 13.455 dB | ss_hot | 3.455 dB | extracted array | met |
+| S21 at 28 GHz, maximum gain | at least 10 dB | 13.473 dB | ss_hot | 3.473 dB | extracted array | met |
 | smallest gain step, 26.5 to 29.5 GHz | at least 1.65 dB | 1.816 dB | tt sample 11 | 0.166 dB | extracted array | met |
 | largest gain step, 26.5 to 29.5 GHz | at most 2.35 dB | 2.306 dB | tt sample 20 | 0.044 dB | extracted array | met; one of 300 samples on commit 0b59f13 reached 2.3512 dB (mean 2.2175 dB, sigma 0.0452 dB), listed |
 | insertion-phase spread at 28 GHz | at most 6 deg | 0.60 deg | tt sample 9 | 5.40 deg | extracted array | met |
-| differential S11, every code | at most -8 dB | -15.25 dB | ss_hot | 7.25 dB | extracted array | met |
-| output 1 dB compression, maximum gain | at least 0 dBm | 4.89 dBm | ss_hot | 4.89 dB | extracted array | met |
-| settling after power-down is released | at most 50 ns | 36.23 ns | ss_cold | 13.77 ns | extracted array | met |
-| supply power, maximum gain | at most 60 mW | 53.90 mW | tt | 6.10 mW | extracted array | met |
-| whole-circuit gain after power-up | at least 10 dB | 11.99 dB | ss_hot | 1.99 dB | extracted array | met |
-| whole-circuit step error through the five codes | at most 0.35 dB | 0.125 dB | tt | 0.225 dB | extracted array | met |
+| differential S11, every code | at most -8 dB | -15.01 dB | ss_hot | 7.01 dB | extracted array | met |
+| output 1 dB compression, maximum gain | at least 0 dBm | 4.90 dBm | ss_hot | 4.90 dB | extracted array | met |
+| settling after power-down is released | at most 50 ns | 38.73 ns | ss_hot | 11.27 ns | extracted array | met |
+| supply power, maximum gain | at most 60 mW | 54.57 mW | tt | 5.43 mW | extracted array | met |
+| whole-circuit gain after power-up | at least 10 dB | 12.86 dB | ss_hot | 2.86 dB | extracted array | met |
+| whole-circuit step error through the five codes | at most 0.35 dB | 0.197 dB | tt | 0.153 dB | extracted array | met |
 | differential mu, 0.1 to 100 GHz | at least 1 | 1.0120 | ff_cold | 0.0120 | extracted array | met |
 | array current steps, array alone | at most 0.35 dB from 2 dB | 0.210 dB | tt sample 7 | 0.140 dB | extracted array alone | met |
-| model against transistors, gain at 28 GHz | at most 0.3 dB | 6.3e-9 dB | ff_hot | 0.3 dB | model | met (an exact cascade, section 3) |
+| model against transistors, gain at 28 GHz | at most 0.3 dB | 6.2e-9 dB | ff_hot | 0.3 dB | model | met (an exact cascade, section 3) |
 | sequencer self-checking bench | 0 failures | 0 | 100,003 cycles of RTL | | sequencer RTL | met |
 | sequencer reset test in Icarus | 0 unknown outputs | 0 | resets | | sequencer RTL | met |
 | sequencer setup slack, 200 MHz, 5% derate | at least 0 ns | 0.890 ns | slow Liberty | 0.890 ns | routed sequencer | met |
@@ -111,40 +111,41 @@ corner, the design reviews and the crossed corners come from the same run.
 | row | bound | worst figure | where | source | status |
 |---|---|---|---|---|---|
 | fine step, 26.5 to 29.5 GHz, every code and att | 1.0 +- 0.15 dB (goal +- 0.1 dB) | 0.987 to 1.017 dB | ss_hot, ff_cold | extracted array | met |
-| attenuator step, 26.5 to 29.5 GHz, every code and fine | 8.0 +- 0.35 dB (goal +- 0.2 dB) | 7.908 to 8.095 dB | ff_hot, ss_cold | extracted array | met |
-| attenuator step, nominal die, centred | 8.0 +- 0.1 dB (goal +- 0.05 dB) | 7.908 to 8.095 dB | ff_hot, ss_cold | extracted array | met; goal missed, listed |
-| fine step, code 0, 20 samples | 1.0 +- 0.15 dB | 0.974 to 1.049 dB | tt samples 9 and 13 | extracted array | met |
-| attenuator step, code 0, 20 samples | 8.0 +- 0.35 dB | 7.858 to 8.119 dB | tt samples 8 and 17 | extracted array | met |
-| step between adjacent levels of the 18 | 0.5 to 1.5 dB (goals 0.8 and 1.2 dB) | 0.610 to 1.225 dB | ff_hot, ss_hot | extracted array | met; goals missed, listed |
-| level error from its nominal gain | at most 0.5 dB (goal 0.25 dB) | 0.484 dB | ss_cold | extracted array | met; goal missed, listed |
-| insertion-phase spread over the 20 states at 28 GHz | at most 6 deg (goal 3 deg) | 3.90 deg | ss_hot | extracted array | met; goal missed, listed |
-| differential S11, every state, 26.5 to 29.5 GHz | at most -8 dB (goal -10 dB) | -14.35 dB | ss_hot | extracted array | met |
-| differential S11, every state, 24 to 33 GHz | at most -8 dB (goal -10 dB) | -11.76 dB | ss_hot | extracted array | met |
-| attenuator's phase difference of its states | at most 3 deg (goal 2 deg) | 2.31 deg | ff_cold | extracted array | met; goal missed, listed |
+| attenuator step, 26.5 to 29.5 GHz, every code and fine | 8.0 +- 0.35 dB (goal +- 0.2 dB) | 7.911 to 8.095 dB | ff_hot, ss_cold | extracted array | met |
+| attenuator step, nominal die, centred | 8.0 +- 0.1 dB (goal +- 0.05 dB) | 7.911 to 8.095 dB | ff_hot, ss_cold | extracted array | met; goal missed, listed |
+| fine step, code 0, 20 samples | 1.0 +- 0.15 dB | 0.975 to 1.048 dB | tt samples 9 and 13 | extracted array | met |
+| attenuator step, code 0, 20 samples | 8.0 +- 0.35 dB | 7.858 to 8.122 dB | tt samples 8 and 17 | extracted array | met |
+| step between adjacent levels of the 18 | 0.5 to 1.5 dB (goals 0.8 and 1.2 dB) | 0.614 to 1.225 dB | ff_hot, ss_hot | extracted array | met; goals missed, listed |
+| level error from its nominal gain | at most 0.5 dB (goal 0.25 dB) | 0.483 dB | ss_cold | extracted array | met; goal missed, listed |
+| insertion-phase spread over the 20 states at 28 GHz | at most 6 deg (goal 3 deg) | 3.96 deg | ss_hot | extracted array | met; goal missed, listed |
+| differential S11, every state, 26.5 to 29.5 GHz | at most -8 dB (goal -10 dB) | -14.34 dB | ss_hot | extracted array | met |
+| differential S11, every state, 24 to 33 GHz | at most -8 dB (goal -10 dB) | -11.65 dB | ss_hot | extracted array | met |
+| attenuator's phase difference of its states | at most 3 deg (goal 2 deg) | 2.38 deg | ff_cold | extracted array | met; goal missed, listed |
 | attenuator's insertion loss, reference state | at most 2 dB | 2.09 dB (2.05 dB at ss_cold) | ss_hot | model | missed after three attempts, listed |
 | replica loop phase margin | at least 45 deg | 75.6 deg | ff_cold | schematic | met |
 | replica loop start-up, enable to von within 1% | at most 15 ns | 13.53 ns | ss_cold | schematic | met |
 | switch gates' start-up, later of the two states | at most 15 ns | 13.73 ns | ss_cold | schematic | met |
-| model's compression against the transistors' | at most 0.5 dB (goal 0.2 dB) | 0.076 dB | ff_hot | model | met |
+| model's compression against the transistors' | at most 0.5 dB (goal 0.2 dB) | 0.077 dB | ff_hot | model | met |
 | model's gain in the fine and attenuated states | at most 0.3 dB | 1.4e-5 dB | ff_cold | model | met |
-| model's output 1 dB compression | at least 0 dBm | 4.77 dBm | ss_hot | model | met |
+| model's output 1 dB compression | at least 0 dBm | 4.78 dBm | ss_hot | model | met |
 | model's output 1 dB compression, short bench | at least 0 dBm | 6.05 dBm | tt | model | met |
-| model EVM with the attenuator in (stretch) | at most -30 dB | -30.38 dB | ss_cold | model | met |
-| noise figure at 28 GHz, default, fine, attenuated | none | 11.50, 12.26, 19.46 dB | tt | model, from `.noise` | printed |
-| compression bench's small level against its AC point | within 0.1 dB | -0.041 dB | ff_cold | extracted array | met |
+| model EVM with the attenuator in (stretch) | at most -30 dB | -30.37 dB | ss_cold | model | met |
+| noise figure at 28 GHz, default, fine, attenuated | none | 11.46, 12.23, 19.43 dB | tt | model, from `.noise` | printed |
+| compression bench's small level against its AC point | within 0.1 dB | -0.042 dB | ff_cold | extracted array | met |
 | smallest gain step, nominal die | at least 1.65 dB | 1.935 dB | ss_hot | extracted array | met |
 | largest gain step, nominal die | at most 2.35 dB | 2.216 dB | ss_hot | extracted array | met |
 | insertion-phase spread, nominal die | at most 6 deg | 1.67 deg | ss_hot | extracted array | met |
 | level shifter delay, rising | at most 2000 ps | 1891 ps | ss_hot, vdd 1.9 V | schematic | met |
 | level shifter delay, falling | at most 2000 ps | 1038 ps | ss_hot, vdd 1.9 V | schematic | met |
-| S21, slow and cold at the highest supply | at least 10 dB | 17.39 dB | ss_cold, vdd 2.1 V | extracted array | met |
-| S21 at ss_hot, attenuator in its reference state | at least 13 dB | 13.455 dB | ss_hot | extracted array | met |
+| S21, slow and cold at the highest supply | at least 10 dB | 17.41 dB | ss_cold, vdd 2.1 V | extracted array | met |
+| S21 at ss_hot, attenuator in its reference state | at least 13 dB | 13.473 dB | ss_hot | extracted array | met |
+| final gain against the steady state, 96 to 101 ns after release | within 0.1 dB | -0.035 dB | ss_hot | extracted array | met |
 | smallest Vce outside the array | at least 0.5 V | 0.647 V | ss_hot | extracted array | met |
 | largest forward Vbc outside the array | at most 0.3 V | 0.235 V | ss_cold | extracted array | met |
-| steering line 2 ns after a switch, power-up | at most 10 mV | 8.97 mV | ss_hot | extracted array | met |
+| steering line 2 ns after a switch, power-up and power-down entry | at most 10 mV | 11.04 mV | ss_hot, at the mute | extracted array | goal missed, listed |
 | steering line 2 ns after a switch, code changes | at most 10 mV | 0.69 mV | tt | extracted array | met |
-| gain spike at a code change | at most 0.5 dB | 0.144 dB | tt | extracted array | met |
-| reverse Vbe of the array at power-down entry | at most 1 V | 0.283 V | ff_hot | extracted array | met |
+| gain spike at a code change | at most 0.5 dB | 0.097 dB | tt | extracted array | met |
+| reverse Vbe of the array at power-down entry | at most 1 V | 0.290 V | ff_hot | extracted array | met |
 
 Every planted fault is caught in that run: two segments' cell counts
 swapped in the array generator (`tests/faults/swapped_segment_cells.patch`,
@@ -153,13 +154,13 @@ gain_step_min_corners, an output collector column wired to the other trunk
 in the layout script (`tests/faults/collector_on_wrong_trunk.patch`) by
 LVS, the capacitances across the attenuator's shunt resistors left out
 (`tests/faults/attenuator_without_compensation.patch`) by the row
-att_phase_diff_code0 (6.97 to 8.29 deg), bias_en cleared together with
+att_phase_diff_code0 (7.06 to 8.36 deg), bias_en cleared together with
 en[4:0] in the sequencer (`tests/faults/sequencer_bias_with_en.patch`) by
 the sequencer's bench, and one of the driver's emitter ballast resistors
 drawn at a tenth of its width (`tests/faults/driver_ballast_narrow.patch`)
 by the row model_op1db_short, whose model compression point on the short
 bench at tt falls to -4.43 dBm. The drawn array passes DRC and LVS. honvga ends SIGNOFF OPEN
-because the attenuator's loss row and seven goals are listed.
+because the attenuator's loss row and eight goals are listed.
 
 Records outside CI are in `doc/design_review.rst`: the crossed corners and
 the wide stability sweep (section 5.1, run again with the gain modes except
