@@ -157,20 +157,12 @@ def test_settling_timed_with_a_tone_that_starts_before_release(tmp_path):
     assert figures["settle_ns"] == pytest.approx(31.7, abs=0.6)
 
 
-def test_tone_that_starts_after_the_gain_settled_fails(tmp_path):
-    powerup_run(tmp_path, tone_lead=-35e-9)
-    code, figures = run_post("measure.post_powerup", tmp_path)
-    assert code != 0 and not figures
-
-
-def test_run_not_at_the_power_down_operating_point_fails(tmp_path):
-    powerup_run(tmp_path, mid_decay=50e-9)
-    code, figures = run_post("measure.post_powerup", tmp_path)
-    assert code != 0 and not figures
-
-
-def test_run_without_the_steady_state_burst_fails(tmp_path):
-    powerup_run(tmp_path, bursts=2)
+# a tone that starts once the gain has settled, a network still moving in
+# power-down, and a run without the steady state's burst
+@pytest.mark.parametrize("options", [{"tone_lead": -35e-9}, {"mid_decay": 50e-9}, {"bursts": 2}],
+                         ids=["tone_after_settling", "not_at_power_down_point", "no_steady_burst"])
+def test_powerup_run_that_cannot_be_read_fails(tmp_path, options):
+    powerup_run(tmp_path, **options)
     code, figures = run_post("measure.post_powerup", tmp_path)
     assert code != 0 and not figures
 
