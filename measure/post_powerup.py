@@ -2,6 +2,8 @@
 # post_powerup.py            Figures of the powerup bench
 # ----------------------------------------------------------------------------
 
+from typing import NamedTuple
+
 import numpy as np
 
 from .lines import SEGMENTS, line_error_mv, reverse_vbe_max
@@ -65,9 +67,20 @@ def burst_gain(time, output, source, start, stop):
     return centres, gains, float(np.mean(gains[last]))
 
 
+class Settling(NamedTuple):
+    """Release and entry times, the window centres and gains of the three
+    bursts, the final and steady-state gains and the end of the last burst."""
+    release: float
+    entry: float
+    centres: np.ndarray
+    gains: np.ndarray
+    final: float
+    steady: float
+    steady_stop: float
+
+
 def settling_gains(run):
-    """Release time, the window centres and gains of the three bursts, the
-    final gain of the second burst and the steady-state gain of the third."""
+    """The settling, final and steady-state readings of a powerup run."""
     time = run["time"]
     pd_fall, pd_rise = release_and_entry(run)
 
@@ -92,35 +105,34 @@ def settling_gains(run):
     centres, gains = envelope_db(time, output, source, TONE, max(pd_fall, settle_start), settle_stop, WINDOW)
     final_centres, final_gains, final = burst_gain(time, output, source, final_start + BURST_LEAD, final_stop)
     steady_centres, steady_gains, steady = burst_gain(time, output, source, steady_start + BURST_LEAD, steady_stop)
-    return (pd_fall, np.concatenate([centres, final_centres, steady_centres]),
-            np.concatenate([gains, final_gains, steady_gains]), final, steady)
+    return Settling(pd_fall, pd_rise, np.concatenate([centres, final_centres, steady_centres]),
+                    np.concatenate([gains, final_gains, steady_gains]), final, steady, steady_stop)
 
 
 def powerup_figures(run):
     time = run["time"]
-    pd_fall, pd_rise = release_and_entry(run)
     # Settling is read against the steady state. Where a burst ends outside
     # the tolerance, the figure is its last window, a bound.
-    _, centres, gains, final, steady = settling_gains(run)
-    settle = settle_time(centres, gains, steady, TOLERANCE_DB, pd_fall)
-    if abs(gains[0] - steady) <= TOLERANCE_DB:
+    reading = settling_gains(run)
+    settle = settle_time(reading.centres, reading.gains, reading.steady, TOLERANCE_DB, reading.release)
+    if abs(reading.gains[0] - reading.steady) <= TOLERANCE_DB:
         raise MeasureError("the gain is already settled when the tone starts, so the settling time is not measured")
 
     # both supplies and the reference, over the steady state's final windows
-    stop = tone_bursts(time, run["sp"] - run["sn"])[-1][1]
+    stop = reading.steady_stop
     start = stop - FINAL
     power = -(average(time, run["vdd_src"] * run["i_vdd"], start, stop)
               + average(time, run["logic_src"] * run["i_logic"], start, stop)
               + average(time, run["vdd_src"] * run["i_ref"], start, stop))
     return {
         "settle_ns": settle * 1e9,
-        "gain_db": final,
-        "steady_gain_db": steady,
-        "final_error_db": final - steady,
+        "gain_db": reading.final,
+        "steady_gain_db": reading.steady,
+        "final_error_db": reading.final - reading.steady,
         "power_mw": power * 1e3,
         "line_error_mv": line_error_mv(time, run),
         "line_release_mv": line_error_mv(time, run, release=True),
-        "reverse_vbe_max_v": reverse_vbe_max(time, run, ("cp", "cn"), pd_rise, time[-1]),
+        "reverse_vbe_max_v": reverse_vbe_max(time, run, ("cp", "cn"), reading.entry, time[-1]),
     }
 
 

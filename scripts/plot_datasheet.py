@@ -332,10 +332,12 @@ def plot_compression(context):
 def plot_powerup(context):
     run = context.powerup("tt")
     time = run["time"]
-    pd_fall, centres, gains, _, final = settling_gains(run)
-    settled = settle_time(centres, gains, final, TOLERANCE_DB, pd_fall)
+    reading = settling_gains(run)
+    pd_fall, final = reading.release, reading.steady
+    settled = settle_time(reading.centres, reading.gains, final, TOLERANCE_DB, pd_fall)
     shown = (time > pd_fall - 2e-9) & (time < pd_fall + 66e-9)
-    centres, gains = centres[centres < time[shown][-1]], gains[centres < time[shown][-1]]
+    inside = reading.centres < time[shown][-1]
+    centres, gains = reading.centres[inside], reading.gains[inside]
     after = (time[shown] - pd_fall) * 1e9
 
     figure, (gain_axes, logic_axes) = plt.subplots(2, 1, figsize=(5.6, 4.4), dpi=DPI, sharex=True,
