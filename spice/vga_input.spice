@@ -15,7 +15,7 @@ xcoff     vb_off vss             cap_cmim w=26u    l=26u     ; 1 pF
 
 * ------------------------------ p side, coupling and termination
 * When vb_in rises at power-up, the coupling MIMs lift the attenuator's
-* network by about 0.27 V, and the bridge switches lose that much gate
+* network by about 0.23 V, and the bridge switches lose that much gate
 * drive. Through the attenuator's 20 kohm alone the network took about 60 ns
 * to return to vsw. A choke from the input to vsw returns it within a few
 * nanoseconds, and it takes 8% of the input's tuning from the base inductor.
