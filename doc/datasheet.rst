@@ -148,7 +148,7 @@ order of its subcircuit.
    * - rst_n
      - input
      - vdd_logic
-     - asynchronous reset, active low
+     - asynchronous reset, active low; hold low until vdd and vdd_logic are up
    * - pd
      - input
      - vdd_logic
@@ -369,7 +369,7 @@ outputs.
      - time
      - note
    * - bus accepted
-     - three rising clock edges after the pins change
+     - four rising clock edges after the pins change
      - two synchronising flip-flops and two equal samples
    * - gain-lowering controls applied
      - one clock edge after acceptance
@@ -432,7 +432,9 @@ for at least two clock cycles. When pd falls, the sequencer sets bias_en,
 waits three clock cycles and then sets en[0] (unmute) together with
 en[k] = seg[k-1]. When pd rises, it clears en[4:0] first and bias_en one
 cycle later, so the steering lines reach vss while the input pair still
-conducts. Reset clears every output.
+conducts. Reset clears every output. Hold rst_n low until vdd and vdd_logic
+are up: the flip-flops come up in no defined state, and a state outside the
+sequencer's own can keep the output muted until reset.
 
 The table gives the times of the sequence at the level-shifted enables, from
 the ``powerup`` bench at the five corners of the |run|. Each time is
@@ -470,7 +472,9 @@ vdd.
 
 In power-down the clamps hold iref, the mirror nodes and the steering lines
 at vss, and the supply current is the row "Analog supply current in
-power-down" of section 4, with the reference current excluded.
+power-down" of section 4: vdd alone, the reference current excluded, inputs
+static and the clock stopped. With the 200 MHz clock running in power-down,
+the logic supply's current exceeds the 5 uA stretch limit.
 
 8. Model
 ========

@@ -598,6 +598,12 @@ names another run.
      - serious
      - A 3 nH choke from each VGA input to vsw (design notes, section 1.83).
      - ``settling`` and ``settling_final``, every corner.
+   * - G8
+     - rst_n lacked its power-up duty, a gain change was accepted one edge
+       early, and the power-down current lacked its conditions.
+     - minor
+     - Corrected in the datasheet, sections 3, 6 and 7, and the README.
+     - Read against the RTL and ``powerdown``.
    * - R4-1
      - A fine step made by steering a fixed fraction of the pair's
        reference gives 0.70 to 1.28 dB over the corners.

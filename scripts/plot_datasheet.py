@@ -60,7 +60,7 @@ LABELS = {
     "sequencer_setup":         ("Sequencer setup slack", "200 MHz, slow and fast Liberty, 5% derate"),
     "sequencer_hold":          ("Sequencer hold slack", "slow and fast Liberty, 5% derate"),
     "sequencer_route":         ("Sequencer routing and antenna violations", "routed layout"),
-    "pd_current":              ("Analog supply current in power-down, settled", "iref excluded, static inputs"),
+    "pd_current":              ("Analog supply current in power-down, settled", "vdd alone, iref excluded, inputs static and clock stopped"),
     "evm":                     ("EVM, model", "100 MHz 64-QAM OFDM, 10 dB PAPR, 6 dB below OP1dB"),
     "array_steps":             ("Array current step error from 2 dB", "26.5 to 29.5 GHz, array alone"),
     "level_shift_rise":        ("Level shifter delay, rising", "vdd_logic 1.08 V"),

@@ -43,7 +43,7 @@ The top cell `honvga` (`spice/honvga.spice`) has the ports below.
 | vss | ground | | |
 | iref | input | 100 uA into the pin | from the bench |
 | clk | input | vdd_logic | 200 MHz |
-| rst_n | input | vdd_logic | asynchronous reset, active low |
+| rst_n | input | vdd_logic | asynchronous reset, active low; hold low until vdd and vdd_logic are up |
 | pd | input | vdd_logic | power-down request, asynchronous, 1 = down |
 | seg0 to seg3 | input | vdd_logic | segment enables seg[3:0] |
 | fine | input | vdd_logic | 1 = fine step, 1 dB less gain |
@@ -102,8 +102,10 @@ minimum, typical and maximum of every row from the same run.
 | sequencer setup slack, 200 MHz, 5% derate | at least 0 ns | 0.890 ns | slow Liberty | 0.890 ns | routed sequencer | met |
 | sequencer hold slack, 5% derate | at least 0 ns | 0.094 ns | fast Liberty | 0.094 ns | routed sequencer | met |
 | sequencer routing and antenna violations | 0 | 0 | routed layout | | routed sequencer | met |
-| power-down current at 85 C (stretch) | at most 5 uA | 0.059 uA | ff_hot | 4.94 uA | extracted array | met |
+| power-down current at 85 C (stretch), vdd alone, iref excluded, inputs static and clock stopped | at most 5 uA | 0.059 uA | ff_hot | 4.94 uA | extracted array | met |
 | model EVM at 6 dB back-off (stretch) | at most -30 dB | -30.37 dB | ss_cold | 0.37 dB | model | met |
+
+With the 200 MHz clock running in power-down, the logic supply's current exceeds the 5 uA stretch limit.
 
 The project's rows of the gain modes, the model, the nominal die at every
 corner, the design reviews and the crossed corners come from the same run.
