@@ -599,11 +599,12 @@ names another run.
      - A 3 nH choke from each VGA input to vsw (design notes, section 1.83).
      - ``settling`` and ``settling_final``, every corner.
    * - G8
-     - rst_n lacked its power-up duty, a gain change was accepted one edge
-       early, and the power-down current lacked its conditions.
+     - rst_n lacked its power-up duty, a gain change's acceptance was one
+       edge early, the power-down current lacked conditions.
      - minor
-     - Corrected in the datasheet, sections 3, 6 and 7, and the README.
-     - Read against the RTL and ``powerdown``.
+     - Datasheet sections 3, 6, 7 and README corrected.
+     - Latency read in RTL, conditions in ``powerdown``; gate-level reset
+       run not repeated.
    * - R4-1
      - A fine step made by steering a fixed fraction of the pair's
        reference gives 0.70 to 1.28 dB over the corners.
