@@ -333,8 +333,8 @@ def plot_powerup(context):
     run = context.powerup("tt")
     time = run["time"]
     reading = settling_gains(run)
-    pd_fall, final = reading.release, reading.steady
-    settled = settle_time(reading.centres, reading.gains, final, TOLERANCE_DB, pd_fall)
+    pd_fall, steady = reading.release, reading.steady
+    settled = settle_time(reading.centres, reading.gains, steady, TOLERANCE_DB, pd_fall)
     shown = (time > pd_fall - 2e-9) & (time < pd_fall + 66e-9)
     inside = reading.centres < time[shown][-1]
     centres, gains = reading.centres[inside], reading.gains[inside]
@@ -343,9 +343,9 @@ def plot_powerup(context):
     figure, (gain_axes, logic_axes) = plt.subplots(2, 1, figsize=(5.6, 4.4), dpi=DPI, sharex=True,
                                                    gridspec_kw={"height_ratios": [2, 1]})
     gain_axes.plot((centres - pd_fall) * 1e9, gains, marker=".", ms=3, lw=0.8)
-    gain_axes.axhspan(final - TOLERANCE_DB, final + TOLERANCE_DB, color="0.85")
+    gain_axes.axhspan(steady - TOLERANCE_DB, steady + TOLERANCE_DB, color="0.85")
     gain_axes.axvline(settled * 1e9, color="k", lw=0.8, ls="--")
-    gain_axes.set_ylim(final - 15, final + 3)
+    gain_axes.set_ylim(steady - 15, steady + 3)
     gain_axes.set_ylabel("gain (dB)", fontsize=9)
     gain_axes.set_title(f"Power-up at tt, 28 GHz gain in 0.5 ns windows, settled at {settled * 1e9:.1f} ns", fontsize=9)
 
